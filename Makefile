@@ -1,0 +1,34 @@
+# Derating thermometer build
+
+LEAVES := ptat_npn_array ptat_mirror ptat_startup error_amp_pair error_amp gain_string trim_mux output_buffer
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PDK := ihp-sg13g2
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
+PYTHON ?= python3
+
+.PHONY: all netlists test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# netlist one leaf as a subcircuit
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/symbols/*.sym xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
+
+# regenerate the gain string schematic
+xschem/gain_string.sch: scripts/gen_gain_string.py
+	$(PYTHON) $< > $@
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/derating_thermometer.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+"""Trim and bench numbers."""
+
+KELVIN = 273.15
+
+# Output gain and trim string
+GAIN_V_PER_K = 0.005
+TAP_BASE_UNITS = 768
+TAP_MID_UNITS = 800
+CODE_MID = 32
+CODE_MIN = 0
+CODE_MAX = 63
+CODE_BITS = 6
+
+# Trim point
+TRIM_TEMP_C = 27.0
+TRIM_VDD_V = 3.3
+V_TARGET = GAIN_V_PER_K * (TRIM_TEMP_C + KELVIN)
+
+# Reading and verification
+SETTLE_TOLERANCE_V = 0.05e-3
+READ_TOLERANCE_V = SETTLE_TOLERANCE_V
+SETTLE_READS_MAX = 200
+VERIFY_WINDOW_V = 0.5 * V_TARGET / TAP_MID_UNITS + READ_TOLERANCE_V
+
+# Error grid after trim
+SWEEP_TEMPS_C = (-40.0, -25.0, -10.0, 5.0, 20.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0)
+SWEEP_SUPPLIES_V = (3.0, 3.3, 3.6)
+HOT_TEMP_C = 125.0
+HOT_VDD_V = 3.3
+
+# Power-up transient
+EN_DELAY_S = 1e-6
+EN_EDGE_S = 100e-9
+POWER_UP_STEP_S = 0.2e-6
+POWER_UP_STOP_S = 200e-6
+SETTLE_WINDOW_S = 20e-6
+
+# Core-on check
+CORE_PROBE = "v(xdut.xcore.va)"
+CORE_PROBE_RANGE_V = (0.4, 1.0)
+VTEMP_RANGE_V = (1.0, 2.2)
+
+# Initial guesses for operating points, as {"xdut.xcore.pg": volts}
+NODESET = {}

@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 180 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
+L 4 -120 0 -100 0 {}
+T {vdd} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
+L 4 -120 20 -100 20 {}
+T {vss} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=pg dir=in}
+L 4 -120 40 -100 40 {}
+T {pg} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=va dir=out}
+L 4 -120 60 -100 60 {}
+T {va} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=vb dir=out}
+L 4 -120 80 -100 80 {}
+T {vb} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=top dir=out}
+L 4 -120 100 -100 100 {}
+T {top} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=ib dir=out}
+L 4 -120 120 -100 120 {}
+T {ib} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=nb dir=inout}
+L 4 -120 140 -100 140 {}
+T {nb} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=pb dir=inout}
+L 4 -120 160 -100 160 {}
+T {pb} -95 154 0 0 0.2 0.2 {}
+T {@symname} 0 185 0 0 0.25 0.25 {}
+T {@name} 0 -35 0 0 0.25 0.25 {}

@@ -1,0 +1,4 @@
+# project folder, kit setup, project symbols
+set project_xschem [file dirname [file normalize [info script]]]
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :$project_xschem
