@@ -7,8 +7,8 @@ vsup vsup_src 0 dc {vsup}
 rsup vsup_src vdd 2
 vgnd vss 0 dc 0
 
-* Enable, high for an operating point and rising after en_delay in a transient
-ven en_src 0 dc {vsup} pulse(0 {vsup} {en_delay} {en_edge} {en_edge} 1 2)
+* Enable at en_level for an operating point, rising after en_delay in a transient
+ven en_src 0 dc {en_level*vsup} pulse(0 {vsup} {en_delay} {en_edge} {en_edge} 1 2)
 ren en_src en 1k
 
 * Power-down held low
@@ -32,3 +32,8 @@ rtrim0 trim0_src trim0 1k
 * ADC sampling switch and hold capacitor
 xadc_switch vtemp vdd adc vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xadc_hold adc vss cap_cmim w=36.5u l=36.5u
+
+* Nodes for the core-on check and the readings
+.save v(vtemp) v(xdut.tap) v(xdut.vb) v(xdut.vq2) v(xdut.xcore.xstartup.y)
+
+.include nodeset.spice

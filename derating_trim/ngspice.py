@@ -23,9 +23,9 @@ ERROR_LINE = re.compile(
     r"|Unable to open input file|no such vector|Too (few|many) parameters for subcircuit|Transient op failed"
     r"|iteration limit reached")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-TEMP_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.M)
-POINT_LINE = re.compile(r"^trim_point (\S+) (\S+) (\S+)\s*$")
-VALUE_LINE = re.compile(r"^(\S+) = (\S+)\s*$")
+VALUE_LINE = re.compile(r"^(core_vr1|core_gain|core_on|startup) = (\S+)\s*$", re.M)
+CORE_COLUMNS = ("vtemp", "tap", "core_vr1", "core_gain", "startup", "core_on")
+TEMP_MATCH_C = 1e-6
 
 
 def number(text, what, log):
@@ -47,79 +47,69 @@ def check_log(text, log):
         raise SpiceError(f"ngspice reported {len(errors)} error line(s): {shown}; see {log}")
 
 
-def check_temperatures(text, wanted, log):
-    found = [number(value, "an analysis temperature", log) for value in TEMP_LINE.findall(text)]
-    if len(found) != len(wanted) or any(abs(got - want) > 1e-6 for got, want in zip(found, wanted)):
-        shown = ", ".join(f"{value:g}" for value in found) or "none"
-        raise SpiceError(f"ngspice ran its analyses at {shown} C, not at the requested temperatures; see {log}")
+def core_fault(point, where, log):
+    """The message for a point that fails the rule in benches/core_check.spice."""
+    return CoreOffError(
+        f"the core is off at {where}: dVBE across R1 {point['core_vr1'] * 1e3:.2f} mV,"
+        f" vtemp/dVBE {point['core_gain']:.2f}, start-up node {point['startup']:.3f} V,"
+        f" vtemp {point['vtemp']:.4f} V against tap {point['tap']:.4f} V; see {log}")
 
 
-def check_core(probe_v, vtemp_v, where, log):
-    low, high = s.CORE_PROBE_RANGE_V
-    if not low <= probe_v <= high:
-        raise CoreOffError(f"the core is off at {where}: i_ptat_ok ({s.CORE_PROBE}) is {probe_v:.4f} V,"
-                           f" outside {low:g} to {high:g} V; see {log}")
-    low, high = s.VTEMP_RANGE_V
-    if not low <= vtemp_v <= high:
-        raise CoreOffError(f"the core is off at {where}: vtemp is {vtemp_v:.4f} V, outside {low:g} to {high:g} V; see {log}")
-
-
-def parse_points(text, points, log):
-    """{(temp, vdd): vtemp} from the trim_point blocks of an operating-point log, each checked for a live core."""
-    lines = [line for line in text.splitlines() if line.strip()]
-    found, plots = {}, set()
-    for index, line in enumerate(lines):
-        marker = POINT_LINE.match(line)
-        if not marker:
-            continue
-        temp = number(marker[1], "a point temperature", log)
-        vdd = number(marker[2], "a point supply", log)
-        where = f"{temp:g} C and {vdd:g} V"
-
-        # Reject a point whose op made no new plot, since print then repeats the last one.
-        if marker[3] in plots:
-            raise SpiceError(f"the operating point at {where} made no new plot ({marker[3]} again); see {log}")
-        plots.add(marker[3])
-
-        # Read the two vectors that follow the marker
-        values = {}
-        for name, following in zip(("v(vtemp)", "i_ptat_ok"), lines[index + 1:index + 3]):
-            value = VALUE_LINE.match(following)
-            if not value or value[1].lower() != name:
-                raise SpiceError(f"expected {name} after the marker for {where}, found {following.strip()!r}; see {log}")
-            values[name] = number(value[2], f"{name} at {where}", log)
-        if len(values) != 2:
-            raise SpiceError(f"the log ends inside the block for {where}; see {log}")
-        check_core(values["i_ptat_ok"], values["v(vtemp)"], where, log)
-        found[(temp, vdd)] = values["v(vtemp)"]
-
-    missing = [point for point in points if point not in found]
-    if missing or len(found) != len(points):
-        shown = ", ".join(f"{temp:g} C {vdd:g} V" for temp, vdd in missing[:4]) or "extra points"
-        raise SpiceError(f"the log holds {len(found)} of {len(points)} points (missing: {shown}); see {log}")
-    return found
-
-
-def parse_wave(path, log):
-    """(time, vtemp, i_ptat_ok) columns of a wrdata file."""
+def read_columns(path, names, log):
+    """Rows of {scale, name: value} from a wrdata file whose vectors all share one scale."""
     path = Path(path)
     if not path.is_file():
-        raise SpiceError(f"ngspice wrote no waveform {path}; see {log}")
+        raise SpiceError(f"ngspice wrote no data file {path}; see {log}")
     rows = []
     for line_number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if len(words) != 4:
-            raise SpiceError(f"{path} line {line_number} has {len(words)} columns, not 4; see {log}")
-        row = [number(word, f"{path} line {line_number}", log) for word in words]
-        if row[0] != row[2]:
-            raise SpiceError(f"{path} line {line_number} has two different times; see {log}")
-        rows.append((row[0], row[1], row[3]))
+        if len(words) != 2 * len(names):
+            raise SpiceError(f"{path} line {line_number} has {len(words)} columns, not {2 * len(names)}; see {log}")
+        values = [number(word, f"{path} line {line_number}", log) for word in words]
+        if any(scale != values[0] for scale in values[::2]):
+            raise SpiceError(f"{path} line {line_number} has two different scale values; see {log}")
+        rows.append({"scale": values[0], **dict(zip(names, values[1::2]))})
     if len(rows) < 2:
-        raise SpiceError(f"{path} holds {len(rows)} samples; see {log}")
-    times = [row[0] for row in rows]
+        raise SpiceError(f"{path} holds {len(rows)} rows; see {log}")
+    return rows
+
+
+def parse_sweep(path, vdd, temps_c, log):
+    """{temp: vtemp} at the wanted temperatures of one supply, after every swept point passed the core check."""
+    rows = read_columns(path, CORE_COLUMNS, log)
+    scales = [row["scale"] for row in rows]
+    if any(later <= earlier for earlier, later in zip(scales, scales[1:])):
+        raise SpiceError(f"{path} has temperatures out of order; see {log}")
+    for row in rows:
+        if row["core_on"] != 1:
+            raise core_fault(row, f"{row['scale']:g} C and {vdd:g} V", log)
+
+    # Pick the grid temperatures
+    found = {}
+    for temp in temps_c:
+        near = [row for row in rows if abs(row["scale"] - temp) < TEMP_MATCH_C]
+        if len(near) != 1:
+            raise SpiceError(f"the sweep at {vdd:g} V has {len(near)} points at {temp:g} C; see {log}")
+        found[temp] = near[0]["vtemp"]
+    return found
+
+
+def parse_core(text, where, log):
+    """core_vr1, core_gain and core_on as printed by benches/core_check_end.spice, and the start-up node."""
+    values = {name: number(value, name, log) for name, value in VALUE_LINE.findall(text)}
+    missing = [name for name in ("core_vr1", "core_gain", "core_on", "startup") if name not in values]
+    if missing:
+        raise SpiceError(f"the log gives no {', '.join(missing)} for {where}; see {log}")
+    return values
+
+
+def parse_wave(path, log):
+    """(time, vtemp, tap) columns of a wrdata file."""
+    rows = read_columns(path, ("vtemp", "tap"), log)
+    times = [row["scale"] for row in rows]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SpiceError(f"{path} has times out of order; see {log}")
-    return times, [row[1] for row in rows], [row[2] for row in rows]
+    return times, [row["vtemp"] for row in rows], [row["tap"] for row in rows]
 
 
 def settle_index(times, vtemp, log):
@@ -145,16 +135,16 @@ class SpiceChip(Chip):
         self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)
         self.workdir, self.command, self.report = Path(workdir), tuple(command), report
         self.code = s.CODE_MID
-        self.readings = {}
+        self.readings, self.sweeps = {}, {}
         self.runs = 0
 
     def set_code(self, code):
         code_bits(code)
         self.code = code
 
-    def deck(self, title, vsup, control, extra=()):
+    def deck(self, title, vsup, en_level, control):
         bits = code_bits(self.code)
-        parameters = {"vsup": vsup, **bits, "en_delay": s.EN_DELAY_S, "en_edge": s.EN_EDGE_S}
+        parameters = {"vsup": vsup, **bits, "en_level": en_level, "en_delay": s.EN_DELAY_S, "en_edge": s.EN_EDGE_S}
         lines = [
             f"* {title}",
             f".include {self.header}",
@@ -163,8 +153,6 @@ class SpiceChip(Chip):
             f".include {self.root / 'cells' / 'derating_thermometer.spice'}",
             f".include {self.root / 'benches' / 'trim_fixture.spice'}",
             ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
-            ".option method=gear",
-            *extra,
             *control_block(control),
             ".end",
         ]
@@ -202,60 +190,66 @@ class SpiceChip(Chip):
         wave.unlink(missing_ok=True)
         control = [
             f"option temp={temp_c:g}",
-            "option noinit",
             f"tran {s.POWER_UP_STEP_S:g} {s.POWER_UP_STOP_S:g}",
-            f"let i_ptat_ok = {s.CORE_PROBE}",
-            "linearize v(vtemp) i_ptat_ok",
-            f"wrdata {wave.name} v(vtemp) i_ptat_ok",
+            f".include {self.root / 'benches' / 'core_check_end.spice'}",
+            "let startup = v(xdut.xcore.xstartup.y)[length(v(vtemp)) - 1]",
+            "print startup",
+            "linearize v(vtemp) v(xdut.tap)",
+            f"wrdata {wave.name} v(vtemp) v(xdut.tap)",
         ]
-        output, log = self.run(name, self.deck(f"derating_thermometer trim, power-up at code {self.code}", vdd_v, control))
-        check_temperatures(output, [temp_c], log)
-        times, vtemp, probe = parse_wave(wave, log)
+        text = self.deck(f"derating_thermometer trim, power-up at code {self.code}", vdd_v, 0, control)
+        output, log = self.run(name, text)
+        core = parse_core(output, "the end of the power-up", log)
+        times, vtemp, tap = parse_wave(wave, log)
+        if core["core_on"] != 1:
+            point = {"vtemp": vtemp[-1], "tap": tap[-1], **core}
+            raise core_fault(point, f"the end of the power-up at {temp_c:g} C and {vdd_v:g} V", log)
         index = settle_index(times, vtemp, log)
-        where = f"power-up, {times[index] * 1e6:.1f} us"
-        check_core(probe[index], vtemp[index], where, log)
         self.report(f"settled at {times[index] * 1e6:.1f} us to {vtemp[index]:.6f} V")
         self.readings[(self.code, temp_c, vdd_v)] = vtemp[index]
 
     def read(self, temp_c, vdd_v):
         key = (self.code, temp_c, vdd_v)
         if key not in self.readings:
-            self.sweep(f"read_code{self.code}", [temp_c], [vdd_v])
+            temps = sorted({*s.SWEEP_TEMPS_C, temp_c})
+            supplies = sorted({*s.SWEEP_SUPPLIES_V, vdd_v})
+            self.sweep(f"sweep_code{self.code}", temps, supplies)
         return self.readings[key]
 
     def read_grid(self, temps_c, supplies_v):
-        self.sweep(f"sweep_code{self.code}", temps_c, supplies_v)
-        return {(temp, vdd): self.readings[(self.code, temp, vdd)] for vdd in supplies_v for temp in temps_c}
+        points = [(temp, vdd) for vdd in supplies_v for temp in temps_c]
+        if any((self.code, temp, vdd) not in self.sweeps for temp, vdd in points):
+            self.sweep(f"sweep_code{self.code}", temps_c, supplies_v)
+        return {(temp, vdd): self.sweeps[(self.code, temp, vdd)] for temp, vdd in points}
 
     def sweep(self, name, temps_c, supplies_v):
-        """Operating points over temperature at each supply, in one run at the present code."""
+        """A DC temperature sweep at each supply, in one run at the present code."""
         control = []
         for vdd in supplies_v:
             control += [f"alter {source} dc={vdd:g}" for source in self.supplied_sources()]
             control += [
-                "foreach tc " + " ".join(f"{temp:g}" for temp in temps_c),
-                "  option temp=$tc",
-                "  op",
-                f"  let i_ptat_ok = {s.CORE_PROBE}",
-                f'  echo "trim_point $tc {vdd:g} $curplot"',
-                "  print v(vtemp) i_ptat_ok",
-                "end",
+                f"dc temp {s.SWEEP_START_C:g} {s.SWEEP_STOP_C:g} {s.SWEEP_STEP_C:g}",
+                f".include {self.root / 'benches' / 'core_check.spice'}",
+                "let startup = v(xdut.xcore.xstartup.y)",
+                f"wrdata {sweep_file(name, vdd)} v(vtemp) v(xdut.tap) core_vr1 core_gain startup core_on",
             ]
-        text = self.deck(f"derating_thermometer trim, sweep at code {self.code}", supplies_v[0], control, nodeset_lines())
+        for vdd in supplies_v:
+            (self.workdir / sweep_file(name, vdd)).unlink(missing_ok=True)
+        text = self.deck(f"derating_thermometer trim, sweep at code {self.code}", supplies_v[0], 1, control)
         output, log = self.run(name, text)
-        points = [(temp, vdd) for vdd in supplies_v for temp in temps_c]
-        check_temperatures(output, [temp for temp, _ in points], log)
-        for (temp, vdd), volts in parse_points(output, points, log).items():
-            self.readings[(self.code, temp, vdd)] = volts
+        for vdd in supplies_v:
+            for temp, volts in parse_sweep(self.workdir / sweep_file(name, vdd), vdd, temps_c, log).items():
+                self.sweeps[(self.code, temp, vdd)] = volts
+                self.readings.setdefault((self.code, temp, vdd), volts)
 
     def supplied_sources(self):
         """The fixture sources that sit at the supply: vsup, en, and the trim bits that are high."""
         return ["vsup", "ven"] + [f"vtrim{name[3:]}" for name, value in code_bits(self.code).items() if value]
 
 
+def sweep_file(name, vdd):
+    return f"{name}_{vdd:g}v.txt"
+
+
 def control_block(commands):
     return [".control", "set num_threads=1", "set numdgt=10", *commands, ".endc"]
-
-
-def nodeset_lines():
-    return [f".nodeset v({node})={volts:g}" for node, volts in s.NODESET.items()]

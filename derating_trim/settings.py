@@ -35,10 +35,7 @@ POWER_UP_STEP_S = 0.2e-6
 POWER_UP_STOP_S = 200e-6
 SETTLE_WINDOW_S = 20e-6
 
-# Core-on check
-CORE_PROBE = "v(xdut.xcore.va)"
-CORE_PROBE_RANGE_V = (0.4, 1.0)
-VTEMP_RANGE_V = (1.0, 2.2)
-
-# Initial guesses for operating points, as {"xdut.xcore.pg": volts}
-NODESET = {}
+# Temperature sweep, in steps that land on every grid point
+SWEEP_STEP_C = 1.0
+SWEEP_START_C = -40.0
+SWEEP_STOP_C = 125.0

@@ -10,20 +10,32 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from derating_trim import settings as s  # noqa: E402
-from derating_trim.ngspice import (CoreOffError, SpiceChip, SpiceError, check_log, check_temperatures,  # noqa: E402
-                                   code_bits, parse_points, parse_wave, settle_index)
+from derating_trim.ngspice import (CoreOffError, SpiceChip, SpiceError, check_log, code_bits,  # noqa: E402
+                                   parse_core, parse_sweep, parse_wave, settle_index)
 from derating_trim.procedure import NotSettledError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS = (-40.0, 27.0, 125.0)
 SUPPLIES = (3.0, 3.6)
-POINTS = [(temp, vdd) for vdd in SUPPLIES for temp in TEMPS]
-LOG = CASES / "tiny_sweep.log"
+LOG = CASES / "tiny_sweep.spice"
+SWEEP = CASES / "tiny_sweep_3v.txt"
+CORE_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+core_vr1 = 5.3710000000e-02
+core_gain = 2.7931000000e+01
+core_on = 1.0000000000e+00
+startup = 1.2000000000e-06
+"""
 
 
-def sweep_log():
-    return LOG.read_text()
+def edited_sweep(tmp_path, row, column, value):
+    lines = SWEEP.read_text().splitlines()
+    words = lines[row].split()
+    words[column] = value
+    lines[row] = " ".join(words)
+    path = tmp_path / "edited.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def chip_with(tmp_path, command):
@@ -31,92 +43,85 @@ def chip_with(tmp_path, command):
                      report=print)
 
 
-# Operating-point logs
-
-def test_sweep_log_gives_every_point():
-    found = parse_points(sweep_log(), POINTS, LOG)
-    check_temperatures(sweep_log(), [temp for temp, _ in POINTS], LOG)
-    check_log(sweep_log(), LOG)
-
-    assert found[(27.0, 3.0)] == pytest.approx(1.5, abs=1e-9)
-    assert found[(125.0, 3.6)] == pytest.approx(1.9955654102, abs=1e-9)
-    assert found[(-40.0, 3.0)] < found[(27.0, 3.0)] < found[(125.0, 3.0)]
-
-
-def test_missing_point_fails():
-    text = sweep_log()
-    start = text.index("trim_point 125 3.6")
-    text = text[:start] + text[text.index("Note: Simulation executed"):]
-    with pytest.raises(SpiceError, match=r"5 of 6 points .*125 C 3.6 V.*tiny_sweep.log"):
-        parse_points(text, POINTS, LOG)
+def fake_ngspice(tmp_path):
+    """A stand-in for ngspice that writes a recorded sweep under each name that the deck asks for."""
+    script = tmp_path / "fake_ngspice.py"
+    script.write_text(
+        "import re, shutil, sys\n"
+        f"cases = {str(CASES)!r}\n"
+        "deck = open(sys.argv[3]).read()\n"
+        "for name in re.findall(r'^wrdata (\\S+)', deck, re.M):\n"
+        "    shutil.copy(cases + ('/tiny_sweep_3.6v.txt' if name.endswith('3.6v.txt') else '/tiny_sweep_3v.txt'), name)\n"
+        "open(sys.argv[2], 'w').write('Note: Simulation executed from .control section\\n')\n")
+    return (sys.executable, str(script))
 
 
-def test_log_cut_inside_a_block_fails():
-    text = sweep_log()
-    text = text[:text.index("i_ptat_ok = 8.3720930233e-01\nDoing analysis at TEMP = 27")]
-    with pytest.raises(SpiceError, match="tiny_sweep.log"):
-        parse_points(text, POINTS, LOG)
+# Temperature sweeps
+
+def test_sweep_gives_every_grid_point():
+    found = parse_sweep(SWEEP, 3.0, TEMPS, LOG)
+
+    assert found[27.0] == pytest.approx(1.5265210668, abs=1e-9)
+    assert found[-40.0] < found[27.0] < found[125.0]
+
+
+def test_missing_temperature_fails():
+    with pytest.raises(SpiceError, match=r"0 points at 130 C.*tiny_sweep.spice"):
+        parse_sweep(SWEEP, 3.0, (27.0, 130.0), LOG)
+
+
+def test_sweep_cut_inside_a_row_fails(tmp_path):
+    cut = tmp_path / "cut.txt"
+    lines = SWEEP.read_text().splitlines()
+    cut.write_text("\n".join(lines[:80] + [lines[80][:40]]) + "\n")
+    with pytest.raises(SpiceError, match="line 81 has 3 columns, not 12"):
+        parse_sweep(cut, 3.0, TEMPS, LOG)
 
 
 @pytest.mark.parametrize("garbled", ["1.50000x0e+00", "nan", "-", "1.5e+00,0.0e+00"])
-def test_garbled_value_fails(garbled):
-    text = sweep_log().replace("v(vtemp) = 1.5000000000e+00", f"v(vtemp) = {garbled}", 1)
-    with pytest.raises(SpiceError, match=r"not a finite number.*tiny_sweep.log"):
-        parse_points(text, POINTS, LOG)
+def test_garbled_value_fails(tmp_path, garbled):
+    with pytest.raises(SpiceError, match=r"not a finite number.*tiny_sweep.spice"):
+        parse_sweep(edited_sweep(tmp_path, 67, 1, garbled), 3.0, TEMPS, LOG)
 
 
-def test_wrong_vector_after_marker_fails():
-    text = sweep_log().replace("v(vtemp) = 1.5000000000e+00", "v(vout) = 1.5000000000e+00", 1)
-    with pytest.raises(SpiceError, match="expected v\\(vtemp\\)"):
-        parse_points(text, POINTS, LOG)
-
-
-def test_repeated_plot_fails():
-    text = sweep_log().replace("trim_point 125 3.6 op6", "trim_point 125 3.6 op5")
-    with pytest.raises(SpiceError, match="made no new plot"):
-        parse_points(text, POINTS, LOG)
+def test_mixed_scales_fail(tmp_path):
+    with pytest.raises(SpiceError, match="two different scale values"):
+        parse_sweep(edited_sweep(tmp_path, 10, 6, "3.0e+01"), 3.0, TEMPS, LOG)
 
 
 def test_error_lines_fail():
-    log = CASES / "tiny_sweep_error.log"
-    with pytest.raises(SpiceError, match=r"RHS \"v\(prob\)\" invalid.*tiny_sweep_error.log"):
-        check_log(log.read_text(), log)
+    text = "Warning from checkvalid: vector prob is not available\nError: RHS \"v(prob)\" invalid\n"
+    with pytest.raises(SpiceError, match=r"RHS \"v\(prob\)\" invalid.*tiny_sweep.spice"):
+        check_log(text, LOG)
 
 
-def test_temperature_that_did_not_take_fails():
-    text = sweep_log().replace("TEMP = 125.000000", "TEMP = 27.000000", 1)
-    with pytest.raises(SpiceError, match="not at the requested temperatures"):
-        check_temperatures(text, [temp for temp, _ in POINTS], LOG)
+def test_core_off_anywhere_in_the_sweep_fails(tmp_path):
+    # Turn the core off at 100 C, which is not a grid temperature
+    with pytest.raises(CoreOffError, match=r"core is off at 100 C and 3 V: dVBE across R1 57\.\d\d mV"):
+        parse_sweep(edited_sweep(tmp_path, 140, 11, "0.0000000000e+00"), 3.0, TEMPS, LOG)
 
 
-def test_core_off_fails():
-    text = sweep_log().replace("i_ptat_ok = 6.9767441860e-01", "i_ptat_ok = 1.2000000000e-02", 1)
-    with pytest.raises(CoreOffError, match="core is off at -40 C and 3 V"):
-        parse_points(text, POINTS, LOG)
-
-
-def test_dead_vtemp_fails():
-    text = sweep_log().replace("v(vtemp) = 1.5000000000e+00", "v(vtemp) = 3.1000000000e-03", 1)
-    with pytest.raises(CoreOffError, match="vtemp is 0.0031 V"):
-        parse_points(text, POINTS, LOG)
+def test_sweep_at_the_second_supply():
+    found = parse_sweep(CASES / "tiny_sweep_3.6v.txt", 3.6, TEMPS, LOG)
+    assert found[125.0] == pytest.approx(1.2 * 1.6891287457, rel=1e-6)
 
 
 # Power-up waveforms
 
 def test_power_up_settles():
-    times, vtemp, probe = parse_wave(CASES / "power_up_settles.txt", LOG)
+    times, vtemp, tap = parse_wave(CASES / "power_up_settles.txt", LOG)
     index = settle_index(times, vtemp, LOG)
 
     window = [volts for time, volts in zip(times, vtemp) if times[index] - s.SETTLE_WINDOW_S <= time <= times[index]]
     assert max(window) - min(window) < s.SETTLE_TOLERANCE_V
     assert 40e-6 < times[index] < 100e-6
     assert vtemp[index] == pytest.approx(1.5, abs=s.SETTLE_TOLERANCE_V)
-    assert probe[index] == pytest.approx(0.75)
+    assert tap[index] == pytest.approx(0.75)
 
 
 def test_power_up_that_never_settles_fails():
     times, vtemp, _ = parse_wave(CASES / "power_up_drifts.txt", LOG)
-    with pytest.raises(NotSettledError, match=r"never moved less than 0.05 mV over 20 us.*tiny_sweep.log"):
+    with pytest.raises(NotSettledError, match=r"never moved less than 0.05 mV over 20 us.*tiny_sweep.spice"):
         settle_index(times, vtemp, LOG)
 
 
@@ -129,8 +134,18 @@ def test_garbled_wave_fails(tmp_path):
 
 
 def test_missing_wave_fails(tmp_path):
-    with pytest.raises(SpiceError, match="wrote no waveform"):
+    with pytest.raises(SpiceError, match="wrote no data file"):
         parse_wave(tmp_path / "absent.txt", LOG)
+
+
+def test_core_values_after_power_up():
+    core = parse_core(CORE_LOG, "the end of the power-up", LOG)
+    assert core["core_on"] == 1 and core["core_vr1"] == pytest.approx(0.05371)
+
+
+def test_missing_core_values_fail():
+    with pytest.raises(SpiceError, match="no core_on, startup for the end"):
+        parse_core(CORE_LOG.replace("core_on", "core_off").replace("startup", "y"), "the end of the power-up", LOG)
 
 
 # Runs and decks
@@ -153,20 +168,40 @@ def test_run_without_log_fails(tmp_path):
         chip.read(27.0, 3.3)
 
 
-def test_chip_reads_a_sweep_log(tmp_path):
-    # Stand in for ngspice with a copy of the recorded log, which lands on the -o path
-    command = (sys.executable, "-c", f"import shutil, sys; shutil.copy({str(LOG)!r}, sys.argv[2])")
-    chip = chip_with(tmp_path, command)
+def test_chip_reads_a_sweep(tmp_path):
+    chip = chip_with(tmp_path, fake_ngspice(tmp_path))
     chip.set_code(41)
     found = chip.read_grid(TEMPS, SUPPLIES)
 
-    assert found[(27.0, 3.0)] == pytest.approx(1.5, abs=1e-9)
+    assert found[(27.0, 3.0)] == pytest.approx(1.5265210668, abs=1e-9)
     deck = (tmp_path / "run" / "sweep_code41.spice").read_text()
     assert deck.startswith("* derating_thermometer trim")
     assert ".include " + str(ROOT / "benches" / "trim_fixture.spice") in deck
-    assert "bit5=1 bit4=0 bit3=1 bit2=0 bit1=0 bit0=1" in deck
+    assert ".include " + str(ROOT / "benches" / "core_check.spice") in deck
+    assert "bit5=1 bit4=0 bit3=1 bit2=0 bit1=0 bit0=1 en_level=1" in deck
     assert "alter vtrim3 dc=3.6" in deck and "alter vtrim4" not in deck
-    assert chip.read(125.0, 3.6) == found[(125.0, 3.6)] and chip.runs == 1
+    assert deck.count("dc temp -40 125 1") == 2
+    assert chip.read_grid(TEMPS, SUPPLIES) == found and chip.runs == 1
+
+
+def test_read_at_a_new_code_sweeps_the_grid_once(tmp_path):
+    chip = chip_with(tmp_path, fake_ngspice(tmp_path))
+    chip.set_code(16)
+    chip.read(27.0, 3.0)
+    chip.read(125.0, 3.6)
+
+    assert chip.runs == 1
+    deck = (tmp_path / "run" / "sweep_code16.spice").read_text()
+    assert all(f"alter vsup dc={vdd:g}" in deck for vdd in s.SWEEP_SUPPLIES_V)
+
+
+def test_power_up_reading_wins_over_the_sweep(tmp_path):
+    chip = chip_with(tmp_path, fake_ngspice(tmp_path))
+    chip.readings[(32, 27.0, 3.0)] = 1.5
+    chip.read_grid(TEMPS, SUPPLIES)
+
+    assert chip.read(27.0, 3.0) == 1.5
+    assert chip.sweeps[(32, 27.0, 3.0)] == pytest.approx(1.5265210668, abs=1e-9)
 
 
 # Real ngspice on tiny decks
@@ -174,12 +209,12 @@ def test_chip_reads_a_sweep_log(tmp_path):
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_parsers_against_ngspice(tmp_path):
     chip = chip_with(tmp_path, ("ngspice", "-b"))
+    deck = (CASES / "tiny_sweep.spice").read_text().replace("../../benches/", str(ROOT / "benches") + "/")
 
-    output, log = chip.run("tiny_sweep", (CASES / "tiny_sweep.spice").read_text())
-    check_temperatures(output, [temp for temp, _ in POINTS], log)
-    found = parse_points(output, POINTS, log)
-    assert found[(27.0, 3.0)] == pytest.approx(1.5, abs=1e-9)
-    assert found[(125.0, 3.0)] == pytest.approx(3.0 / (2 - 2e-3 * 98), rel=1e-9)
+    output, log = chip.run("tiny_sweep", deck)
+    found = parse_sweep(tmp_path / "run" / "tiny_sweep_3v.txt", 3.0, TEMPS, log)
+    assert found[27.0] == pytest.approx(3.0 * 1036 / 2036, rel=1e-6)
+    assert found[125.0] == pytest.approx(parse_sweep(SWEEP, 3.0, TEMPS, LOG)[125.0], rel=1e-9)
 
     chip.run("tiny_power_up", (CASES / "tiny_power_up.spice").read_text())
     times, vtemp, _ = parse_wave(tmp_path / "run" / "power_up_settles.txt", log)

@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {PTAT npn array} 0 -260 0 0 0.5 0.5 {}
+T {The 16 dummies of the 5 x 5 array are drawn with every pin on vss and are left out here,
+because LVS drops shorted dummies and their floating internal nodes stop the operating point.} 0 -220 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -200 0 0 {name=p0 lab=va}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=vq2}
 C {iopin.sym} -200 -160 0 0 {name=p2 lab=vss}
@@ -56,85 +58,3 @@ C {lab_pin.sym} 620 130 0 1 {name=p35 lab=vq2}
 C {lab_pin.sym} 580 160 0 0 {name=p36 lab=vq2}
 C {lab_pin.sym} 620 190 0 1 {name=p37 lab=vss}
 C {lab_pin.sym} 620 160 0 1 {name=p38 lab=vss}
-T {Dummies} 0 380 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 0 440 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 410 0 1 {name=p39 lab=vss}
-C {lab_pin.sym} -20 440 0 0 {name=p40 lab=vss}
-C {lab_pin.sym} 20 470 0 1 {name=p41 lab=vss}
-C {lab_pin.sym} 20 440 0 1 {name=p42 lab=vss}
-T {dummy, outer ring} -20 480 0 0 0.18 0.18 {}
-C {sg13g2_pr/npn13G2.sym} 300 440 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 410 0 1 {name=p43 lab=vss}
-C {lab_pin.sym} 280 440 0 0 {name=p44 lab=vss}
-C {lab_pin.sym} 320 470 0 1 {name=p45 lab=vss}
-C {lab_pin.sym} 320 440 0 1 {name=p46 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 600 440 0 0 {name=QD3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 410 0 1 {name=p47 lab=vss}
-C {lab_pin.sym} 580 440 0 0 {name=p48 lab=vss}
-C {lab_pin.sym} 620 470 0 1 {name=p49 lab=vss}
-C {lab_pin.sym} 620 440 0 1 {name=p50 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 440 0 0 {name=QD4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 410 0 1 {name=p51 lab=vss}
-C {lab_pin.sym} 880 440 0 0 {name=p52 lab=vss}
-C {lab_pin.sym} 920 470 0 1 {name=p53 lab=vss}
-C {lab_pin.sym} 920 440 0 1 {name=p54 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 440 0 0 {name=QD5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 410 0 1 {name=p55 lab=vss}
-C {lab_pin.sym} 1180 440 0 0 {name=p56 lab=vss}
-C {lab_pin.sym} 1220 470 0 1 {name=p57 lab=vss}
-C {lab_pin.sym} 1220 440 0 1 {name=p58 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 440 0 0 {name=QD6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 410 0 1 {name=p59 lab=vss}
-C {lab_pin.sym} 1480 440 0 0 {name=p60 lab=vss}
-C {lab_pin.sym} 1520 470 0 1 {name=p61 lab=vss}
-C {lab_pin.sym} 1520 440 0 1 {name=p62 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QD7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 570 0 1 {name=p63 lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=p64 lab=vss}
-C {lab_pin.sym} 20 630 0 1 {name=p65 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=p66 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 600 0 0 {name=QD8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 570 0 1 {name=p67 lab=vss}
-C {lab_pin.sym} 280 600 0 0 {name=p68 lab=vss}
-C {lab_pin.sym} 320 630 0 1 {name=p69 lab=vss}
-C {lab_pin.sym} 320 600 0 1 {name=p70 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=QD9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 570 0 1 {name=p71 lab=vss}
-C {lab_pin.sym} 580 600 0 0 {name=p72 lab=vss}
-C {lab_pin.sym} 620 630 0 1 {name=p73 lab=vss}
-C {lab_pin.sym} 620 600 0 1 {name=p74 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 600 0 0 {name=QD10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 570 0 1 {name=p75 lab=vss}
-C {lab_pin.sym} 880 600 0 0 {name=p76 lab=vss}
-C {lab_pin.sym} 920 630 0 1 {name=p77 lab=vss}
-C {lab_pin.sym} 920 600 0 1 {name=p78 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 600 0 0 {name=QD11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 570 0 1 {name=p79 lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=p80 lab=vss}
-C {lab_pin.sym} 1220 630 0 1 {name=p81 lab=vss}
-C {lab_pin.sym} 1220 600 0 1 {name=p82 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 600 0 0 {name=QD12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 570 0 1 {name=p83 lab=vss}
-C {lab_pin.sym} 1480 600 0 0 {name=p84 lab=vss}
-C {lab_pin.sym} 1520 630 0 1 {name=p85 lab=vss}
-C {lab_pin.sym} 1520 600 0 1 {name=p86 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 760 0 0 {name=QD13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 730 0 1 {name=p87 lab=vss}
-C {lab_pin.sym} -20 760 0 0 {name=p88 lab=vss}
-C {lab_pin.sym} 20 790 0 1 {name=p89 lab=vss}
-C {lab_pin.sym} 20 760 0 1 {name=p90 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 760 0 0 {name=QD14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 730 0 1 {name=p91 lab=vss}
-C {lab_pin.sym} 280 760 0 0 {name=p92 lab=vss}
-C {lab_pin.sym} 320 790 0 1 {name=p93 lab=vss}
-C {lab_pin.sym} 320 760 0 1 {name=p94 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 600 760 0 0 {name=QD15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 730 0 1 {name=p95 lab=vss}
-C {lab_pin.sym} 580 760 0 0 {name=p96 lab=vss}
-C {lab_pin.sym} 620 790 0 1 {name=p97 lab=vss}
-C {lab_pin.sym} 620 760 0 1 {name=p98 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 760 0 0 {name=QD16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 730 0 1 {name=p99 lab=vss}
-C {lab_pin.sym} 880 760 0 0 {name=p100 lab=vss}
-C {lab_pin.sym} 920 790 0 1 {name=p101 lab=vss}
-C {lab_pin.sym} 920 760 0 1 {name=p102 lab=vss}

@@ -12,9 +12,9 @@ rprobe_bottom probe 0 1k
 set num_threads=1
 set numdgt=10
 tran 1u 150u
-let i_ptat_ok = v(probe)
-linearize v(fast) v(slow) i_ptat_ok
-wrdata power_up_settles.txt v(fast) i_ptat_ok
-wrdata power_up_drifts.txt v(slow) i_ptat_ok
+let tap = v(probe)
+linearize v(fast) v(slow) tap
+wrdata power_up_settles.txt v(fast) tap
+wrdata power_up_drifts.txt v(slow) tap
 .endc
 .end

@@ -1,29 +1,40 @@
-* Tiny operating-point sweep in the trim bench format
+* Tiny temperature sweep in the trim bench format
 
-vsup sup 0 dc 3
-rtop sup vtemp 1k tc1=-2e-3
-rbottom vtemp 0 1k
-rprobe_top sup probe 3.3k
-rprobe_bottom probe 0 1k
+.subckt startup vdd
+rtop vdd y 100k
+rbottom y 0 1k
+.ends startup
+
+.subckt core vdd
+xstartup vdd startup
+.ends core
+
+.subckt sensor vdd vtemp
+xcore vdd core
+rtop vdd vb 1k tc1=-2e-3
+rmid vb vq2 36
+rbottom vq2 0 1k
+etap tap 0 vb 0 1
+rout tap vtemp 1
+rload vtemp 0 1meg
+.ends sensor
+
+vsup vdd 0 dc 3
+xdut vdd vtemp sensor
+.save v(vtemp) v(xdut.tap) v(xdut.vb) v(xdut.vq2) v(xdut.xcore.xstartup.y)
 
 .control
 set num_threads=1
 set numdgt=10
 alter vsup dc=3
-foreach tc -40 27 125
-  option temp=$tc
-  op
-  let i_ptat_ok = v(probe)
-  echo "trim_point $tc 3 $curplot"
-  print v(vtemp) i_ptat_ok
-end
+dc temp -40 125 1
+.include ../../benches/core_check.spice
+let startup = v(xdut.xcore.xstartup.y)
+wrdata tiny_sweep_3v.txt v(vtemp) v(xdut.tap) core_vr1 core_gain startup core_on
 alter vsup dc=3.6
-foreach tc -40 27 125
-  option temp=$tc
-  op
-  let i_ptat_ok = v(probe)
-  echo "trim_point $tc 3.6 $curplot"
-  print v(vtemp) i_ptat_ok
-end
+dc temp -40 125 1
+.include ../../benches/core_check.spice
+let startup = v(xdut.xcore.xstartup.y)
+wrdata tiny_sweep_3.6v.txt v(vtemp) v(xdut.tap) core_vr1 core_gain startup core_on
 .endc
 .end

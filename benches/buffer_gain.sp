@@ -1,0 +1,29 @@
+* Output buffer open-loop gain at an input level vin
+xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp vinp dt_buffer_open
+.include loop_probes.spice
+.include macro_fixture.spice
+.include code_mid.spice
+ven en_src 0 dc {vdd}
+vpd pd_src 0 dc 0
+.param vac=1 iac=0
+.param vin=1.5
+
+* Drive the buffer input through about the mux's on-resistance
+vvin vin_src 0 dc {vin}
+rvin vin_src vinp 100k
+
+.control
+op
+.include core_check.spice
+let core_on = core_on & (abs(v(vtemp) - v(vinp)) lt 5m)
+ac dec 10 1 1meg
+let gain = v(vtemp) / (v(vinp) - v(xdut.vinn))
+let gain_db_curve = db(gain)
+meas ac gain_db find gain_db_curve at=1
+if op1.core_on
+  print gain_db
+else
+  echo "core is off; no figure"
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+* Output buffer phase margin with the ADC load, loop cut at vinn
+xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp dt_buffer_probe
+.include loop_probes.spice
+.include macro_fixture.spice
+.include code_mid.spice
+ven en_src 0 dc {vdd}
+vpd pd_src 0 dc 0
+.param vac=1 iac=0
+
+.control
+op
+.include core_check.spice
+let core_on = core_on & (abs(v(vtemp) - v(xdut.tap)) lt 5m)
+
+* run the voltage and the current injection
+ac dec 20 1m 100meg
+let v1 = v(vtemp)
+let i1 = i(v.xdut.vprobe)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 1m 100meg
+let v2 = v(vtemp)
+let i2 = i(v.xdut.vprobe)
+.include tian_loop.spice
+if op1.core_on
+  print loop_dc_db crossover_hz pm_deg
+else
+  echo "core is off; no figure"
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* Core loop phase margin, loop cut at pg
+xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp dt_core_probe
+.include loop_probes.spice
+.include macro_fixture.spice
+.include code_mid.spice
+ven en_src 0 dc {vdd}
+vpd pd_src 0 dc 0
+.param vac=1 iac=0
+
+.control
+op
+.include core_check.spice
+let core_on = core_on & (abs(v(vtemp) - v(xdut.tap)) lt 5m)
+
+* run the voltage and the current injection
+ac dec 20 1m 100meg
+let v1 = v(xdut.xcore.pga)
+let i1 = i(v.xdut.xcore.vprobe)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 1m 100meg
+let v2 = v(xdut.xcore.pga)
+let i2 = i(v.xdut.xcore.vprobe)
+
+.include tian_loop.spice
+if op1.core_on
+  print loop_dc_db crossover_hz pm_deg
+else
+  echo "core is off; no figure"
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* Trim range, step and monotonicity over all 64 codes
+xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp derating_thermometer
+.include macro_fixture.spice
+ven en_src 0 dc {vdd}
+vpd pd_src 0 dc 0
+
+* Decode the trim bits from a swept code
+vcode code 0 dc 32
+btrim5 trim5_src 0 v = {vdd} * (floor(v(code) / 32 + 0.01) - 2 * floor(v(code) / 64 + 0.01))
+btrim4 trim4_src 0 v = {vdd} * (floor(v(code) / 16 + 0.01) - 2 * floor(v(code) / 32 + 0.01))
+btrim3 trim3_src 0 v = {vdd} * (floor(v(code) / 8 + 0.01) - 2 * floor(v(code) / 16 + 0.01))
+btrim2 trim2_src 0 v = {vdd} * (floor(v(code) / 4 + 0.01) - 2 * floor(v(code) / 8 + 0.01))
+btrim1 trim1_src 0 v = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 4 + 0.01))
+btrim0 trim0_src 0 v = {vdd} * (floor(v(code) + 0.01) - 2 * floor(v(code) / 2 + 0.01))
+
+.control
+op
+.include core_check.spice
+let core_on = core_on & (abs(v(vtemp) - v(xdut.tap)) lt 5m)
+dc vcode 0 63 1
+let gain = v(vtemp) / v(vtemp)[32]
+let low_pct = (gain[0] - 1) * 100
+let high_pct = (gain[63] - 1) * 100
+let steps = (gain[1,63] - gain[0,62]) * 100
+let step_max_pct = vecmax(steps)
+let step_min_pct = vecmin(steps)
+if core_on
+  print low_pct high_pct step_max_pct step_min_pct
+else
+  echo "core is off; no figure"
+end
+.endc
+.end

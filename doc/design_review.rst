@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1. Status says what the project shows today, from schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and status
+   * - DR1
+     - The npn13G2 emission coefficient rises with temperature, so dVBE/T runs from 181.6 to 186.6 uV/K over -40 to 125 C. Left alone this is +6.5 C at 125 C after a 27 C trim.
+     - high
+     - The string is built from short rppd units with about 17% head resistance and R1 from long units with about 2.4%, so R_tap/R1 falls with temperature. The sizes were set by simulating the pair and the real units at the typical corner (0.09 C worst residual after trim).
+     - Row npn_dvbe_per_k prints dVBE/T at each corner's temperature. function_typical and function_corners on the trim bench.
+   * - DR2
+     - A threshold mismatch in the mirror makes a current error that scales with gm/I and does not trim out, about 1.2 C per mV at IC 5.
+     - high
+     - MP1 to MP3 run at IC 35, each 4 x 30u/10u in series (1200 um2, 0.18 mV sigma between two branches), with a composite upper device.
+     - error_after_trim with 20 samples and the project row error_hot_3sigma.
+   * - DR3
+     - A 900 um2 pair and a 200 um2 NMOS load give more than the 0.15 mV offset sigma that the error budget allows.
+     - high
+     - Pair of 2 x 200u/10u a side (4000 um2). The load is 2 x 80u/10u a side (1600 um2), held at IC 1 for headroom, so it still contributes about 0.25 mV.
+     - Row error_amp_offset_sigma (20 samples). Open: 0.27 mV against 0.15 mV, listed in signoff/pending.
+   * - DR4
+     - Two transistors cannot decode both en and pd. en low with pd low left the clamps undriven, and en high with pd high left the core on.
+     - high
+     - Two static inverters make en_b and pd_b, and every clamp is doubled, one device from each pin. The start-up leak is gated by both pins.
+     - powerdown in both off states with vtemp below 10 mV, and startup through every en and pd order and a short en pulse.
+   * - DR5
+     - Upper devices at IC 0.001 on pg or a Miller node are millimetres wide and take the core loop to about 31 degrees.
+     - medium
+     - Every upper device on pg or a Miller node is at IC 0.01 or more (MN6U at 0.04, mirror uppers at 0.9).
+     - core_loop_phase_margin and wake_up at every corner.
+   * - DR6
+     - At 125 C the PMOS input pair sees a 0.55 V common mode and its composite stack can leave saturation.
+     - medium
+     - Pair well at vdd, lower device at IC 0.8, upper at 0.017, NMOS load at IC 1.
+     - error_amp_gain at fast_hot, which runs at the common mode of its corner.
+   * - DR7
+     - pg follows vdd, so the error amplifier's gain sets the supply rejection.
+     - medium
+     - Two-stage amplifier with composite stages, 112 dB open-loop gain at typical.
+     - supply_shift at every corner.
+   * - DR8
+     - 20 samples at fixed seeds reach only about 2.1 sigma.
+     - medium
+     - The project adds error_hot_3sigma, the signed error at 125 C and 3.3 V as 3 sigma about the mean of the same samples.
+     - error_hot_3sigma. The 300-sample run is not built yet and is listed.
+   * - DR9
+     - A fault aimed at a sampled row reruns 60 trim runs.
+     - medium
+     - The planted fault aims at supply_current, which has no samples.
+     - The README records the time of one trim run and of the CI run.
+   * - DR10
+     - The wake budget had no line for the pg capacitance, the string RC or the bias bootstrap.
+     - medium
+     - Start-up pull of well over 20 uA, crossover near 80 kHz.
+     - wake_up and startup_ramp at every corner.
+   * - DR11
+     - A read at the 1.25 mV wake criterion can be one code off, and a clamped code has no defined action.
+     - medium
+     - The trim reads after vtemp has settled to 0.05 mV, steps the code once on a miss, and flags a sample as unverified or saturated.
+     - Unit tests of the trim procedure, and the trim bench.
+   * - DR12
+     - A failed operating point silently becomes a short transient, so a figure could come from a dead core.
+     - medium
+     - Every bench checks that the core is on (dVBE across R1, start-up pull off, tap at its gain) before it prints, and decks carry a full nodeset.
+     - The planted fault with swapped error-amplifier inputs, aimed at supply_current.
+   * - DR13
+     - R1 for 5 mV/K is 29.19 units, not 28.7.
+     - low
+     - R1 is 29.37 string units, from the compensation.
+     - trim_range and error_before_trim.
+   * - DR14
+     - The string top does not depend on the code, so MP3 has 0.85 V and the buffer sees up to 2.15 V.
+     - low
+     - Mirror stack checked at the string top. Buffer input range 1.11 to 2.15 V.
+     - buffer_gain at vin = 2.07 V. The crossing run at ff, 125 C and 3.0 V is not built yet and is listed.
+   * - R1
+     - The head share of the rppd units carries the whole curvature correction, and head resistance does not follow the res corners. A lot-to-lot head shift moves the correction and no run varies it.
+     - high
+     - Measured by overriding rzspec on every rppd instance: -0.054 C per +1% of head resistance at 125 C, so +0.47 C at 90% and -0.61 C at 110% of nominal heads, and up to 1.2 C when stacked with the res corners. No fix yet.
+     - Open, listed in signoff/pending: the trim bench does not vary head resistance and the budget has no line for it.

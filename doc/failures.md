@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures are schematic simulations unless stated.
+
+## Circuits
+
+**Start-up released into a nanoamp state.** The first start-up let a replica of the mirror current charge its sense node with no pull-down of its own. Any replica current, even nanoamps, turned the pull off, and the core sat for tens of microseconds with the mirror at a few nanoamps while the starved error amplifier drifted. The fix compares the replica, mirrored four times, against a leak reference of eight 10 um long PMOS in series (about 0.3 uA), so the pull holds until the core carries about an eighth of its current.
+
+**Core loop phase margin 53 degrees at fast_hot.** With a 4.4 pF Miller capacitor and a 9.1 kohm nulling resistor the loop crossed at 99 kHz. The 4000 um2 input pair puts its gate capacitance on vb behind R1 and the npn, a pole near 400 kHz. The Miller capacitor is now 5.8 pF and the nulling resistor 40 kohm, which places a zero near 700 kHz. A scratch run of core_loop at fast_hot gave 67 degrees with these values.
+
+**Buffer unstable with the ADC switch open.** A 76 kohm nulling resistor gave over 70 degrees of margin with the 2 pF load, but with the switch open the output device, the resistor and the stage-one capacitance acted as an active inductor and peaked near 30 MHz (gain margin -4 dB). The buffer now uses 23 kohm, 2.4 pF, a 24u/1u output device and a 2u/4u load.
+
+**Buffer systematic offset 1.86 mV at ss and 125 C.** The output-side upper device of the composite load went into triode, because the output device's VSG was far below the load's. The load is now at IC 18 and 0.19, with the output device sized to match its VSG.
+
+**Composite current sink gave 3.8 uA instead of 6 uA.** With its upper device at IC 0.3 the lower device had 49 mV across it. The buffer's sink is a plain 24-unit device.
+
+## Simulation
+
+**Operating points with self-heating HBTs.** The kit's npn13G2 has a thermal node. On the first Newton step of an operating point it received NaN, gmin stepping then failed, and the fallbacks took minutes. The configuration goes straight to source stepping (gminsteps=0), and every deck includes a nodeset of every net of the macro, made at its own corner by a power-up transient from rest (`make nodesets`). An operating point seeded from another corner's temperature or supply still falls back to a slow transient, so each corner has its own file.
+
+**Dummy npns stopped the operating point.** The 16 dummies of the array, with every pin on vss, carry no current and left internal nodes that made the matrix singular. They are left out of the schematic, because LVS drops shorted dummies, and stay in the drawn array.
+
+**Loop phase margin read against the phase at 1 Hz.** The error amplifier's dominant pole lies below 1 Hz, so the phase at 1 Hz was already -60 degrees and the margin read 117 degrees. The loop benches now sweep from 1 mHz.
+
+**Phase margin misread by a large loop-break inductor.** A 1e9 H inductor loaded the buffer's 5 Mohm output, and the low-frequency phase read -145 degrees. The loop benches inject at the cut with a series voltage and a shunt current (Tian's method), which keeps the real loads on both sides.
+
+**Comparisons in control blocks.** ngspice reads a bare `<` in a `let` as an input redirection. The decks use `lt` and `gt`.
+
+**Temperature sweep of the string.** With the default tolerance the 831-unit string showed a 300 ppm dip in a temperature sweep, worth 0.1 C. The characterisation decks use reltol 1e-6 and vntol 1e-9.
+
+**Slow loops of operating points.** Each operating point in a control loop keeps a plot of about 1100 vectors. Adding `destroy all` after each took 64 operating points from 45 s to 10.5 s.
+
+**Log order and digits.** ngspice buffers stdout, so notes on stderr landed mid-line in a redirected log, `echo $&vec` prints six digits, and a failed operating point in a loop leaves the previous plot in place. The trim runner uses `ngspice -b -o LOG`, prints with numdgt 10 and rejects a repeated plot name.
+
+**Trim sweep too slow.** A temperature sweep in 1 K steps from -40 C took over 13 minutes a code and started from an operating point far from its nodeset. The sweeps now start at 27 C and 3.3 V, where the nodeset was made, and step outwards on a coarse grid.
