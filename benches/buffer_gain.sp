@@ -2,6 +2,7 @@
 xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp vinp dt_buffer_open
 .include loop_probes.spice
 .include macro_fixture.spice
+vsup vsup_src 0 dc {vdd}
 .include code_mid.spice
 ven en_src 0 dc {vdd}
 vpd pd_src 0 dc 0
@@ -16,11 +17,12 @@ rvin vin_src vinp 100k
 op
 .include core_check.spice
 let core_on = core_on & (abs(v(vtemp) - v(vinp)) lt 5m)
+set core_state = "$&core_on"
 ac dec 10 1 1meg
 let gain = v(vtemp) / (v(vinp) - v(xdut.vinn))
 let gain_db_curve = db(gain)
 meas ac gain_db find gain_db_curve at=1
-if op1.core_on
+if $core_state
   print gain_db
 else
   echo "core is off; no figure"

@@ -2,6 +2,7 @@
 xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp dt_core_probe
 .include loop_probes.spice
 .include macro_fixture.spice
+vsup vsup_src 0 dc {vdd}
 .include code_mid.spice
 ven en_src 0 dc {vdd}
 vpd pd_src 0 dc 0
@@ -11,6 +12,7 @@ vpd pd_src 0 dc 0
 op
 .include core_check.spice
 let core_on = core_on & (abs(v(vtemp) - v(xdut.tap)) lt 5m)
+set core_state = "$&core_on"
 
 * run the voltage and the current injection
 ac dec 20 1m 100meg
@@ -24,7 +26,7 @@ let v2 = v(xdut.xcore.pga)
 let i2 = i(v.xdut.xcore.vprobe)
 
 .include tian_loop.spice
-if op1.core_on
+if $core_state
   print loop_dc_db crossover_hz pm_deg
 else
   echo "core is off; no figure"

@@ -2,6 +2,7 @@
 xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp dt_core_probe
 .include loop_probes.spice
 .include macro_fixture.spice
+vsup vsup_src 0 dc {vdd}
 .include code_mid.spice
 ven en_src 0 dc {vdd}
 vpd pd_src 0 dc 0
@@ -12,11 +13,12 @@ vpd pd_src 0 dc 0
 op
 .include core_check.spice
 let core_on = core_on & (abs(v(vtemp) - v(xdut.tap)) lt 5m)
+set core_state = "$&core_on"
 ac dec 10 1 1meg
 let gain = v(xdut.xcore.pga) / (v(xdut.vb) - v(xdut.va))
 let gain_db_curve = db(gain)
 meas ac gain_db find gain_db_curve at=1
-if op1.core_on
+if $core_state
   print gain_db
 else
   echo "core is off; no figure"

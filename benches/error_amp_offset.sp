@@ -1,6 +1,7 @@
 * Error amplifier input offset in the running core
 xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp derating_thermometer
 .include macro_fixture.spice
+vsup vsup_src 0 dc {vdd}
 .include code_mid.spice
 ven en_src 0 dc {vdd}
 vpd pd_src 0 dc 0

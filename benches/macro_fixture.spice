@@ -4,8 +4,7 @@
 .include ../cells/derating_thermometer.spice
 
 
-* Supply and ground
-vsup vsup_src 0 dc {vdd}
+* Supply resistance and ground, the supply source in each deck
 rsup vsup_src vdd 2
 vgnd vss 0 dc 0
 

@@ -1,6 +1,7 @@
 * Power-down current in both off states
 xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp derating_thermometer
 .include macro_fixture.spice
+vsup vsup_src 0 dc {vdd}
 .include code_mid.spice
 
 * en low with pd low up to 60 us, then en high with pd high

@@ -2,20 +2,27 @@
 xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp derating_thermometer
 .include macro_fixture.spice
 
-* Replace the fixture's fixed supply by a ramp from 0 in 10 us
-.param ramp=10u
-vramp vsup_ramp 0 dc 0 pwl(0 0 {ramp} {vdd})
-rsup_ramp vsup_ramp vsup_src 1m
+* Ramp the supply from 0 in 10 us
+vsup vsup_src 0 dc 0 pwl(0 0 10u {vdd})
 
 * en follows the supply until 120 us, then the sequence below
 * 120 us pd high, 170 us pd low, 230 us en low, 250 us pd high, 270 us en high (pd still high),
 * 290 us pd low, 350 us en low for 0.5 us
-ven en_src 0 dc 0 pwl(0 0 {ramp} {vdd} 230u {vdd} 230.1u 0 270u 0 270.1u {vdd} 350u {vdd} 350.1u 0 350.5u 0 350.6u {vdd})
+ven en_src 0 dc 0 pwl(0 0 10u {vdd} 230u {vdd} 230.1u 0 270u 0 270.1u {vdd} 350u {vdd} 350.1u 0 350.5u 0 350.6u {vdd})
 vpd pd_src 0 dc 0 pwl(0 0 120u 0 120.1u {vdd} 170u {vdd} 170.1u 0 250u 0 250.1u {vdd} 290u {vdd} 290.1u 0)
 .include code_mid.spice
 
+* corner supply, read by the control block
+vcorner corner_supply 0 dc {vdd}
+rcorner corner_supply 0 1meg
+
 .control
-tran 0.1u 420u
+* Start from rest with uic at -40 C, where the operating point at zero supply fails, and from an operating point elsewhere, where uic fails its first step.
+if @vcorner[dc] lt 3.15
+  tran 0.1u 420u 0 20n uic
+else
+  tran 0.1u 420u 0 20n
+end
 
 * settle after the ramp, against the level at 110 us
 meas tran v_ramp_final find v(vtemp) at=110u

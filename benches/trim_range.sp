@@ -1,6 +1,7 @@
 * Trim range, step and monotonicity over all 64 codes
 xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp derating_thermometer
 .include macro_fixture.spice
+vsup vsup_src 0 dc {vdd}
 ven en_src 0 dc {vdd}
 vpd pd_src 0 dc 0
 
@@ -17,6 +18,7 @@ btrim0 trim0_src 0 v = {vdd} * (floor(v(code) + 0.01) - 2 * floor(v(code) / 2 + 
 op
 .include core_check.spice
 let core_on = core_on & (abs(v(vtemp) - v(xdut.tap)) lt 5m)
+set core_state = "$&core_on"
 dc vcode 0 63 1
 let gain = v(vtemp) / v(vtemp)[32]
 let low_pct = (gain[0] - 1) * 100
@@ -24,7 +26,7 @@ let high_pct = (gain[63] - 1) * 100
 let steps = (gain[1,63] - gain[0,62]) * 100
 let step_max_pct = vecmax(steps)
 let step_min_pct = vecmin(steps)
-if core_on
+if $core_state
   print low_pct high_pct step_max_pct step_min_pct
 else
   echo "core is off; no figure"

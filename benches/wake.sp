@@ -1,6 +1,7 @@
 * Wake-up from enable
 xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp derating_thermometer
 .include macro_fixture.spice
+vsup vsup_src 0 dc {vdd}
 .include code_mid.spice
 ven en_src 0 dc 0 pwl(0 0 10u 0 10.1u {vdd})
 vpd pd_src 0 dc 0

@@ -25,7 +25,7 @@ def deck(raw, corner):
             ("cornerCAP.lib", f"cap_{passives}"), ("cornerHBT.lib", f"hbt_{passives}")]
     # start from rest with uic and ramp the supply, because an operating point at rest is itself hard to find
     fixture = (ROOT / "benches/macro_fixture.spice").read_text().replace(".include nodeset.spice", "")
-    fixture = fixture.replace("vsup vsup_src 0 dc {vdd}", "vsup vsup_src 0 dc 0 pwl(0 0 10u {vdd})")
+    fixture += "vsup vsup_src 0 dc 0 pwl(0 0 10u {vdd})\n"
     lines = ["nodeset source run"]
     lines += [f".lib {MODELS}/{name} {section}" for name, section in libs]
     lines += [f".include {path}" for path in sorted((ROOT / "build/xschem").glob("*.spice"))]
