@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from derating_trim import settings as s
 from derating_trim.ngspice import SpiceChip, SpiceError
 from derating_trim.procedure import NotSettledError, trim
 
@@ -23,12 +24,22 @@ def main():
 
     # Name the sample
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
-    report(f"corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}), seed {seed}")
+    report(f"corner {corner} ({process}), seed {seed}")
+
+    # Pick the nodeset made at this process and the trim point
+    if process not in s.NODESETS:
+        report(f"no nodeset for process {process}")
+        return 2
+    nodeset = ROOT / s.NODESETS[process]
+    if not nodeset.is_file():
+        report(f"{nodeset} is missing; run make nodesets")
+        return 2
 
     # Trim the sample
     chip = SpiceChip(ROOT, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-                     report=report)
+                     s.NODESETS[process], report=report)
     try:
         result = trim(chip, report)
     except (SpiceError, NotSettledError) as error:

@@ -24,8 +24,10 @@ ERROR_LINE = re.compile(
     r"|iteration limit reached")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 VALUE_LINE = re.compile(r"^(core_vr1|core_gain|core_on|startup) = (\S+)\s*$", re.M)
-CORE_COLUMNS = ("vtemp", "tap", "core_vr1", "core_gain", "startup", "core_on")
-TEMP_MATCH_C = 1e-6
+CORE_COLUMNS = ("vtemp", "tap", "core_vr1", "core_gain", "startup", "core_on", "probe_temp", "supply")
+SWEEP_VECTORS = "v(vtemp) v(xdut.tap) core_vr1 core_gain startup core_on probe_temp supply"
+TEMP_MATCH_C = 1e-3
+SUPPLY_MATCH_V = 1e-6
 
 
 def number(text, what, log):
@@ -74,23 +76,25 @@ def read_columns(path, names, log):
     return rows
 
 
-def parse_sweep(path, vdd, temps_c, log):
-    """{temp: vtemp} at the wanted temperatures of one supply, after every swept point passed the core check."""
+def parse_sweep(path, log):
+    """Rows of one sweep, after every swept point passed the core check."""
     rows = read_columns(path, CORE_COLUMNS, log)
-    scales = [row["scale"] for row in rows]
-    if any(later <= earlier for earlier, later in zip(scales, scales[1:])):
-        raise SpiceError(f"{path} has temperatures out of order; see {log}")
     for row in rows:
         if row["core_on"] != 1:
-            raise core_fault(row, f"{row['scale']:g} C and {vdd:g} V", log)
+            raise core_fault(row, f"{row['probe_temp']:.4g} C and {row['supply']:.4g} V", log)
+    return rows
 
-    # Pick the grid temperatures
+
+def grid_readings(rows, temps_c, supplies_v, log):
+    """{(temp, vdd): vtemp} at every grid point, matched on the probed temperature and supply."""
     found = {}
     for temp in temps_c:
-        near = [row for row in rows if abs(row["scale"] - temp) < TEMP_MATCH_C]
-        if len(near) != 1:
-            raise SpiceError(f"the sweep at {vdd:g} V has {len(near)} points at {temp:g} C; see {log}")
-        found[temp] = near[0]["vtemp"]
+        for vdd in supplies_v:
+            near = [row for row in rows if abs(row["probe_temp"] - temp) < TEMP_MATCH_C
+                    and abs(row["supply"] - vdd) < SUPPLY_MATCH_V]
+            if not near:
+                raise SpiceError(f"no swept point lies at {temp:g} C and {vdd:g} V; see {log}")
+            found[(temp, vdd)] = near[0]["vtemp"]
     return found
 
 
@@ -131,8 +135,10 @@ def settle_index(times, vtemp, log):
 class SpiceChip(Chip):
     """One mismatch sample: every ngspice run includes the same header, so each sees the same draws."""
 
-    def __init__(self, root, header, netlist, workdir, command=("ngspice", "-b"), report=lambda text: None):
+    def __init__(self, root, header, netlist, workdir, nodeset=s.NODESETS["tt"], command=("ngspice", "-b"),
+                 report=lambda text: None):
         self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)
+        self.nodeset = self.root / nodeset
         self.workdir, self.command, self.report = Path(workdir), tuple(command), report
         self.code = s.CODE_MID
         self.readings, self.sweeps = {}, {}
@@ -140,11 +146,16 @@ class SpiceChip(Chip):
 
     def set_code(self, code):
         code_bits(code)
+
+        # Drop the power-up reading once the code changes, so later reads come from the sweep
+        if code != self.code:
+            self.readings.clear()
         self.code = code
 
     def deck(self, title, vsup, en_level, control):
         bits = code_bits(self.code)
-        parameters = {"vsup": vsup, **bits, "en_level": en_level, "en_delay": s.EN_DELAY_S, "en_edge": s.EN_EDGE_S}
+        parameters = {"vsup": vsup, **bits, "en_level": en_level, "en_delay": s.EN_DELAY_S, "en_edge": s.EN_EDGE_S,
+                      "supply_ramp": s.SUPPLY_RAMP_C}
         lines = [
             f"* {title}",
             f".include {self.header}",
@@ -152,6 +163,7 @@ class SpiceChip(Chip):
             f".include {self.root / 'cells' / 'ptat_core.spice'}",
             f".include {self.root / 'cells' / 'derating_thermometer.spice'}",
             f".include {self.root / 'benches' / 'trim_fixture.spice'}",
+            f".include {self.nodeset}",
             ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
             *control_block(control),
             ".end",
@@ -190,7 +202,7 @@ class SpiceChip(Chip):
         wave.unlink(missing_ok=True)
         control = [
             f"option temp={temp_c:g}",
-            f"tran {s.POWER_UP_STEP_S:g} {s.POWER_UP_STOP_S:g}",
+            f"tran {s.POWER_UP_STEP_S:g} {s.POWER_UP_STOP_S:g} 0 {s.POWER_UP_STEP_S:g}",
             f".include {self.root / 'benches' / 'core_check_end.spice'}",
             "let startup = v(xdut.xcore.xstartup.y)[length(v(vtemp)) - 1]",
             "print startup",
@@ -210,11 +222,13 @@ class SpiceChip(Chip):
 
     def read(self, temp_c, vdd_v):
         key = (self.code, temp_c, vdd_v)
-        if key not in self.readings:
-            temps = sorted({*s.SWEEP_TEMPS_C, temp_c})
-            supplies = sorted({*s.SWEEP_SUPPLIES_V, vdd_v})
-            self.sweep(f"sweep_code{self.code}", temps, supplies)
-        return self.readings[key]
+        if key in self.readings:
+            return self.readings[key]
+        if key not in self.sweeps:
+            self.sweep(f"sweep_code{self.code}")
+        if key not in self.sweeps:
+            raise SpiceError(f"{temp_c:g} C and {vdd_v:g} V is not a point of the sweep grid")
+        return self.sweeps[key]
 
     def read_grid(self, temps_c, supplies_v):
         points = [(temp, vdd) for vdd in supplies_v for temp in temps_c]
@@ -222,33 +236,41 @@ class SpiceChip(Chip):
             self.sweep(f"sweep_code{self.code}", temps_c, supplies_v)
         return {(temp, vdd): self.sweeps[(self.code, temp, vdd)] for temp, vdd in points}
 
-    def sweep(self, name, temps_c, supplies_v):
-        """A DC temperature sweep at each supply, in one run at the present code."""
-        control = []
+    def sweep(self, name, temps_c=s.SWEEP_TEMPS_C, supplies_v=s.SWEEP_SUPPLIES_V):
+        """The grid at the present code in one run, every analysis starting at the nodeset's own point."""
+        control, files = [f"option temp={s.TRIM_TEMP_C:g}"], []
+
+        def analysis(command, label):
+            files.append(sweep_file(name, label))
+            control.extend([command, f".include {self.root / 'benches' / 'core_check.spice'}",
+                            "let startup = v(xdut.xcore.xstartup.y)",
+                            f"let probe_temp = {s.TRIM_TEMP_C:g} + (v(temp_probe) - 1) * 1000",
+                            "let supply = v(vsup_src)",
+                            f"wrdata {files[-1]} {SWEEP_VECTORS}"])
+
+        # Step the supply at the trim temperature
         for vdd in supplies_v:
-            control += [f"alter {source} dc={vdd:g}" for source in self.supplied_sources()]
-            control += [
-                f"dc temp {s.SWEEP_START_C:g} {s.SWEEP_STOP_C:g} {s.SWEEP_STEP_C:g}",
-                f".include {self.root / 'benches' / 'core_check.spice'}",
-                "let startup = v(xdut.xcore.xstartup.y)",
-                f"wrdata {sweep_file(name, vdd)} v(vtemp) v(xdut.tap) core_vr1 core_gain startup core_on",
-            ]
+            if vdd != s.TRIM_VDD_V:
+                step = math.copysign(s.SUPPLY_STEP_V, vdd - s.TRIM_VDD_V)
+                analysis(f"dc vsup {s.TRIM_VDD_V:g} {vdd:g} {step:g}", f"{vdd:g}v")
+
+        # Sweep temperature at each supply
         for vdd in supplies_v:
-            (self.workdir / sweep_file(name, vdd)).unlink(missing_ok=True)
-        text = self.deck(f"derating_thermometer trim, sweep at code {self.code}", supplies_v[0], 1, control)
+            control += [f"alter vsup dc={vdd:g}", f"alter vstart dc={s.TRIM_VDD_V - vdd:g}"]
+            for start, stop, step in s.SWEEP_RANGES_C:
+                analysis(f"dc temp {start:g} {stop:g} {step:g}", f"{vdd:g}v_{'hot' if step > 0 else 'cold'}")
+
+        for file in files:
+            (self.workdir / file).unlink(missing_ok=True)
+        text = self.deck(f"derating_thermometer trim, sweep at code {self.code}", s.TRIM_VDD_V, 1, control)
         output, log = self.run(name, text)
-        for vdd in supplies_v:
-            for temp, volts in parse_sweep(self.workdir / sweep_file(name, vdd), vdd, temps_c, log).items():
-                self.sweeps[(self.code, temp, vdd)] = volts
-                self.readings.setdefault((self.code, temp, vdd), volts)
-
-    def supplied_sources(self):
-        """The fixture sources that sit at the supply: vsup, en, and the trim bits that are high."""
-        return ["vsup", "ven"] + [f"vtrim{name[3:]}" for name, value in code_bits(self.code).items() if value]
+        rows = [row for file in files for row in parse_sweep(self.workdir / file, log)]
+        for (temp, vdd), volts in grid_readings(rows, temps_c, supplies_v, log).items():
+            self.sweeps[(self.code, temp, vdd)] = volts
 
 
-def sweep_file(name, vdd):
-    return f"{name}_{vdd:g}v.txt"
+def sweep_file(name, label):
+    return f"{name}_{label}.txt"
 
 
 def control_block(commands):

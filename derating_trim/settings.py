@@ -22,20 +22,24 @@ READ_TOLERANCE_V = SETTLE_TOLERANCE_V
 SETTLE_READS_MAX = 200
 VERIFY_WINDOW_V = 0.5 * V_TARGET / TAP_MID_UNITS + READ_TOLERANCE_V
 
-# Error grid after trim
-SWEEP_TEMPS_C = (-40.0, -25.0, -10.0, 5.0, 20.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0)
+# Error grid after trim, swept out from the trim point in each direction
+SWEEP_RANGES_C = ((27.0, 125.0, 7.0), (27.0, -40.0, -6.7))
+SWEEP_TEMPS_C = (-40.0, -26.6, -13.2, 0.2, 13.6, 27.0, 41.0, 55.0, 69.0, 83.0, 97.0, 111.0, 125.0)
 SWEEP_SUPPLIES_V = (3.0, 3.3, 3.6)
 HOT_TEMP_C = 125.0
 HOT_VDD_V = 3.3
+
+# Supply steps away from the trim point, at 27 C and over the start of a sweep
+SUPPLY_STEP_V = 0.05
+SUPPLY_RAMP_C = 13.4
 
 # Power-up transient
 EN_DELAY_S = 1e-6
 EN_EDGE_S = 100e-9
 POWER_UP_STEP_S = 0.2e-6
-POWER_UP_STOP_S = 200e-6
+POWER_UP_STOP_S = 100e-6
 SETTLE_WINDOW_S = 20e-6
 
-# Temperature sweep, in steps that land on every grid point
-SWEEP_STEP_C = 1.0
-SWEEP_START_C = -40.0
-SWEEP_STOP_C = 125.0
+# Operating-point guesses at the trim point, by process
+NODESETS = {"tt": "build/nodeset/typical.spice", "ss": "build/nodeset/trim_slow.spice",
+            "ff": "build/nodeset/trim_fast.spice"}

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from derating_trim import settings as s  # noqa: E402
 from derating_trim.ngspice import (CoreOffError, SpiceChip, SpiceError, check_log, code_bits,  # noqa: E402
-                                   parse_core, parse_sweep, parse_wave, settle_index)
+                                   grid_readings, parse_core, parse_sweep, parse_wave, settle_index)
 from derating_trim.procedure import NotSettledError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,7 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPS = (-40.0, 27.0, 125.0)
 SUPPLIES = (3.0, 3.6)
 LOG = CASES / "tiny_sweep.spice"
-SWEEP = CASES / "tiny_sweep_3v.txt"
+SWEEP = CASES / "tiny_sweep_3v_hot.txt"
+COLD = CASES / "tiny_sweep_3v_cold.txt"
 CORE_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 core_vr1 = 5.3710000000e-02
 core_gain = 2.7931000000e+01
@@ -44,49 +45,76 @@ def chip_with(tmp_path, command):
 
 
 def fake_ngspice(tmp_path):
-    """A stand-in for ngspice that writes a recorded sweep under each name that the deck asks for."""
+    """A stand-in for ngspice that writes a recorded sweep under each name that the deck asks for.
+
+    The 3.3 V sweeps reuse the 3 V recording under the other supply value.
+    """
     script = tmp_path / "fake_ngspice.py"
     script.write_text(
-        "import re, shutil, sys\n"
+        "import re, sys\n"
         f"cases = {str(CASES)!r}\n"
         "deck = open(sys.argv[3]).read()\n"
         "for name in re.findall(r'^wrdata (\\S+)', deck, re.M):\n"
-        "    shutil.copy(cases + ('/tiny_sweep_3.6v.txt' if name.endswith('3.6v.txt') else '/tiny_sweep_3v.txt'), name)\n"
+        "    supply = '3.6v' if '_3.6v' in name else '3v'\n"
+        "    side = 'cold' if name.endswith('_cold.txt') else 'hot'\n"
+        "    text = open(f'{cases}/tiny_sweep_{supply}_{side}.txt').read()\n"
+        "    if '_3.3v' in name:\n"
+        "        text = ''.join(line.rsplit(None, 1)[0] + ' 3.3\\n' for line in text.splitlines())\n"
+        "    open(name, 'w').write(text)\n"
         "open(sys.argv[2], 'w').write('Note: Simulation executed from .control section\\n')\n")
     return (sys.executable, str(script))
+
+
+def both_sides(supply):
+    return [row for side in ("hot", "cold") for row in parse_sweep(CASES / f"tiny_sweep_{supply}_{side}.txt", LOG)]
 
 
 # Temperature sweeps
 
 def test_sweep_gives_every_grid_point():
-    found = parse_sweep(SWEEP, 3.0, TEMPS, LOG)
+    found = grid_readings(both_sides("3v"), TEMPS, (3.0,), LOG)
 
-    assert found[27.0] == pytest.approx(1.5265210668, abs=1e-9)
-    assert found[-40.0] < found[27.0] < found[125.0]
+    assert found[(27.0, 3.0)] == pytest.approx(1.5265210668, abs=1e-9)
+    assert found[(-40.0, 3.0)] < found[(27.0, 3.0)] < found[(125.0, 3.0)]
+
+
+def test_sweep_steps_land_on_the_grid():
+    swept = {round(start + index * step, 6) for start, stop, step in s.SWEEP_RANGES_C
+             for index in range(round((stop - start) / step) + 1)}
+    assert set(s.SWEEP_TEMPS_C) <= swept
+    assert len(s.SWEEP_TEMPS_C) >= 9 and {-40.0, 27.0, 125.0} <= set(s.SWEEP_TEMPS_C)
+
+    # Check that the supply offset has faded out by the first grid point of each sweep
+    assert all(abs(temp - s.TRIM_TEMP_C) >= s.SUPPLY_RAMP_C for temp in s.SWEEP_TEMPS_C if temp != s.TRIM_TEMP_C)
 
 
 def test_missing_temperature_fails():
-    with pytest.raises(SpiceError, match=r"0 points at 130 C.*tiny_sweep.spice"):
-        parse_sweep(SWEEP, 3.0, (27.0, 130.0), LOG)
+    with pytest.raises(SpiceError, match=r"no swept point lies at 130 C and 3 V.*tiny_sweep.spice"):
+        grid_readings(both_sides("3v"), (27.0, 130.0), (3.0,), LOG)
+
+
+def test_missing_supply_fails():
+    with pytest.raises(SpiceError, match=r"no swept point lies at 27 C and 3.3 V"):
+        grid_readings(both_sides("3v"), (27.0,), (3.3,), LOG)
 
 
 def test_sweep_cut_inside_a_row_fails(tmp_path):
     cut = tmp_path / "cut.txt"
     lines = SWEEP.read_text().splitlines()
-    cut.write_text("\n".join(lines[:80] + [lines[80][:40]]) + "\n")
-    with pytest.raises(SpiceError, match="line 81 has 3 columns, not 12"):
-        parse_sweep(cut, 3.0, TEMPS, LOG)
+    cut.write_text("\n".join(lines[:5] + [lines[5][:40]]) + "\n")
+    with pytest.raises(SpiceError, match="line 6 has 3 columns, not 16"):
+        parse_sweep(cut, LOG)
 
 
 @pytest.mark.parametrize("garbled", ["1.50000x0e+00", "nan", "-", "1.5e+00,0.0e+00"])
 def test_garbled_value_fails(tmp_path, garbled):
     with pytest.raises(SpiceError, match=r"not a finite number.*tiny_sweep.spice"):
-        parse_sweep(edited_sweep(tmp_path, 67, 1, garbled), 3.0, TEMPS, LOG)
+        parse_sweep(edited_sweep(tmp_path, 4, 1, garbled), LOG)
 
 
 def test_mixed_scales_fail(tmp_path):
     with pytest.raises(SpiceError, match="two different scale values"):
-        parse_sweep(edited_sweep(tmp_path, 10, 6, "3.0e+01"), 3.0, TEMPS, LOG)
+        parse_sweep(edited_sweep(tmp_path, 3, 6, "3.0e+01"), LOG)
 
 
 def test_error_lines_fail():
@@ -96,14 +124,14 @@ def test_error_lines_fail():
 
 
 def test_core_off_anywhere_in_the_sweep_fails(tmp_path):
-    # Turn the core off at 100 C, which is not a grid temperature
-    with pytest.raises(CoreOffError, match=r"core is off at 100 C and 3 V: dVBE across R1 57\.\d\d mV"):
-        parse_sweep(edited_sweep(tmp_path, 140, 11, "0.0000000000e+00"), 3.0, TEMPS, LOG)
+    # Turn the core off at 97 C
+    with pytest.raises(CoreOffError, match=r"core is off at 97 C and 3 V: dVBE across R1 56\.96 mV"):
+        parse_sweep(edited_sweep(tmp_path, 5, 11, "0.0000000000e+00"), LOG)
 
 
 def test_sweep_at_the_second_supply():
-    found = parse_sweep(CASES / "tiny_sweep_3.6v.txt", 3.6, TEMPS, LOG)
-    assert found[125.0] == pytest.approx(1.2 * 1.6891287457, rel=1e-6)
+    found = grid_readings(both_sides("3.6v"), TEMPS, (3.6,), LOG)
+    assert found[(125.0, 3.6)] == pytest.approx(1.2 * 1.6891287457, rel=1e-6)
 
 
 # Power-up waveforms
@@ -178,10 +206,23 @@ def test_chip_reads_a_sweep(tmp_path):
     assert deck.startswith("* derating_thermometer trim")
     assert ".include " + str(ROOT / "benches" / "trim_fixture.spice") in deck
     assert ".include " + str(ROOT / "benches" / "core_check.spice") in deck
-    assert "bit5=1 bit4=0 bit3=1 bit2=0 bit1=0 bit0=1 en_level=1" in deck
-    assert "alter vtrim3 dc=3.6" in deck and "alter vtrim4" not in deck
-    assert deck.count("dc temp -40 125 1") == 2
+    assert ".include " + str(ROOT / "build" / "nodeset" / "typical.spice") in deck
+    assert "vsup=3.3 bit5=1 bit4=0 bit3=1 bit2=0 bit1=0 bit0=1 en_level=1" in deck
+    # Check that the supply steps run at 27 C, whatever the corner header says
+    assert deck.index("option temp=27") < deck.index("dc vsup")
+    assert "dc vsup 3.3 3 -0.05" in deck and "dc vsup 3.3 3.6 0.05" in deck
+    assert "alter vsup dc=3\nalter vstart dc=0.3" in deck and "alter vstart dc=-0.3" in deck
+    assert deck.count("dc temp 27 125 7") == 2 and deck.count("dc temp 27 -40 -6.7") == 2
     assert chip.read_grid(TEMPS, SUPPLIES) == found and chip.runs == 1
+
+
+def test_nodeset_follows_the_process(tmp_path):
+    chip = SpiceChip(ROOT, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run",
+                     s.NODESETS["ss"], command=fake_ngspice(tmp_path))
+    chip.read_grid(TEMPS, SUPPLIES)
+    deck = (tmp_path / "run" / "sweep_code32.spice").read_text()
+    assert ".include " + str(ROOT / "build" / "nodeset" / "trim_slow.spice") in deck
+    assert "nodeset.spice" not in (ROOT / "benches" / "trim_fixture.spice").read_text()
 
 
 def test_read_at_a_new_code_sweeps_the_grid_once(tmp_path):
@@ -189,10 +230,17 @@ def test_read_at_a_new_code_sweeps_the_grid_once(tmp_path):
     chip.set_code(16)
     chip.read(27.0, 3.0)
     chip.read(125.0, 3.6)
+    chip.read(-26.6, 3.0)
 
     assert chip.runs == 1
     deck = (tmp_path / "run" / "sweep_code16.spice").read_text()
     assert all(f"alter vsup dc={vdd:g}" in deck for vdd in s.SWEEP_SUPPLIES_V)
+
+
+def test_read_off_the_grid_fails(tmp_path):
+    chip = chip_with(tmp_path, fake_ngspice(tmp_path))
+    with pytest.raises(SpiceError, match="not a point of the sweep grid"):
+        chip.read(30.0, 3.0)
 
 
 def test_power_up_reading_wins_over_the_sweep(tmp_path):
@@ -204,6 +252,15 @@ def test_power_up_reading_wins_over_the_sweep(tmp_path):
     assert chip.sweeps[(32, 27.0, 3.0)] == pytest.approx(1.5265210668, abs=1e-9)
 
 
+def test_code_change_drops_the_power_up_reading(tmp_path):
+    chip = chip_with(tmp_path, fake_ngspice(tmp_path))
+    chip.readings[(32, 27.0, 3.0)] = 1.5
+    chip.set_code(33)
+    chip.set_code(32)
+
+    assert chip.read(27.0, 3.0) == pytest.approx(1.5265210668, abs=1e-9)
+
+
 # Real ngspice on tiny decks
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -212,9 +269,11 @@ def test_parsers_against_ngspice(tmp_path):
     deck = (CASES / "tiny_sweep.spice").read_text().replace("../../benches/", str(ROOT / "benches") + "/")
 
     output, log = chip.run("tiny_sweep", deck)
-    found = parse_sweep(tmp_path / "run" / "tiny_sweep_3v.txt", 3.0, TEMPS, log)
-    assert found[27.0] == pytest.approx(3.0 * 1036 / 2036, rel=1e-6)
-    assert found[125.0] == pytest.approx(parse_sweep(SWEEP, 3.0, TEMPS, LOG)[125.0], rel=1e-9)
+    rows = [row for side in ("hot", "cold") for row in parse_sweep(tmp_path / "run" / f"tiny_sweep_3v_{side}.txt", log)]
+    found = grid_readings(rows, TEMPS, (3.0,), log)
+    assert found[(27.0, 3.0)] == pytest.approx(3.0 * 1036 / 2036, rel=1e-6)
+    assert found[(125.0, 3.0)] == pytest.approx(grid_readings(both_sides("3v"), TEMPS, (3.0,), LOG)[(125.0, 3.0)],
+                                                rel=1e-9)
 
     chip.run("tiny_power_up", (CASES / "tiny_power_up.spice").read_text())
     times, vtemp, _ = parse_wave(tmp_path / "run" / "power_up_settles.txt", log)
