@@ -32,4 +32,16 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Log order and digits.** ngspice buffers stdout, so notes on stderr landed mid-line in a redirected log, `echo $&vec` prints six digits, and a failed operating point in a loop leaves the previous plot in place. The trim runner uses `ngspice -b -o LOG`, prints with numdgt 10 and rejects a repeated plot name.
 
-**Trim sweep too slow.** A temperature sweep in 1 K steps from -40 C took over 13 minutes a code and started from an operating point far from its nodeset. The sweeps now start at 27 C and 3.3 V, where the nodeset was made, and step outwards on a coarse grid.
+**Trim sweep too slow.** A temperature sweep in 1 K steps from -40 C took over 13 minutes a code and started from an operating point far from its nodeset. The sweeps now start at 27 C and 3.3 V, where the nodeset was made, and step outwards on a 13-point grid, about 30 s a code.
+
+**Nested supply and temperature sweep.** In a nested `dc vsup ... temp ...` ngspice restarts every outer step from the nodeset, so it is no continuation, and the cold steps and 3.0 V did not converge. Each sweep is now a single temperature sweep that starts at the nodeset's own point, with the supply stepped at 27 C by continuation in 0.05 V steps and a supply offset that fades over the first steps of the temperature sweep.
+
+**Corner temperature in the trim sweeps.** The corner header sets `.temp -40` or `.temp 125`, so the 27 C supply steps first ran at the corner's temperature. A temperature probe written with every point caught it, and the sweeps now set `option temp=27` first.
+
+**Transient and DC reads disagree.** At typical, code 32, the power-up transient settles flat at 1.49938 V while the DC point at the same code is 1.50023 V. The gap makes the computed code 33, which misses and steps back to 32. The cause is not found, and the trim verifies from the DC sweep, not from the power-up reading.
+
+**Transient at -40 C and 125 C.** At -40 C the npns fail the timestep control on a 100 ns en edge, and the operating point at zero supply fails. At 125 C a start with uic fails its first step. The transient benches hold the step at 20 ns, and start from rest with uic only at the slow corner.
+
+**Supply ramp fought the fixed supply.** The first start-up deck fed its ramp through 1 mohm into a node that the fixture already held at vdd, so no ramp reached the macro. Each deck now owns its supply source.
+
+**Core check too tight for a high-gain chip.** A mismatch sample 7% high read 78.6 mV across R1 at 125 C, over the 78 mV bound of the core-on rule, although the core was on. The bound is now 35 to 90 mV, still far from a dead (0 V) or latched core.
