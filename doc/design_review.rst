@@ -87,3 +87,8 @@ The plan was reviewed against the specification before design work, by reviewers
      - high
      - Measured by overriding rzspec on every rppd instance: -0.054 C per +1% of head resistance at 125 C, so +0.47 C at 90% and -0.61 C at 110% of nominal heads, and up to 1.2 C when stacked with the res corners. No fix yet.
      - Open, listed in signoff/pending: the trim bench does not vary head resistance and the budget has no line for it.
+   * - R2
+     - The kit draws each npn13G2's area with a 10% sigma, so the 1:8 pair's dVBE has an error near 2.7 mV sigma, about 5% of gain, against the ±4% trim range. Many samples clamp at code 0 or 63.
+     - high
+     - Found in the first CI run, not fixed yet. Q1 and Q2 built from more parallel units each, or a wider trim range.
+     - error_after_trim and error_hot_3sigma with 20 samples, listed in signoff/pending.

@@ -30,7 +30,29 @@ A 1:8 npn13G2 pair runs at equal currents, and a two-stage error amplifier holds
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic simulation with estimated wire loads, from the CI run of `signoff run` on this commit's sources (about 25 minutes of sign-off on 8 cores; one trim run takes 122 to 141 s on one thread). Nothing is drawn or extracted yet. Open rows are in signoff/pending.
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Error after trim, no mismatch | ≤ 3.0 °C | 0.30 | 0.37 | 0.54 |
+| Error before trim, no mismatch (reported) | | 0.30 | 5.06 | 5.55 |
+| Error after trim, 20 mismatch samples | ≤ 3.0 °C | up to 12.8, open | open | open |
+| Wake-up | ≤ 50 µs | 37.8 | 52.3, open | 28.0 |
+| Settling after a 10 µs supply ramp | ≤ 50 µs | 12.4 | 10.6 | 12.0 |
+| Largest npn VCE | ≤ 1.2 V | 0.72 | 0.81 | 0.61 |
+| Error amplifier open-loop gain | ≥ 75 dB | 110.5 | 108.8 | 111.2 |
+| Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.5 / 119.0 | 107.5 / 117.4 | 108.8 / 116.9 |
+| Core loop phase margin | ≥ 55° | 70.6 | no figure, open | 67.0 |
+| Buffer phase margin, ADC load | ≥ 55° | 69.6 | no figure, open | 66.9 |
+| Enabled supply current | ≤ 40 µA | 27.0 | | |
+| Power-down current | ≤ 200 nA | | | 155 |
+| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.033 | 0.075 | 0.212 |
+| Trim code 0 / 63 against 32 | ≤ −3.95% / ≥ 3.83% | −4.00 / +3.87 | no figure, open | −4.00 / +3.87 |
+| Trim step, largest and smallest | 0.115 to 0.135% | 0.125 | no figure, open | 0.125 |
+| dVBE/T of the npn pair (reported) | | 183.6 µV/K | 182.1 µV/K | 186.6 µV/K |
+| Error amplifier offset sigma, 20 samples | ≤ 0.15 mV | 0.27, open | | |
+
+The largest open finding is the untrimmed gain spread under mismatch: the kit models each npn13G2's area with a 10% sigma, which spreads the gain by about 5% sigma against a trim range of 4%.
 
 ## Using it
 

@@ -14,6 +14,10 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Composite current sink gave 3.8 uA instead of 6 uA.** With its upper device at IC 0.3 the lower device had 49 mV across it. The buffer's sink is a plain 24-unit device.
 
+**Untrimmed gain spread beyond the trim range.** The kit's npn13G2 mismatch model draws each device's area with a 10% sigma (qarea), whatever its size, so Q1 alone against the average of eight Q2 units gives a dVBE error near 2.7 mV sigma, about 5% of gain. In the first CI run many of the 20 samples at each corner asked for a code below 0 or above 63 (reads up to +9.5% at 27 C), were clamped, and kept errors of 6 to 14 C after trim. The plan's budget assumed about 1% before trim. Not fixed yet: more parallel units in both devices, or a wider trim range, are the candidates.
+
+**Core check failed trimmed low-gain chips.** The rule asked for vtemp/dVBE between 26 and 29, but code 0 on a low-gain chip gives 25.99. The bound is now 24 to 31, still far from a dead or latched core.
+
 ## Simulation
 
 **Operating points with self-heating HBTs.** The kit's npn13G2 has a thermal node. On the first Newton step of an operating point it received NaN, gmin stepping then failed, and the fallbacks took minutes. The configuration goes straight to source stepping (gminsteps=0), and every deck includes a nodeset of every net of the macro, made at its own corner by a power-up transient from rest (`make nodesets`). An operating point seeded from another corner's temperature or supply still falls back to a slow transient, so each corner has its own file.
