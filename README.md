@@ -36,7 +36,7 @@ Every figure below is a schematic simulation with estimated wire loads, from the
 |---|---|---|---|---|
 | Error after trim, no mismatch | ≤ 3.0 °C | 0.30 | 0.37 | 0.54 |
 | Error before trim, no mismatch (reported) | | 0.30 | 5.06 | 5.55 |
-| Error after trim, 20 mismatch samples | ≤ 3.0 °C | up to 12.8, open | open | open |
+| Error after trim, 20 mismatch samples | ≤ 3.0 °C | up to 20.3, open | open | open |
 | Wake-up | ≤ 50 µs | 37.8 | 52.3, open | 28.0 |
 | Settling after a 10 µs supply ramp | ≤ 50 µs | 12.4 | 10.6 | 12.0 |
 | Largest npn VCE | ≤ 1.2 V | 0.72 | 0.81 | 0.61 |

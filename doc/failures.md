@@ -14,7 +14,7 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Composite current sink gave 3.8 uA instead of 6 uA.** With its upper device at IC 0.3 the lower device had 49 mV across it. The buffer's sink is a plain 24-unit device.
 
-**Untrimmed gain spread beyond the trim range.** The kit's npn13G2 mismatch model draws each device's area with a 10% sigma (qarea), whatever its size, so Q1 alone against the average of eight Q2 units gives a dVBE error near 2.7 mV sigma, about 5% of gain. In the first CI run many of the 20 samples at each corner asked for a code below 0 or above 63 (reads up to +9.5% at 27 C), were clamped, and kept errors of 6 to 14 C after trim. The plan's budget assumed about 1% before trim. Not fixed yet: more parallel units in both devices, or a wider trim range, are the candidates.
+**Untrimmed gain spread beyond the trim range.** The kit's npn13G2 mismatch model draws each device's area with a 10% sigma (qarea), whatever its size, so Q1 alone against the average of eight Q2 units gives a dVBE error near 2.7 mV sigma, about 5% of gain. In the first CI run many of the 20 samples at each corner asked for a code below 0 or above 63 (reads up to +9.5% at 27 C), were clamped, and kept errors of 6 to 20 C after trim. In the same run 4 of 60 power-up transients stopped with 'timestep too small' on the en edge, which the wake deck avoids with a 20 ns step. The plan's budget assumed about 1% before trim. Not fixed yet: more parallel units in both devices, or a wider trim range, are the candidates.
 
 **Core check failed trimmed low-gain chips.** The rule asked for vtemp/dVBE between 26 and 29, but code 0 on a low-gain chip gives 25.99. The bound is now 24 to 31, still far from a dead or latched core.
 
