@@ -41,7 +41,7 @@ test: netlists
 
 # trim at 27 C and read VTEMP over temperature, typical corner
 typical: all
-	signoff sim signoff/derating_thermometer.toml trim --corner typical
+	signoff sim signoff/derating_thermometer.toml trim --corner typical --samples 0
 
 signoff: all
 	signoff run signoff/derating_thermometer.toml
