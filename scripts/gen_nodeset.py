@@ -35,7 +35,7 @@ def deck(raw, corner):
     lines += [(ROOT / "benches/code_mid.spice").read_text()]
     lines += [f".param vdd={vdd}", f".temp {temp}", ".options reltol=1e-4 method=gear gminsteps=0",
               "ven en_src 0 dc 0 pwl(0 0 10u {vdd})", "vpd pd_src 0 dc 0",
-              ".control", "set num_threads=1", "tran 0.1u 200u uic", "set filetype=ascii", f"write {raw}", ".endc", ".end"]
+              ".control", "set num_threads=1", "tran 0.1u 200u 199u 20n uic", "set filetype=ascii", f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
