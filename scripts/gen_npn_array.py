@@ -16,9 +16,11 @@ GROUPS = (
 )
 
 
+# Self-heating is off in every unit. At 0.1 uA a unit it is below 1 mK, and the kit's
+# thermal node sends the first Newton step of an operating point to NaN.
 def unit(name, x, y, node, emitter, labels):
     labels += [(x + 20, y - 30, node, 1), (x - 20, y, node, 0), (x + 20, y + 30, emitter, 1), (x + 20, y, "vss", 1)]
-    return f"C {{sg13g2_pr/npn13G2.sym}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx=1}}\n"
+    return f"C {{symbols/npn_unit.sym}} {x} {y} 0 0 {{name={name} model=npn13G2 spiceprefix=X Nx=1 selft=0}}\n"
 
 
 def schematic():
