@@ -2,16 +2,19 @@
 
 LEAVES := ptat_npn_array ptat_mirror ptat_startup error_amp_pair error_amp gain_string trim_mux output_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+NODESETS := $(patsubst %,build/nodeset/%.spice,typical slow_cold fast_hot trim_slow trim_fast)
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 PYTHON ?= python3
 
-.PHONY: all netlists test typical signoff clean
+.PHONY: all netlists nodesets test typical signoff clean
 
-all: netlists
+all: netlists nodesets
 
 netlists: $(NETLISTS)
+
+nodesets: $(NODESETS)
 
 # netlist one leaf as a subcircuit
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/symbols/*.sym xschem/*.sym)
@@ -19,6 +22,12 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/symbols/*.sym xschem/*.sym)
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
+
+# operating-point guesses at each corner, from a power-up transient
+build/nodeset/%.spice: scripts/gen_nodeset.py $(NETLISTS) cells/ptat_core.spice cells/derating_thermometer.spice benches/macro_fixture.spice
+	@mkdir -p $(@D)
+	$(PYTHON) $< $* > $@.part
+	mv $@.part $@
 
 # regenerate the typed-out schematics
 xschem/gain_string.sch: scripts/gen_gain_string.py

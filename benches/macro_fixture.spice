@@ -23,3 +23,5 @@ rtrim0 trim0_src trim0 1k
 * ADC sampling switch, closed, and hold capacitor
 xadc_switch vtemp vdd adc vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xadc_hold adc vss cap_cmim w=36.5u l=36.5u
+
+.include nodeset.spice
