@@ -1,11 +1,11 @@
 * Trim fixture for derating_thermometer
 
-xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp derating_thermometer
+xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp derating_thermometer head_scale={heads}
 
 * Supply and ground
 * A temperature sweep starts from the nodeset at 27 C and 3.3 V, so start_step offsets the supply there
 * and fades out over the first supply_ramp degrees. An operating point at 27 C and 3.0 V does not
-* converge from the 3.3 V nodeset, and a first step of 0.3 V with 13.4 C fails at the ff corner.
+* converge from the 3.3 V nodeset.
 vsup supply_set 0 dc {vsup}
 vstart start_step 0 dc 0
 bsup vsup_src 0 v = v(supply_set) + v(start_step) * max(0, 1 - abs(temper - 27) / {supply_ramp})

@@ -23,7 +23,8 @@ ERROR_LINE = re.compile(
     r"|Unable to open input file|no such vector|Too (few|many) parameters for subcircuit|Transient op failed"
     r"|iteration limit reached")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-VALUE_LINE = re.compile(r"^(core_vr1|core_gain|core_on|startup) = (\S+)\s*$", re.M)
+VALUE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+CORE_VALUES = ("core_vr1", "core_gain", "core_on", "startup")
 CORE_COLUMNS = ("vtemp", "tap", "core_vr1", "core_gain", "startup", "core_on", "probe_temp", "supply")
 SWEEP_VECTORS = "v(vtemp) v(xdut.tap) core_vr1 core_gain startup core_on probe_temp supply"
 TEMP_MATCH_C = 1e-3
@@ -98,13 +99,21 @@ def grid_readings(rows, temps_c, supplies_v, log):
     return found
 
 
-def parse_core(text, where, log):
-    """core_vr1, core_gain and core_on as printed by benches/core_check_end.spice, and the start-up node."""
-    values = {name: number(value, name, log) for name, value in VALUE_LINE.findall(text)}
-    missing = [name for name in ("core_vr1", "core_gain", "core_on", "startup") if name not in values]
+def parse_core(text, where, log, names=CORE_VALUES):
+    """core_vr1, core_gain and core_on as printed by the core check, the start-up node and any other names."""
+    printed = dict(VALUE_LINE.findall(text))
+    missing = [name for name in names if name not in printed]
     if missing:
         raise SpiceError(f"the log gives no {', '.join(missing)} for {where}; see {log}")
-    return values
+    return {name: number(printed[name], name, log) for name in names}
+
+
+def power_up_gap_mv(transient_v, dc_v):
+    """Distance in mV between the settled power-up and the DC point at the same code, temperature and supply."""
+    for what, value in (("settled power-up reading", transient_v), ("DC reading", dc_v)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpiceError(f"the {what} is {value!r}, not a finite number")
+    return abs(transient_v - dc_v) * 1e3
 
 
 def parse_wave(path, log):
@@ -133,15 +142,21 @@ def settle_index(times, vtemp, log):
 
 
 class SpiceChip(Chip):
-    """One mismatch sample: every ngspice run includes the same header, so each sees the same draws."""
+    """One mismatch sample: every ngspice run includes the same header, so each sees the same draws.
+
+    With transient_wake the chip wakes in a power-up transient. Without it, the wake-up reading is the DC
+    operating point, which the transient must match on the nominal chip.
+    """
 
     def __init__(self, root, header, netlist, workdir, nodeset=s.NODESETS["tt"], command=("ngspice", "-b"),
-                 report=lambda text: None):
+                 report=lambda text: None, transient_wake=True, head_scale=s.HEAD_SCALE_NOMINAL):
         self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)
         self.nodeset = self.root / nodeset
         self.workdir, self.command, self.report = Path(workdir), tuple(command), report
+        self.transient_wake, self.head_scale = transient_wake, head_scale
         self.code = s.CODE_MID
         self.readings, self.sweeps = {}, {}
+        self.power_up_v = None
         self.runs = 0
 
     def set_code(self, code):
@@ -155,7 +170,7 @@ class SpiceChip(Chip):
     def deck(self, title, vsup, en_level, control):
         bits = code_bits(self.code)
         parameters = {"vsup": vsup, **bits, "en_level": en_level, "en_delay": s.EN_DELAY_S, "en_edge": s.EN_EDGE_S,
-                      "supply_ramp": s.SUPPLY_RAMP_C}
+                      "supply_ramp": s.SUPPLY_RAMP_C, "heads": self.head_scale}
         lines = [
             f"* {title}",
             f".include {self.header}",
@@ -197,12 +212,22 @@ class SpiceChip(Chip):
         return output, log
 
     def power_up(self, temp_c, vdd_v):
+        if self.transient_wake:
+            self.transient_power_up(temp_c, vdd_v)
+        else:
+            self.operating_point(temp_c, vdd_v)
+
+    def transient_power_up(self, temp_c, vdd_v):
         name = f"power_up_code{self.code}"
         wave = self.workdir / f"{name}.txt"
         wave.unlink(missing_ok=True)
+
+        # Start from rest with the supply on (uic), as the wake deck does. A transient that starts from the
+        # operating point with en low, which ngspice reaches only by source stepping, settles 0.9 mV below
+        # the DC point, with every rppd unit of the string leaking a few pA to its body.
         control = [
             f"option temp={temp_c:g}",
-            f"tran {s.POWER_UP_STEP_S:g} {s.POWER_UP_STOP_S:g} 0 {s.POWER_UP_STEP_S:g}",
+            f"tran {s.POWER_UP_STEP_S:g} {s.POWER_UP_STOP_S:g} 0 {s.POWER_UP_STEP_S:g} uic",
             f".include {self.root / 'benches' / 'core_check_end.spice'}",
             "let startup = v(xdut.xcore.xstartup.y)[length(v(vtemp)) - 1]",
             "print startup",
@@ -218,7 +243,38 @@ class SpiceChip(Chip):
             raise core_fault(point, f"the end of the power-up at {temp_c:g} C and {vdd_v:g} V", log)
         index = settle_index(times, vtemp, log)
         self.report(f"settled at {times[index] * 1e6:.1f} us to {vtemp[index]:.6f} V")
+        self.power_up_v = vtemp[index]
         self.readings[(self.code, temp_c, vdd_v)] = vtemp[index]
+
+    def operating_point(self, temp_c, vdd_v):
+        """The wake-up reading taken from the DC operating point at the present code."""
+        name = f"op_code{self.code}"
+        control = [
+            f"option temp={temp_c:g}",
+            "op",
+            f".include {self.root / 'benches' / 'core_check.spice'}",
+            "let startup = v(xdut.xcore.xstartup.y)",
+            "let vtemp_dc = v(vtemp)",
+            "let tap_dc = v(xdut.tap)",
+            "print startup vtemp_dc tap_dc",
+        ]
+        text = self.deck(f"derating_thermometer trim, operating point at code {self.code}", vdd_v, 1, control)
+        output, log = self.run(name, text)
+        point = parse_core(output, "the operating point", log, CORE_VALUES + ("vtemp_dc", "tap_dc"))
+        if point["core_on"] != 1:
+            point = {**point, "vtemp": point["vtemp_dc"], "tap": point["tap_dc"]}
+            raise core_fault(point, f"the operating point at {temp_c:g} C and {vdd_v:g} V", log)
+        self.report(f"operating point at {point['vtemp_dc']:.6f} V")
+        self.readings[(self.code, temp_c, vdd_v)] = point["vtemp_dc"]
+
+    def power_up_gap_mv(self):
+        """The settled power-up against the DC point of the mid-code sweep at the trim point."""
+        if self.power_up_v is None:
+            raise SpiceError("no power-up transient has settled, so there is no gap to measure")
+        key = (s.CODE_MID, s.TRIM_TEMP_C, s.TRIM_VDD_V)
+        if key not in self.sweeps:
+            raise SpiceError(f"no sweep at code {s.CODE_MID} gives the DC point at the trim point")
+        return power_up_gap_mv(self.power_up_v, self.sweeps[key])
 
     def read(self, temp_c, vdd_v):
         key = (self.code, temp_c, vdd_v)

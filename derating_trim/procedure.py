@@ -40,7 +40,7 @@ class TrimResult:
 
     @property
     def error_before_c(self):
-        return abs(worst_error(self.errors_before)[1])
+        return None if self.errors_before is None else abs(worst_error(self.errors_before)[1])
 
     @property
     def error_after_c(self):
@@ -55,8 +55,9 @@ class TrimResult:
         return not (self.saturated or self.unverified)
 
     def figures(self):
+        before = {} if self.errors_before is None else {"error_before_c": self.error_before_c}
         return {
-            "error_before_c": self.error_before_c,
+            **before,
             "error_after_c": self.error_after_c,
             "error_hot_c": self.error_hot_c,
             "code": self.code,
@@ -105,7 +106,7 @@ def errors_over_grid(chip, code):
     return {(temp, vdd): error_c(volts, temp) for (temp, vdd), volts in readings.items()}
 
 
-def trim(chip, report=lambda text: None):
+def trim(chip, report=lambda text: None, sweep_before=True):
     temp, vdd = s.TRIM_TEMP_C, s.TRIM_VDD_V
 
     # Read at mid code after wake-up
@@ -141,8 +142,10 @@ def trim(chip, report=lambda text: None):
            + ", saturated" * saturated + ", unverified" * unverified)
 
     # Sweep before and after trim
-    report(f"sweep at code {s.CODE_MID}")
-    errors_before = errors_over_grid(chip, s.CODE_MID)
+    errors_before = None
+    if sweep_before:
+        report(f"sweep at code {s.CODE_MID}")
+        errors_before = errors_over_grid(chip, s.CODE_MID)
     report(f"sweep at code {code}")
     errors_after = errors_over_grid(chip, code)
 

@@ -23,7 +23,7 @@ SETTLE_READS_MAX = 200
 VERIFY_WINDOW_V = 0.5 * V_TARGET / TAP_MID_UNITS + READ_TOLERANCE_V
 
 # Error grid after trim, swept out from the trim point in each direction
-SWEEP_RANGES_C = ((27.0, 125.0, 7.0), (27.0, -40.0, -6.7))
+SWEEP_RANGES_C = ((27.0, 125.0, 14.0), (27.0, -40.0, -13.4))
 SWEEP_TEMPS_C = (-40.0, -26.6, -13.2, 0.2, 13.6, 27.0, 41.0, 55.0, 69.0, 83.0, 97.0, 111.0, 125.0)
 SWEEP_SUPPLIES_V = (3.0, 3.3, 3.6)
 HOT_TEMP_C = 125.0
@@ -39,6 +39,9 @@ EN_EDGE_S = 100e-9
 POWER_UP_STEP_S = 0.2e-6
 POWER_UP_STOP_S = 100e-6
 SETTLE_WINDOW_S = 20e-6
+
+# Head resistance of every rppd in the gain string, against the kit's
+HEAD_SCALE_NOMINAL = 1.0
 
 # Operating-point guesses at the trim point, by process
 NODESETS = {"tt": "build/nodeset/typical.spice", "ss": "build/nodeset/trim_slow.spice",

@@ -1,5 +1,6 @@
 """ngspice runner tests."""
 
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -11,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from derating_trim import settings as s  # noqa: E402
 from derating_trim.ngspice import (CoreOffError, SpiceChip, SpiceError, check_log, code_bits,  # noqa: E402
-                                   grid_readings, parse_core, parse_sweep, parse_wave, settle_index)
+                                   grid_readings, parse_core, parse_sweep, parse_wave, power_up_gap_mv,
+                                   settle_index)
 from derating_trim.procedure import NotSettledError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -62,6 +64,25 @@ def fake_ngspice(tmp_path):
         "        text = ''.join(line.rsplit(None, 1)[0] + ' 3.3\\n' for line in text.splitlines())\n"
         "    open(name, 'w').write(text)\n"
         "open(sys.argv[2], 'w').write('Note: Simulation executed from .control section\\n')\n")
+    return (sys.executable, str(script))
+
+
+def fake_ngspice_op(tmp_path, log_text):
+    """A stand-in for ngspice that answers an operating-point deck with a fixed log."""
+    script = tmp_path / "fake_op.py"
+    script.write_text(f"import sys\nopen(sys.argv[2], 'w').write({log_text!r})\n")
+    return (sys.executable, str(script))
+
+
+def fake_ngspice_power_up(tmp_path):
+    """A stand-in for ngspice that answers a power-up deck with the recorded settling wave."""
+    script = tmp_path / "fake_power_up.py"
+    script.write_text(
+        "import re, shutil, sys\n"
+        "deck = open(sys.argv[3]).read()\n"
+        "for name in re.findall(r'^wrdata (\\S+)', deck, re.M):\n"
+        f"    shutil.copy({str(CASES / 'power_up_settles.txt')!r}, name)\n"
+        f"open(sys.argv[2], 'w').write({CORE_LOG!r})\n")
     return (sys.executable, str(script))
 
 
@@ -176,6 +197,80 @@ def test_missing_core_values_fail():
         parse_core(CORE_LOG.replace("core_on", "core_off").replace("startup", "y"), "the end of the power-up", LOG)
 
 
+# Power-up against the DC point
+
+@pytest.mark.parametrize("transient, dc, gap", [
+    (1.49938, 1.50023, 0.85),
+    (1.50023, 1.49938, 0.85),
+    (1.5, 1.5005, 0.5),
+    (1.5005, 1.5, 0.5),
+    (1.2, 1.2, 0.0),
+])
+def test_power_up_gap_in_mv(transient, dc, gap):
+    assert power_up_gap_mv(transient, dc) == pytest.approx(gap, abs=1e-9)
+
+
+@pytest.mark.parametrize("transient, dc", [(None, 1.5), (1.5, None), (math.nan, 1.5), (1.5, math.inf),
+                                           ("1.5", 1.5), (True, 1.5)])
+def test_garbled_gap_input_fails(transient, dc):
+    with pytest.raises(SpiceError, match="not a finite number"):
+        power_up_gap_mv(transient, dc)
+
+
+def test_chip_gap_against_the_mid_code_sweep(tmp_path):
+    chip = chip_with(tmp_path, fake_ngspice(tmp_path))
+    with pytest.raises(SpiceError, match="no power-up transient"):
+        chip.power_up_gap_mv()
+
+    chip.power_up_v = 1.5265210668 - 0.2e-3
+    with pytest.raises(SpiceError, match="no sweep at code 32"):
+        chip.power_up_gap_mv()
+
+    chip.read_grid(TEMPS, s.SWEEP_SUPPLIES_V)
+    assert chip.power_up_gap_mv() == pytest.approx(0.2, abs=1e-6)
+
+
+def test_power_up_starts_from_rest(tmp_path):
+    chip = chip_with(tmp_path, fake_ngspice_power_up(tmp_path))
+    chip.power_up(27.0, 3.3)
+
+    deck = (tmp_path / "run" / "power_up_code32.spice").read_text()
+    assert f"tran {s.POWER_UP_STEP_S:g} {s.POWER_UP_STOP_S:g} 0 {s.POWER_UP_STEP_S:g} uic" in deck
+    assert "en_level=0" in deck
+    assert chip.power_up_v == pytest.approx(1.5, abs=s.SETTLE_TOLERANCE_V)
+    assert chip.read(27.0, 3.3) == chip.power_up_v and chip.runs == 1
+
+
+OP_LOG = CORE_LOG + "vtemp_dc = 1.5023000000e+00\ntap_dc = 1.5021000000e+00\n"
+
+
+def test_wake_from_the_operating_point(tmp_path):
+    chip = SpiceChip(ROOT, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run",
+                     command=fake_ngspice_op(tmp_path, OP_LOG), transient_wake=False)
+    chip.power_up(27.0, 3.3)
+
+    deck = (tmp_path / "run" / "op_code32.spice").read_text()
+    assert "\nop\n" in deck and "en_level=1" in deck and "tran" not in deck
+    assert chip.read(27.0, 3.3) == pytest.approx(1.5023, abs=1e-12)
+    assert chip.power_up_v is None
+
+
+def test_operating_point_with_the_core_off_fails(tmp_path):
+    log = OP_LOG.replace("core_on = 1.0000000000e+00", "core_on = 0.0000000000e+00")
+    chip = SpiceChip(ROOT, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run",
+                     command=fake_ngspice_op(tmp_path, log), transient_wake=False)
+    with pytest.raises(CoreOffError, match=r"core is off at the operating point.*vtemp 1\.5023 V"):
+        chip.power_up(27.0, 3.3)
+
+
+@pytest.mark.parametrize("log", [CORE_LOG, OP_LOG.replace("vtemp_dc = 1.5023000000e+00", "vtemp_dc = nan")])
+def test_operating_point_without_a_reading_fails(tmp_path, log):
+    chip = SpiceChip(ROOT, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run",
+                     command=fake_ngspice_op(tmp_path, log), transient_wake=False)
+    with pytest.raises(SpiceError, match="vtemp_dc"):
+        chip.power_up(27.0, 3.3)
+
+
 # Runs and decks
 
 def test_code_bits():
@@ -212,8 +307,19 @@ def test_chip_reads_a_sweep(tmp_path):
     assert deck.index("option temp=27") < deck.index("dc vsup")
     assert "dc vsup 3.3 3 -0.05" in deck and "dc vsup 3.3 3.6 0.05" in deck
     assert "alter vsup dc=3\nalter vstart dc=0.3" in deck and "alter vstart dc=-0.3" in deck
-    assert deck.count("dc temp 27 125 7") == 2 and deck.count("dc temp 27 -40 -6.7") == 2
+    assert deck.count("dc temp 27 125 14") == 2 and deck.count("dc temp 27 -40 -13.4") == 2
     assert chip.read_grid(TEMPS, SUPPLIES) == found and chip.runs == 1
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_head_scale_reaches_the_macro(tmp_path, scale):
+    chip = SpiceChip(ROOT, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run",
+                     command=fake_ngspice(tmp_path), head_scale=scale)
+    chip.read_grid(TEMPS, SUPPLIES)
+
+    deck = (tmp_path / "run" / "sweep_code32.spice").read_text()
+    assert f"heads={scale:g}\n" in deck
+    assert "derating_thermometer head_scale={heads}" in (ROOT / "benches" / "trim_fixture.spice").read_text()
 
 
 def test_nodeset_follows_the_process(tmp_path):

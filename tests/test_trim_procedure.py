@@ -91,6 +91,15 @@ def test_sweeps_use_mid_code_then_final_code():
     assert chip.codes == [32, 16, 32, 16]
 
 
+def test_sample_run_skips_the_sweep_before_trim():
+    chip = SyntheticChip(gain_error=0.02)
+    result = trim(chip, print, sweep_before=False)
+
+    assert chip.codes == [32, 16, 16]
+    assert "error_before_c" not in result.figures()
+    assert result.error_after_c == trim(SyntheticChip(gain_error=0.02)).error_after_c
+
+
 # Worst-of picks
 
 @pytest.mark.parametrize("errors, point, value", [
