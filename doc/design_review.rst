@@ -86,7 +86,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - The head share of the rppd units carries the whole curvature correction, and head resistance does not follow the res corners. A lot-to-lot head shift moves the correction and no run varies it.
      - high
      - Measured by overriding rzspec on every rppd instance: -0.054 C per +1% of head resistance at 125 C, so +0.47 C at 90% and -0.61 C at 110% of nominal heads, and up to 1.2 C when stacked with the res corners. No fix yet.
-     - Open, listed in signoff/pending: the trim bench does not vary head resistance and the budget has no line for it.
+     - Row head_spread runs the trim bench with every rppd head of R1 and the string scaled by 0.9 and 1.1 (head_scale of gain_string), nominal devices, every corner: 1.35 C and 0.62 C after trim at typical (schematic, balance units left out of the array). Listed in signoff/pending while no operating point converges with the balance units.
    * - R2
      - The kit draws each npn13G2's area with a 10% sigma, so the 1:8 pair's dVBE has an error near 2.7 mV sigma, about 5% of gain, against the ±4% trim range. Many samples clamp at code 0 or 63.
      - high

@@ -67,6 +67,29 @@ Two commands do the set-up and the work:
 
 `bash .ci/run` does what CI does: it installs the Python packages, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/.
 
+## Production trim bench
+
+The trim bench runs the production trim of the specification on the macro, once for each corner and mismatch sample. Every run reads VTEMP at 27 °C and 3.3 V with code 32, computes and applies the code, verifies it at the trim point, steps once on a miss, and sweeps VTEMP over the 13 temperatures of the error grid at 3.0, 3.3 and 3.6 V. Each sweep is one ngspice run of eight DC analyses, which start at the nodeset's own point and step outwards by the grid spacing.
+
+The runs differ in how the chip wakes and in what they sweep, because no row reads the power-up or the error before trim of a mismatch sample or a head run:
+
+| Run | Wake-up reading | Sweeps | Extra figure |
+|---|---|---|---|
+| Nominal chip, kit heads | Power-up transient from rest, settled to 0.05 mV over 20 µs | Trimmed code and code 32 | power_up_gap_mv, against the DC point of the code 32 sweep |
+| Mismatch sample, or heads scaled by SIGNOFF_HEAD_SCALE | DC operating point at code 32 | Trimmed code | |
+
+Every run prints code_computed, the code before clamping, and the saturated and unverified flags. A clamped sample is a failure of the design and keeps its error in the rows. SIGNOFF_HEAD_SCALE scales the contact heads (rzspec) of every rppd of R1 and the string through the head_scale parameter of gain_string, which defaults to 1 for every other deck.
+
+The cost of one ngspice run at typical on one thread, schematic, with the balance units left out of the array, is:
+
+| ngspice run | CPU |
+|---|---|
+| Power-up transient, 100 µs | 34 s |
+| DC operating point | 6 s |
+| Sweep at one code | 53 to 54 s |
+
+Timed as a whole under /usr/bin/time on the same netlist, a nominal run took 165 s beside another run and a sample run 69 s alone, on a machine shared with other jobs. Most of a sweep is its eight operating points, at about 4.5 s each. Note that with the 224 balance units in the array no operating point converges, so the bench stops with the core off until the array changes (Design failures, "Operating points fail with the leakage-balance units").
+
 ## Layout of the repository
 
 | Folder | Contents |

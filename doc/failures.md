@@ -32,17 +32,19 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Temperature sweep of the string.** With the default tolerance the 831-unit string showed a 300 ppm dip in a temperature sweep, worth 0.1 C. The characterisation decks use reltol 1e-6 and vntol 1e-9.
 
+**Operating points fail with the leakage-balance units.** No DC operating point of the macro converges since the array gained its 224 balance units. ngspice's first Newton solve of an npn13G2 that carries no current fails, whether every pin is on one node or the base and emitter are tied, and with self-heating it ends with a NaN on the substrate node s1. A single such unit converges only by source stepping. In the macro source stepping fails as well, and the transient fallback takes about 150 s and leaves the core off (trim operating point at typical, schematic). Without the balance units the same operating point converges directly in 14 iterations, and with their emitters on vq2 it still fails. Not fixed yet: the array must change, and until then the trim bench stops with the core off and every deck that starts from an operating point fails it.
+
 **Slow loops of operating points.** Each operating point in a control loop keeps a plot of about 1100 vectors. Adding `destroy all` after each took 64 operating points from 45 s to 10.5 s.
 
 **Log order and digits.** ngspice buffers stdout, so notes on stderr landed mid-line in a redirected log, `echo $&vec` prints six digits, and a failed operating point in a loop leaves the previous plot in place. The trim runner uses `ngspice -b -o LOG`, prints with numdgt 10 and rejects a repeated plot name.
 
-**Trim sweep too slow.** A temperature sweep in 1 K steps from -40 C took over 13 minutes a code and started from an operating point far from its nodeset. The sweeps now start at 27 C and 3.3 V, where the nodeset was made, and step outwards on a 13-point grid, about 30 s a code.
+**Trim sweep too slow.** A temperature sweep in 1 K steps from -40 C took over 13 minutes a code and started from an operating point far from its nodeset. The sweeps now start at 27 C and 3.3 V, where the nodeset was made, and step outwards along the 13-point grid itself. Half-grid steps cost 10 s more a code on the 512-unit array, and full steps converge at tt, ss and ff (schematic, code 32, balance units left out).
 
 **Nested supply and temperature sweep.** In a nested `dc vsup ... temp ...` ngspice restarts every outer step from the nodeset, so it is no continuation, and the cold steps and 3.0 V did not converge. Each sweep is now a single temperature sweep that starts at the nodeset's own point, with the supply stepped at 27 C by continuation in 0.05 V steps and a supply offset that fades over the first steps of the temperature sweep.
 
 **Corner temperature in the trim sweeps.** The corner header sets `.temp -40` or `.temp 125`, so the 27 C supply steps first ran at the corner's temperature. A temperature probe written with every point caught it, and the sweeps now set `option temp=27` first.
 
-**Transient and DC reads disagree.** At typical, code 32, the power-up transient settles flat at 1.49938 V while the DC point at the same code is 1.50023 V. The gap makes the computed code 33, which misses and steps back to 32. The cause is not found, and the trim verifies from the DC sweep, not from the power-up reading.
+**Power-up read below the DC point.** At typical and code 32 the trim's power-up settled 0.85 mV below the DC point on the first circuit, and 0.92 mV below on the 512-unit array (1.497678 V against 1.498596 V for a power-up from rest, schematic, same deck otherwise). It started from the operating point with en low, which ngspice reaches only by source stepping, and in the transient that followed every rppd unit of the string passed a few pA to its body, so the string current at its foot fell by 850 ppm. A power-up from rest with the supply on (uic), as in the wake deck, settles on the DC point. The trim's power-up now starts from rest, and the nominal run prints power_up_gap_mv, which the power_up_gap row holds to 0.05 mV. A trim run at typical with the balance units left out of the array (see below) gave 8.9e-5 mV, schematic.
 
 **Transient at -40 C and 125 C.** At -40 C the npns fail the timestep control on a 100 ns en edge, and the operating point at zero supply fails. At 125 C a start with uic fails its first step. The transient benches hold the step at 20 ns, and start from rest with uic only at the slow corner.
 
