@@ -44,7 +44,7 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Corner temperature in the trim sweeps.** The corner header sets `.temp -40` or `.temp 125`, so the 27 C supply steps first ran at the corner's temperature. A temperature probe written with every point caught it, and the sweeps now set `option temp=27` first.
 
-**Power-up read below the DC point.** At typical and code 32 the trim's power-up settled 0.85 mV below the DC point on the first circuit, and 0.92 mV below on the 512-unit array (1.497678 V against 1.498596 V for a power-up from rest, schematic, same deck otherwise). It started from the operating point with en low, which ngspice reaches only by source stepping, and in the transient that followed every rppd unit of the string passed a few pA to its body, so the string current at its foot fell by 850 ppm. A power-up from rest with the supply on (uic), as in the wake deck, settles on the DC point. The trim's power-up now starts from rest, and the nominal run prints power_up_gap_mv, which the power_up_gap row holds to 0.05 mV. A trim run at typical with the balance units left out of the array (see below) gave 8.9e-5 mV, schematic.
+**Power-up read below the DC point.** At typical and code 32 the trim's power-up settled 0.85 mV below the DC point on the first circuit, and 0.92 mV below on the 512-unit array (1.497678 V against 1.498596 V for a power-up from rest, schematic, same deck otherwise). It started from the operating point with en low, which ngspice reaches only by source stepping, and in the transient that followed every rppd unit of the string passed a few pA to its body, so the string current at its foot fell by 850 ppm. A power-up from rest with the supply on (uic), as in the wake deck, settles on the DC point. The trim's power-up now starts from rest, and the nominal run prints power_up_gap_mv, which the power_up_gap row holds to 0.05 mV. A trim run at typical with the balance units left out of the array (see below) gave 8.9e-5 mV, and power-ups at ss and ff matched the DC points of their sweeps within 1e-5 mV, schematic.
 
 **Transient at -40 C and 125 C.** At -40 C the npns fail the timestep control on a 100 ns en edge, and the operating point at zero supply fails. At 125 C a start with uic fails its first step. The transient benches hold the step at 20 ns, and start from rest with uic only at the slow corner.
 
