@@ -8,9 +8,9 @@ export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 PYTHON ?= python3
 
-.PHONY: all netlists nodesets test typical signoff clean
+.PHONY: all netlists nodesets test typical signoff crossings mismatch300 clean
 
-all: netlists nodesets
+all: netlists nodesets benches/loop_probes.spice
 
 netlists: $(NETLISTS)
 
@@ -39,12 +39,32 @@ xschem/trim_mux.sch: scripts/gen_trim_mux.py
 xschem/ptat_npn_array.sch: scripts/gen_npn_array.py
 	$(PYTHON) $< > $@
 
+# probe copies of the macro levels for the loop benches
+benches/loop_probes.spice: scripts/gen_loop_probes.py cells/ptat_core.spice cells/derating_thermometer.spice
+	$(PYTHON) $< > $@
+
 test: netlists
 	$(PYTHON) -m pytest -v tests
 
 # trim at 27 C and read VTEMP over temperature, typical corner
 typical: all
 	signoff sim signoff/derating_thermometer.toml trim --corner typical --samples 0
+
+# shortest bench of each block at the crossings of process, supply, temperature and passives
+CROSSINGS := ss_hot_low ff_hot_low ss_cold_high ff_cold_high ff_passives_wcs ss_passives_bcs
+CROSSING_BENCHES := npn_dvbe error_amp_gain buffer_gain core_loop buffer_loop trim_range supply_shift
+crossings: all
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim crossings/derating_thermometer_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  tail -n 30 build/crossings/$$corner.log; \
+	done
+
+# 300 mismatch samples of the trim at typical
+mismatch300: all
+	signoff sim signoff/derating_thermometer.toml trim --corner typical --samples 300 --out build/mismatch300 > build/mismatch300.log 2>&1 || true
+	$(PYTHON) scripts/mismatch_summary.py build/mismatch300/spec/trim
 
 signoff: all
 	signoff run signoff/derating_thermometer.toml

@@ -44,4 +44,4 @@ itemp 0 temp_probe dc 1m
 rtemp temp_probe 0 1k tc1=1m
 
 * Nodes for the core-on check and the readings
-.save v(vtemp) v(xdut.tap) v(xdut.vb) v(xdut.vq2) v(xdut.xcore.xstartup.y) v(vsup_src) v(temp_probe)
+.save v(vtemp) v(xdut.tap) v(xdut.va) v(xdut.vb) v(xdut.vq2) v(xdut.xcore.xstartup.y) v(vsup_src) v(temp_probe)

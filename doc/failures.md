@@ -32,7 +32,9 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Temperature sweep of the string.** With the default tolerance the 831-unit string showed a 300 ppm dip in a temperature sweep, worth 0.1 C. The characterisation decks use reltol 1e-6 and vntol 1e-9.
 
-**Operating points fail with the leakage-balance units.** No DC operating point of the macro converges since the array gained its 224 balance units. ngspice's first Newton solve of an npn13G2 that carries no current fails, whether every pin is on one node or the base and emitter are tied, and with self-heating it ends with a NaN on the substrate node s1. A single such unit converges only by source stepping. In the macro source stepping fails as well, and the transient fallback takes about 150 s and leaves the core off (trim operating point at typical, schematic). Without the balance units the same operating point converges directly in 14 iterations, and with their emitters on vq2 it still fails. Not fixed yet: the array must change, and until then the trim bench stops with the core off and every deck that starts from an operating point fails it.
+**Operating points fail with the leakage-balance units.** The array was first built with 224 balance units on va (collector, base and emitter on va, substrate on vss), so that va and vq2 each carry 256 collector-substrate junctions and lose the same leakage at 125 C. ngspice's first Newton solve of an npn13G2 that carries no current never converges, because the kit's VBIC model starts every junction at its critical voltage. This holds for a single unit driven by a voltage source, with every pin on one node, with base and emitter tied, or with the emitter moved to vq2, with and without self-heating, and with a larger iteration limit, rshunt, gmin or KLU. In the macro gmin and source stepping fail as well. A transient from rest (ngspice optran, 150 us in 0.1 us steps) does reach every corner's operating point, and gave dVBE/T of 181.35, 183.39 and 186.39 uV/K at -40, 27 and 125 C with the balance units (npn_dvbe decks, schematic), so the balance works as planned. But it costs 30 to 90 s an operating point on one thread, the trim's eight sweeps a code would take minutes each, and the transient failed its first step at -45 C and at 27 C once the trim pins were driven by behavioural sources. The balance units are therefore left out of the schematic, the operating points come from Newton iteration from the corner's nodeset again, and the transient from rest is kept only as the fallback where Newton fails (at -40 C). The leakage imbalance is open: about +1.5 C at 125 C after trim by the plan's analysis, and the units must return as the drawn array's dummies together with a way to simulate them.
+
+**Self-heating of the npn units.** With the kit's thermal node in every unit the first Newton step of an operating point received NaN and the power-up transient that makes the nodesets stopped with 'timestep too small' at 2.5 us on the supply ramp at slow_cold. Every unit now carries selft=0 (a project symbol, xschem/symbols/npn_unit.sym, prints it). At 0.1 uA a unit the self-heating is below 1 mK. The nodeset transient also runs with a 20 ns step and keeps only its last microsecond, since five parallel runs that kept every point ran the machine out of memory.
 
 **Slow loops of operating points.** Each operating point in a control loop keeps a plot of about 1100 vectors. Adding `destroy all` after each took 64 operating points from 45 s to 10.5 s.
 
