@@ -13,6 +13,7 @@ xstartup vdd startup
 xcore vdd core
 rtop vdd vb 1k tc1=-2e-3
 rmid vb vq2 36
+rva vb va 1
 rbottom vq2 0 1k
 etap tap 0 vb 0 1
 rout tap vtemp 1
@@ -23,7 +24,7 @@ vsup vdd 0 dc 3
 xdut vdd vtemp sensor
 itemp 0 temp_probe dc 1m
 rtemp temp_probe 0 1k tc1=1m
-.save v(vtemp) v(xdut.tap) v(xdut.vb) v(xdut.vq2) v(xdut.xcore.xstartup.y) v(temp_probe) v(vdd)
+.save v(vtemp) v(xdut.tap) v(xdut.va) v(xdut.vb) v(xdut.vq2) v(xdut.xcore.xstartup.y) v(temp_probe) v(vdd)
 
 .control
 set num_threads=1
