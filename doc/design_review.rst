@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1. Status says what the project shows today, from schematic runs.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,41 @@ The plan was reviewed against the specification before design work, by reviewers
      - low
      - Mirror stack checked at the string top. Buffer input range 1.11 to 2.15 V.
      - buffer_gain at vin = 2.07 V. The crossing run at ff, 125 C and 3.0 V is not built yet and is listed.
+   * - DR15
+     - The kit draws every npn13G2 instance's area with a 10% sigma whatever its Nx, so one Q1 against eight Q2 units spread the untrimmed gain about 5% sigma, and many of the 20 samples clamped (worst 20.3 C after trim).
+     - high
+     - Q1 is 32 unit instances and Q2 256, each its own instance (typed out by scripts/gen_npn_array.py), which brings the dVBE spread to about 0.9% sigma.
+     - error_after_trim and error_hot_3sigma with 20 samples at every corner, and the 300-sample make target. STATUS_DR15
+   * - DR16
+     - Every diode-connected unit leaks about 85 pA into the substrate at 125 C, 0.66% of a Q2 unit's current, which adds about +1.5 C at 125 C after trim.
+     - high
+     - 224 balance units on va, every terminal on va, so that va and vq2 each carry 256 substrate junctions. With them in the array, npn_dvbe gave 186.39 uV/K at 125 C against 186.85 uV/K without (fast_hot, schematic, operating point by a transient from rest), so the balance works. But no Newton iteration converges on an npn13G2 that carries no current, and the transient from rest costs 30 to 90 s an operating point and failed at -45 C, so the units are left out of the schematic (Design failures, "Operating points fail with the leakage-balance units").
+     - npn_dvbe at -40, 27 and 125 C. Open and listed in signoff/pending as leakage_balance.
+   * - DR17
+     - The codes reach -3.73% (code 63) to +4.17% (code 0), and the res corners and the heads move the untrimmed gain, so a chip with heads 10 to 20% low at slow_cold can clamp.
+     - high
+     - R1 units are 11.465 um long, so the typical chip computes code 30 (33.1 before). The trim bench prints code_computed before clamping. Row head_spread trims the nominal chip with every rppd head scaled by 0.9 and 1.1 (rzspec per instance) at every corner.
+     - head_spread and error_after_trim at every corner. STATUS_DR17
+   * - DR18
+     - The first cut's error-amplifier offset is 0.27 mV sigma, mostly from its NMOS load, against the 0.12 mV that the error and trim-range budgets need.
+     - high
+     - The project row's limit is 0.12 mV. The load has not been reworked yet.
+     - error_amp_offset_sigma (20 samples, statistic sigma). STATUS_DR18
+   * - DR19
+     - At -40 C the operating point came only from ngspice's 10 us transient fallback, so the loop and trim_range benches printed nothing at slow_cold, and the nodeset chosen by the supply made a fast_hot run at 3.0 V read the slow_cold file.
+     - medium
+     - Newton iteration from the nodeset is tried first, and where it fails ngspice runs a 150 us transient from rest (optran, set for every deck in the configuration and in the trim decks), which settles the core without any nodeset. The core check now also requires va within 2 mV of vb, which an unsettled 10 us fallback failed to meet by a wide margin.
+     - Every locked bench at slow_cold in the CI run, and make crossings. STATUS_DR19
+   * - DR20
+     - wake_up was 52.3 us at slow_cold after the Miller capacitor went to 5.8 pF, and the trim's power-up transient settled 0.85 mV below the DC point.
+     - medium
+     - The power-up gap came from the deck's starting point (an operating point with en low, reached by source stepping) and is gone with a power-up from rest. The compensation has not been rebalanced yet.
+     - power_up_gap (nominal chip, every corner, 0.05 mV), wake_up and the phase margins at every corner. STATUS_DR20
+   * - DR21
+     - The first signoff took 1608 s on 8 cores, and a later CI machine may have 2 cores, with 120 minutes for the whole of .ci/run.
+     - medium
+     - Only the nominal run of the trim takes the power-up transient, and sample and head runs read the DC point and sweep only the trimmed code.
+     - The README's CPU figure from the CI run. STATUS_DR21
    * - R1
      - The head share of the rppd units carries the whole curvature correction, and head resistance does not follow the res corners. A lot-to-lot head shift moves the correction and no run varies it.
      - high

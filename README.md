@@ -2,7 +2,7 @@
 
 The derating thermometer is an analog temperature sensor macro on IHP SG13G2 for the derating loop of automotive power-stage controllers. It gives VTEMP = 5 mV/K × T, from about 1.17 V at −40 °C to 1.99 V at 125 °C, from a 3.0 to 3.6 V supply on sg13_hv MOS, and is trimmed once in production at 27 °C.
 
-A 1:8 npn13G2 pair runs at equal currents, and a two-stage error amplifier holds its ΔVBE across R1. A PMOS mirror copies the PTAT current ΔVBE/R1 (2.5 µA at 27 °C) into a string of 831 identical rppd units, so the gain is a ratio of like resistors. A 64:1 transmission-gate mux picks the tap for the 6-bit trim code, and a unity-gain buffer drives the host ADC. The error amplifier and the buffer use composite cascode stages biased in weak and moderate inversion and sized by inversion coefficient (T. M. Waddel, "A Design Basis for Composite Cascode Stages Operating in the Subthreshold/Weak Inversion Regions", Chapters 4 and 7): a wide upper device at low IC over a narrower lower device with the same gate gives cascode gain with no cascode bias line.
+A 1:8 npn13G2 pair, 32 unit instances against 256, runs at equal currents, and a two-stage error amplifier holds its ΔVBE across R1. A PMOS mirror copies the PTAT current ΔVBE/R1 (2.5 µA at 27 °C) into a string of 831 identical rppd units, so the gain is a ratio of like resistors. A 64:1 transmission-gate mux picks the tap for the 6-bit trim code, and a unity-gain buffer drives the host ADC. The error amplifier and the buffer use composite cascode stages biased in weak and moderate inversion and sized by inversion coefficient (T. M. Waddel, "A Design Basis for Composite Cascode Stages Operating in the Subthreshold/Weak Inversion Regions", Chapters 4 and 7): a wide upper device at low IC over a narrower lower device with the same gate gives cascode gain with no cascode bias line.
 
 ```
  vdd ──┬──────────────┬───────────────┬──────────────────────┐
@@ -69,7 +69,7 @@ Two commands do the set-up and the work:
 
 ## Production trim bench
 
-The trim bench runs the production trim of the specification on the macro, once for each corner and mismatch sample. Every run reads VTEMP at 27 °C and 3.3 V with code 32, computes and applies the code, verifies it at the trim point, steps once on a miss, and sweeps VTEMP over the 13 temperatures of the error grid at 3.0, 3.3 and 3.6 V. Each sweep is one ngspice run of eight DC analyses, which start at the nodeset's own point and step outwards by the grid spacing.
+The trim bench runs the production trim of the specification on the macro, once for each corner, mismatch sample and head scale. Every run reads VTEMP at 27 °C and 3.3 V with code 32, computes and applies the code, verifies it at the trim point, steps once on a miss, and sweeps VTEMP over the 13 temperatures of the error grid at 3.0, 3.3 and 3.6 V. Each sweep is one ngspice run of eight DC analyses, which start at the nodeset's own point and step outwards by the grid spacing.
 
 The runs differ in how the chip wakes and in what they sweep, because no row reads the power-up or the error before trim of a mismatch sample or a head run:
 
@@ -80,15 +80,9 @@ The runs differ in how the chip wakes and in what they sweep, because no row rea
 
 Every run prints code_computed, the code before clamping, and the saturated and unverified flags. A clamped sample is a failure of the design and keeps its error in the rows. SIGNOFF_HEAD_SCALE scales the contact heads (rzspec) of every rppd of R1 and the string through the head_scale parameter of gain_string, which defaults to 1 for every other deck.
 
-The cost of one ngspice run at typical on one thread, schematic, with the balance units left out of the array, is:
+On one thread at typical a power-up transient of 100 µs takes about 34 s, a DC operating point 6 s and a sweep at one code about 54 s (schematic, 288-unit array, timed on a shared machine). The whole signoff run took 2258 s on 8 cores and 211 core-minutes of user time, most of it in the trim bench's 72 runs, which is over the plan's 150 core-minutes and is listed in signoff/pending.
 
-| ngspice run | CPU |
-|---|---|
-| Power-up transient, 100 µs | 34 s |
-| DC operating point | 6 s |
-| Sweep at one code | 53 to 54 s |
-
-Timed as a whole under /usr/bin/time on the same netlist, a nominal run took 165 s beside another run and a sample run 69 s alone, on a machine shared with other jobs. Most of a sweep is its eight operating points, at about 4.5 s each. Note that with the 224 balance units in the array no operating point converges, so the bench stops with the core off until the array changes (Design failures, "Operating points fail with the leakage-balance units").
+With nominal devices the trim range holds heads scaled by 0.9 and 1.1 against the sheet at every corner (row head_spread, 0.63 to 1.96 °C after trim). The typical chip computes code 30 and the nominal slow_cold chip code 41, so heads 10% low at slow_cold, which move the untrimmed gain by about −2.7%, still leave about 20 codes of range.
 
 ## Layout of the repository
 

@@ -18,6 +18,8 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Core check failed trimmed low-gain chips.** The rule asked for vtemp/dVBE between 26 and 29, but code 0 on a low-gain chip gives 25.99. The bound is now 24 to 31, still far from a dead or latched core.
 
+**Trim codes clamp at fast_hot.** With R1 centred so that the typical chip computes code 30, the nominal chip computes code 41 at slow_cold and 17 at fast_hot, because the res corners move the sheet and not the heads. The 20 mismatch samples spread about 8 codes sigma (0.9% of gain), so at fast_hot two samples asked for codes -5 and -1 and were clamped at 0 (2.27 and 0.70 C after trim, still within 3 C, signoff run before the last CI run). The trim-range budget assumed a corner line of 1.15% and the measured one is about 1.6%. Not fixed yet: the plan's answer is more units in the same ratio (64 against 512 brings the spread to about 0.65% sigma), at the cost of another doubling of the array.
+
 ## Simulation
 
 **Operating points with self-heating HBTs.** The kit's npn13G2 has a thermal node. On the first Newton step of an operating point it received NaN, gmin stepping then failed, and the fallbacks took minutes. The configuration goes straight to source stepping (gminsteps=0), and every deck includes a nodeset of every net of the macro, made at its own corner by a power-up transient from rest (`make nodesets`). An operating point seeded from another corner's temperature or supply still falls back to a slow transient, so each corner has its own file.
@@ -53,3 +55,5 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 **Supply ramp fought the fixed supply.** The first start-up deck fed its ramp through 1 mohm into a node that the fixture already held at vdd, so no ramp reached the macro. Each deck now owns its supply source.
 
 **Core check too tight for a high-gain chip.** A mismatch sample 7% high read 78.6 mV across R1 at 125 C, over the 78 mV bound of the core-on rule, although the core was on. The bound is now 35 to 90 mV, still far from a dead (0 V) or latched core.
+
+**Transient operating points.** Where Newton iteration from the nodeset fails, ngspice falls back to a transient from rest. Its default of 10 us in 0.1 us steps ends before the core has settled, and at -40 C it gave a dVBE/T of 181.99 uV/K against 181.35 uV/K when settled, with va 1.2 mV off vb, which the core check then let pass. The fallback is now 150 us, and the core check requires va within 2 mV of vb. With a 0.1 us step and no source stepping the fallback stopped with 'timestep too small' at -40 C and at zero supply (the start-up deck at typical), so it keeps source stepping before the transient and holds the step at 20 ns, as the wake deck does (optran 1 0 1 20n 150u 0 in the configuration's init).
