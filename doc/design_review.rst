@@ -75,18 +75,18 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR13
      - R1 for 5 mV/K is 29.19 units, not 28.7.
      - low
-     - R1 is 29.37 string units, from the compensation.
+     - R1 is about 29.25 string units, from the compensation and centred on code 30.
      - trim_range and error_before_trim.
    * - DR14
      - The string top does not depend on the code, so MP3 has 0.85 V and the buffer sees up to 2.15 V.
      - low
      - Mirror stack checked at the string top. Buffer input range 1.11 to 2.15 V.
-     - buffer_gain at vin = 2.07 V. The crossing run at ff, 125 C and 3.0 V is not built yet and is listed.
+     - buffer_gain at vin = 2.07 V. The crossing run at ff, 125 C and 3.0 V is built (make crossings) and not run yet, and is listed.
    * - DR15
      - The kit draws every npn13G2 instance's area with a 10% sigma whatever its Nx, so one Q1 against eight Q2 units spread the untrimmed gain about 5% sigma, and many of the 20 samples clamped (worst 20.3 C after trim).
      - high
      - Q1 is 32 unit instances and Q2 256, each its own instance (typed out by scripts/gen_npn_array.py), which brings the dVBE spread to about 0.9% sigma.
-     - error_after_trim and error_hot_3sigma with 20 samples at every corner, and the 300-sample make target. STATUS_DR15
+     - error_after_trim and error_hot_3sigma with 20 samples at every corner, and the 300-sample make target. Met at every corner in the signoff run made before the last CI run (schematic): worst 2.52 C after trim (slow_cold), 3 sigma of the signed error at 125 C at most 2.87 C. Two samples at fast_hot clamp at code 0 (listed as trim_clamp). The 300-sample run is built (make mismatch300) and has not been run.
    * - DR16
      - Every diode-connected unit leaks about 85 pA into the substrate at 125 C, 0.66% of a Q2 unit's current, which adds about +1.5 C at 125 C after trim.
      - high
@@ -96,34 +96,34 @@ The plan was reviewed against the specification before design work, by reviewers
      - The codes reach -3.73% (code 63) to +4.17% (code 0), and the res corners and the heads move the untrimmed gain, so a chip with heads 10 to 20% low at slow_cold can clamp.
      - high
      - R1 units are 11.465 um long, so the typical chip computes code 30 (33.1 before). The trim bench prints code_computed before clamping. Row head_spread trims the nominal chip with every rppd head scaled by 0.9 and 1.1 (rzspec per instance) at every corner.
-     - head_spread and error_after_trim at every corner. STATUS_DR17
+     - head_spread and error_after_trim at every corner. head_spread is met at every corner, 0.63 to 1.96 C after trim. The nominal chip computes code 30 at typical, 41 at slow_cold and 17 at fast_hot (same run).
    * - DR18
      - The first cut's error-amplifier offset is 0.27 mV sigma, mostly from its NMOS load, against the 0.12 mV that the error and trim-range budgets need.
      - high
      - The project row's limit is 0.12 mV. The load has not been reworked yet.
-     - error_amp_offset_sigma (20 samples, statistic sigma). STATUS_DR18
+     - error_amp_offset_sigma (20 samples, statistic sigma). Open: 0.254 mV sigma over 20 samples at typical (same run), listed in signoff/pending.
    * - DR19
      - At -40 C the operating point came only from ngspice's 10 us transient fallback, so the loop and trim_range benches printed nothing at slow_cold, and the nodeset chosen by the supply made a fast_hot run at 3.0 V read the slow_cold file.
      - medium
      - Newton iteration from the nodeset is tried first, and where it fails ngspice runs a 150 us transient from rest (optran, set for every deck in the configuration and in the trim decks), which settles the core without any nodeset. The core check now also requires va within 2 mV of vb, which an unsettled 10 us fallback failed to meet by a wide margin.
-     - Every locked bench at slow_cold in the CI run, and make crossings. STATUS_DR19
+     - Every locked bench at slow_cold in the CI run, and make crossings. In the signoff run made before the last CI run the fallback still used a 0.1 us step and stopped at -40 C. With the 20 ns step, single-bench runs at slow_cold gave error_amp_gain 108.8 dB, every trim_range row and dVBE/T of 181.39 uV/K (signoff sim, schematic). The crossing runs are built (make crossings) and not run, listed as crossing_runs.
    * - DR20
      - wake_up was 52.3 us at slow_cold after the Miller capacitor went to 5.8 pF, and the trim's power-up transient settled 0.85 mV below the DC point.
      - medium
      - The power-up gap came from the deck's starting point (an operating point with en low, reached by source stepping) and is gone with a power-up from rest. The compensation has not been rebalanced yet.
-     - power_up_gap (nominal chip, every corner, 0.05 mV), wake_up and the phase margins at every corner. STATUS_DR20
+     - power_up_gap (nominal chip, every corner, 0.05 mV), wake_up and the phase margins at every corner. power_up_gap is met at every corner (at most 0.00012 mV). wake_up is 52.36 us at slow_cold, open and listed. Phase margins are 70.5, 72.7 and 66.9 degrees for the core loop and 69.6, 70.4 and 66.9 degrees for the buffer at typical, slow_cold and fast_hot (slow_cold from signoff sim runs of the single benches, schematic).
    * - DR21
      - The first signoff took 1608 s on 8 cores, and a later CI machine may have 2 cores, with 120 minutes for the whole of .ci/run.
      - medium
      - Only the nominal run of the trim takes the power-up transient, and sample and head runs read the DC point and sweep only the trimmed code.
-     - The README's CPU figure from the CI run. STATUS_DR21
+     - The README's CPU figure from the CI run. 211 core-minutes of user time, 2258 s on 8 cores, in the signoff run made before the last CI run, over the budget and listed as cpu_budget.
    * - R1
      - The head share of the rppd units carries the whole curvature correction, and head resistance does not follow the res corners. A lot-to-lot head shift moves the correction and no run varies it.
      - high
      - Measured by overriding rzspec on every rppd instance: -0.054 C per +1% of head resistance at 125 C, so +0.47 C at 90% and -0.61 C at 110% of nominal heads, and up to 1.2 C when stacked with the res corners. No fix yet.
-     - Row head_spread runs the trim bench with every rppd head of R1 and the string scaled by 0.9 and 1.1 (head_scale of gain_string), nominal devices, every corner: 1.35 C and 0.62 C after trim at typical (schematic, balance units left out of the array). Listed in signoff/pending while no operating point converges with the balance units.
+     - Row head_spread runs the trim bench with every rppd head of R1 and the string scaled by 0.9 and 1.1 (head_scale of gain_string), nominal devices, every corner: 1.35 C and 0.62 C after trim at typical (schematic, balance units left out of the array). Met at every corner, 0.63 to 1.96 C (signoff run made before the last CI run, schematic).
    * - R2
      - The kit draws each npn13G2's area with a 10% sigma, so the 1:8 pair's dVBE has an error near 2.7 mV sigma, about 5% of gain, against the ±4% trim range. Many samples clamp at code 0 or 63.
      - high
-     - Found in the first CI run, not fixed yet. Q1 and Q2 built from more parallel units each, or a wider trim range.
-     - error_after_trim and error_hot_3sigma with 20 samples, listed in signoff/pending.
+     - Q1 and Q2 are now 32 and 256 unit instances (DR15).
+     - error_after_trim and error_hot_3sigma with 20 samples, met at every corner.

@@ -30,29 +30,33 @@ A 1:8 npn13G2 pair, 32 unit instances against 256, runs at equal currents, and a
 
 ## Results
 
-Every figure below is a schematic simulation with estimated wire loads, from the CI run of `signoff run` on this commit's sources (about 25 minutes of sign-off on 8 cores; one trim run takes 122 to 141 s on one thread). Nothing is drawn or extracted yet. Open rows are in signoff/pending.
+Every figure below is a schematic simulation with estimated wire loads. Most come from a whole `signoff run` of this commit's circuit made just before its CI run (2258 s on 8 cores). The figures marked † come from `signoff sim` runs of single benches on the same circuit, because in that whole run the transient fallback of the operating point still used a 0.1 µs step and stopped at −40 °C and at zero supply. Nothing is drawn or extracted yet. Open rows are in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Error after trim, no mismatch | ≤ 3.0 °C | 0.30 | 0.37 | 0.54 |
-| Error before trim, no mismatch (reported) | | 0.30 | 5.06 | 5.55 |
-| Error after trim, 20 mismatch samples | ≤ 3.0 °C | up to 20.3, open | open | open |
-| Wake-up | ≤ 50 µs | 37.8 | 52.3, open | 28.0 |
-| Settling after a 10 µs supply ramp | ≤ 50 µs | 12.4 | 10.6 | 12.0 |
-| Largest npn VCE | ≤ 1.2 V | 0.72 | 0.81 | 0.61 |
-| Error amplifier open-loop gain | ≥ 75 dB | 110.5 | 108.8 | 111.2 |
-| Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.5 / 119.0 | 107.5 / 117.4 | 108.8 / 116.9 |
-| Core loop phase margin | ≥ 55° | 70.6 | no figure, open | 67.0 |
-| Buffer phase margin, ADC load | ≥ 55° | 69.6 | no figure, open | 66.9 |
-| Enabled supply current | ≤ 40 µA | 27.0 | | |
-| Power-down current | ≤ 200 nA | | | 155 |
-| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.033 | 0.075 | 0.212 |
-| Trim code 0 / 63 against 32 | ≤ −3.95% / ≥ 3.83% | −4.00 / +3.87 | no figure, open | −4.00 / +3.87 |
-| Trim step, largest and smallest | 0.115 to 0.135% | 0.125 | no figure, open | 0.125 |
-| dVBE/T of the npn pair (reported) | | 183.6 µV/K | 182.1 µV/K | 186.6 µV/K |
-| Error amplifier offset sigma, 20 samples | ≤ 0.15 mV | 0.27, open | | |
+| Error after trim, no mismatch | ≤ 3.0 °C | 0.84 | 1.56 | 0.60 |
+| Error before trim, no mismatch (reported) | | 1.84 | 3.78 | 7.63 |
+| Error after trim, worst of 20 mismatch samples | ≤ 3.0 °C | 2.15 | 2.52 | 2.27 |
+| Signed error at 125 °C, 3σ about the mean of the 20 samples | within ±3.0 °C | −0.61 to 2.69 | 0.46 to 2.87 | −1.37 to 2.27 |
+| Error after trim, heads ×0.9 / ×1.1, no mismatch | ≤ 3.0 °C | 1.39 / 0.63 | 1.96 / 1.01 | 0.68 / 0.82 |
+| Code computed by the nominal chip | 0 to 63 | 30 | 41 | 17 (two samples clamp, open) |
+| Power-up against DC point, nominal chip | ≤ 0.05 mV | 0.00009 | 0.00009 | 0.00012 |
+| Wake-up | ≤ 50 µs | 37.0 | 52.4, open | 27.0 |
+| Settling after a 10 µs supply ramp | ≤ 50 µs | 12.4 † | 10.6 | 11.9 † |
+| Largest npn VCE | ≤ 1.2 V | 0.64 † | 0.74 | 0.48 † |
+| Error amplifier open-loop gain | ≥ 75 dB | 110.5 | 108.8 † | 111.3 |
+| Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.1 † / 119.0 | SC_BUF | 108.8 † / 116.9 |
+| Core loop phase margin | ≥ 55° | 70.5 | 72.7 † | 66.9 |
+| Buffer phase margin, ADC load | ≥ 55° | 69.6 | 70.4 † | 66.9 |
+| Enabled supply current | ≤ 40 µA | 27.1 | | |
+| Power-down current | ≤ 200 nA | | | 158 |
+| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.059 † | 0.090 | 0.172 † |
+| Trim code 0 / 63 against 32 | ≤ −3.95% / ≥ 3.83% | −4.00 / +3.87 | −4.00 / +3.87 † | −4.00 / +3.87 |
+| Trim step, largest and smallest | 0.115 to 0.135% | 0.125 | 0.125 † | 0.125 |
+| dVBE/T of the npn array (reported) | | 183.39 µV/K | 181.39 µV/K † | 186.85 µV/K |
+| Error amplifier offset sigma, 20 samples | ≤ 0.12 mV | 0.254, open | | |
 
-The largest open finding is the untrimmed gain spread under mismatch: the kit models each npn13G2's area with a 10% sigma, which spreads the gain by about 5% sigma against a trim range of 4%.
+The trim bench takes most of the CPU: the whole run used 211 core-minutes of user time against the plan's 150, which is open. The largest open items are the wake-up at slow_cold, the error amplifier's offset, the two clamped samples at fast_hot and the leakage-balance units, which ngspice cannot simulate at an operating point (Design failures).
 
 ## Using it
 
@@ -63,7 +67,9 @@ Two commands do the set-up and the work:
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the netlists and operating-point guesses, then runs the production trim on the macro at the typical corner: power-up, read at 27 °C and 3.3 V, code, verify, and VTEMP over −40 to 125 °C at 3.0, 3.3 and 3.6 V |
-| `make test` | Builds the netlists and runs the tests of the trim procedure, its ngspice runner and the loop-gain lines |
+| `make test` | Builds the netlists and runs the tests of the trim procedure, its ngspice runner, the loop-gain lines, the mismatch summary and the generated files |
+
+Two longer runs are make targets outside CI. `make crossings` runs the shortest bench of each block at six crossings of process, supply, temperature and passives (crossings/derating_thermometer_crossings.toml), and `make mismatch300` runs the trim with 300 mismatch samples at typical and prints the worst error, the 3σ of the signed error at 125 °C and the share of clamped samples. Neither has been run yet.
 
 `bash .ci/run` does what CI does: it installs the Python packages, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/.
 
@@ -92,9 +98,10 @@ With nominal devices the trim range holds heads scaled by 0.9 and 1.1 against th
 | cells/ | The hand-written SPICE levels above the leaves, ptat_core and derating_thermometer |
 | benches/ | ngspice decks of the sign-off benches and their fixtures |
 | derating_trim/ | The production trim procedure and its ngspice runner |
-| scripts/ | Generators of the gain string, the trim mux and the operating-point guesses |
+| scripts/ | Generators of the npn array, the gain string, the trim mux, the loop-probe copies and the operating-point guesses, and the mismatch summary |
+| crossings/ | The configuration of the crossing runs, outside CI |
 | signoff/ | The configuration, the locked limits and the pending list |
 | doc/ | Design review table and design failures |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 
-The gain string and the trim mux schematics are generated by scripts/gen_gain_string.py and scripts/gen_trim_mux.py and say so. The other schematics were placed with labels on every pin and are edited as schematics.
+The npn array, gain string and trim mux schematics are generated by scripts/gen_npn_array.py, scripts/gen_gain_string.py and scripts/gen_trim_mux.py, and benches/loop_probes.spice by scripts/gen_loop_probes.py from the SPICE levels. Each says so, and a test compares each with its generator's output. The other schematics were placed with labels on every pin and are edited as schematics.
