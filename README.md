@@ -45,7 +45,7 @@ Every figure below is a schematic simulation with estimated wire loads. Most com
 | Settling after a 10 µs supply ramp | ≤ 50 µs | 12.4 † | 10.6 | 11.9 † |
 | Largest npn VCE | ≤ 1.2 V | 0.64 † | 0.74 | 0.48 † |
 | Error amplifier open-loop gain | ≥ 75 dB | 110.5 | 108.8 † | 111.3 |
-| Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.1 † / 119.0 | SC_BUF | 108.8 † / 116.9 |
+| Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.1 † / 119.0 | no figure, open | 108.8 † / 116.9 |
 | Core loop phase margin | ≥ 55° | 70.5 | 72.7 † | 66.9 |
 | Buffer phase margin, ADC load | ≥ 55° | 69.6 | 70.4 † | 66.9 |
 | Enabled supply current | ≤ 40 µA | 27.1 | | |
