@@ -56,4 +56,4 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Core check too tight for a high-gain chip.** A mismatch sample 7% high read 78.6 mV across R1 at 125 C, over the 78 mV bound of the core-on rule, although the core was on. The bound is now 35 to 90 mV, still far from a dead (0 V) or latched core.
 
-**Transient operating points.** Where Newton iteration from the nodeset fails, ngspice falls back to a transient from rest. Its default of 10 us in 0.1 us steps ends before the core has settled, and at -40 C it gave a dVBE/T of 181.99 uV/K against 181.35 uV/K when settled, with va 1.2 mV off vb, which the core check then let pass. The fallback is now 150 us, and the core check requires va within 2 mV of vb. With a 0.1 us step and no source stepping the fallback stopped with 'timestep too small' at -40 C and at zero supply (the start-up deck at typical), so it keeps source stepping before the transient and holds the step at 20 ns, as the wake deck does (optran 1 0 1 20n 150u 0 in the configuration's init). The buffer_gain deck at slow_cold, whose input is forced to 1.12 or 2.07 V, still runs past the bench's 30 minutes this way, so that row has no figure at slow_cold and is open.
+**Transient operating points.** Where Newton iteration from the nodeset fails, ngspice falls back to a transient from rest. Its default of 10 us in 0.1 us steps ends before the core has settled, and at -40 C it gave a dVBE/T of 181.99 uV/K against 181.35 uV/K when settled, with va 1.2 mV off vb, which the core check then let pass. The fallback is now 150 us, and the core check requires va within 2 mV of vb. With a 0.1 us step and no source stepping the fallback stopped with 'timestep too small' at -40 C and at zero supply (the start-up deck at typical), so it keeps source stepping before the transient and holds the step at 20 ns, as the wake deck does (optran 1 0 1 20n 150u 0 in the configuration's init). The buffer_gain deck at slow_cold, whose input is forced to 1.12 or 2.07 V, still fails this way (timestep too small in one run, past the bench's 30 minutes in another), so that row has no figure at slow_cold and is open.
