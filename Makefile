@@ -3,12 +3,14 @@
 LEAVES := ptat_npn_array ptat_mirror ptat_startup error_amp_pair error_amp gain_string trim_mux output_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 NODESETS := $(patsubst %,build/nodeset/%.spice,typical slow_cold fast_hot trim_slow trim_fast)
+DRAWN := ptat_npn_array error_amp_pair
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 PYTHON ?= python3
 
-.PHONY: all netlists nodesets test typical signoff crossings mismatch300 clean
+.PHONY: all netlists nodesets layout test typical signoff crossings mismatch300 clean
 
 all: netlists nodesets build/nodeset/crossings.spice benches/loop_probes.spice
 
@@ -22,6 +24,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/symbols/*.sym xschem/*.sym)
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# draw one cell; its script writes CELL.gds into the folder where Magic runs
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	@test -s $@ || { tail -n 20 $(@D)/$*.log; echo "no GDS for $*"; exit 1; }
 
 # operating-point guesses at each corner, from a power-up transient
 build/nodeset/%.spice: scripts/gen_nodeset.py $(NETLISTS) cells/ptat_core.spice cells/derating_thermometer.spice benches/macro_fixture.spice
