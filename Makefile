@@ -88,3 +88,13 @@ signoff: all
 
 clean:
 	rm -rf build
+
+.PHONY: layout_rules layout_png
+
+# check LU.b and wide-line spacing on the drawn cells
+layout_rules: layout
+	$(PYTHON) scripts/check_layout_rules.py $(DRAWN:%=build/layout/%.gds)
+
+# render each drawn cell to doc/CELL.png
+layout_png: layout
+	$(PYTHON) scripts/layout_png.py --out doc $(DRAWN:%=build/layout/%.gds)
