@@ -58,7 +58,7 @@ xschem/ptat_npn_array.sch: scripts/gen_npn_array.py
 benches/loop_probes.spice: scripts/gen_loop_probes.py cells/ptat_core.spice cells/derating_thermometer.spice
 	$(PYTHON) $< > $@
 
-test: netlists
+test: all
 	$(PYTHON) -m pytest -v tests
 
 # trim at 27 C and read VTEMP over temperature, typical corner

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
@@ -26,6 +27,19 @@ CORNERS = {
 SKIP = {"vdd", "vss", "en", "pd", "vsup_src", "en_src", "pd_src"}
 
 
+def leaf_netlists():
+    """The netlist of every leaf as signoff simulates it: extracted where the configuration gives a layout."""
+    config = tomllib.loads((ROOT / "signoff/derating_thermometer.toml").read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    paths = []
+    for leaf in config["library"]["cells"]:
+        path = ROOT / ("build/extracted" if leaf in drawn else "build/xschem") / f"{leaf}.spice"
+        if not path.is_file():
+            sys.exit(f"{path} is missing; run make netlists and make extracted")
+        paths.append(path)
+    return paths
+
+
 def deck(raw, corner):
     process, passives, temp, vdd = CORNERS[corner]
     libs = [("cornerMOShv.lib", f"mos_{process}"), ("cornerRES.lib", f"res_{passives}"),
@@ -35,7 +49,7 @@ def deck(raw, corner):
     fixture += "vsup vsup_src 0 dc 0 pwl(0 0 10u {vdd})\n"
     lines = ["nodeset source run"]
     lines += [f".lib {MODELS}/{name} {section}" for name, section in libs]
-    lines += [f".include {path}" for path in sorted((ROOT / "build/xschem").glob("*.spice"))]
+    lines += [f".include {path}" for path in leaf_netlists()]
     lines += [f".include {ROOT}/cells/ptat_core.spice", f".include {ROOT}/cells/derating_thermometer.spice"]
     lines += ["xdut vdd vss en pd trim5 trim4 trim3 trim2 trim1 trim0 vtemp derating_thermometer"]
     lines += [re.sub(r"\.include (\S+)", lambda m: f".include {ROOT}/benches/{m[1]}", fixture)]

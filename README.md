@@ -70,7 +70,7 @@ Two commands do the set-up and the work:
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the netlists and operating-point guesses, then runs the production trim on the macro at the typical corner: power-up, read at 27 °C and 3.3 V, code, verify, and VTEMP over −40 to 125 °C at 3.0, 3.3 and 3.6 V |
-| `make test` | Builds the netlists and runs the tests of the trim procedure, its ngspice runner, the loop-gain lines, the mismatch summary and the generated files |
+| `make test` | Builds the netlists and operating-point guesses, and runs the tests of the trim procedure, its ngspice runner, the loop-gain lines, the mismatch summary, the generated files and the own layout rule check |
 
 Two longer runs are make targets outside CI. `make crossings` runs the shortest bench of each block at six crossings of process, supply, temperature and passives (crossings/derating_thermometer_crossings.toml), and `make mismatch300` runs the trim with 300 mismatch samples at typical and prints the worst error, the 3σ of the error after trim and of the signed error at 125 °C, and the share of clamped samples. Their results, with the commands that made them, are in doc/crossings.md: the 300 samples at typical give a worst error of 1.81 °C after trim and no clamped code, and four benches find no operating point at the ss, 3.0 V, 125 °C crossing.
 
