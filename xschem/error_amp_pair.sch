@@ -68,10 +68,6 @@ C {lab_pin.sym} 920 250 0 1 {name=p42 lab=m2}
 C {lab_pin.sym} 880 280 0 0 {name=p43 lab=d1}
 C {lab_pin.sym} 920 310 0 1 {name=p44 lab=r2s}
 C {lab_pin.sym} 920 280 0 1 {name=p45 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 280 0 0 {name=CW1 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 1200 250 0 1 {name=p46 lab=o1}
-C {lab_pin.sym} 1200 310 0 0 {name=p47 lab=vss}
-T {o1 route} 1180 320 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1500 280 0 0 {name=RS1 model=rppd spiceprefix=X b=0 m=1 w=4e-6 l=708e-6 body=vss}
 C {lab_pin.sym} 1500 250 0 1 {name=p48 lab=r1s}
 C {lab_pin.sym} 1500 310 0 0 {name=p49 lab=vss}
