@@ -97,11 +97,12 @@ proc short_dummy {x y bar fingers length} {
     }
 }
 
-# Gate of a group: metal1 above its gate bar, via1 and a metal2 stub up to its gate track.
-proc gate_stub {x y bar track_y} {
+# Gate of a group: metal1 above its gate bar, via1, and a metal2 stub up past every gate
+# track, so that the stubs of both inputs have the same length and crossings.
+proc gate_stub {x y bar track_y stub_top} {
     rect metal1 [expr {$x - 0.5}] [expr {$y + $bar}] [expr {$x + 0.5}] [expr {$y + $bar + 0.855}]
     via via1 $x [expr {$y + $bar + 0.7}] 0.2 0.15
-    rect metal2 [expr {$x - 0.2}] [expr {$y + $bar + 0.45}] [expr {$x + 0.2}] [expr {$track_y + 0.3}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y + $bar + 0.45}] [expr {$x + 0.2}] $stub_top
     via via2 $x $track_y 0.2 0.2
 }
 
@@ -111,7 +112,7 @@ proc gate_stub {x y bar track_y} {
 proc draw_row {prefix device width y bar groups tracks gate_tracks} {
     set bottom [expr {$y - $width / 2.0 - 0.095}]
     set top [expr {$y + $width / 2.0 - 0.095}]
-    set index 0
+    set stub_top [expr {$y + [tcl::mathfunc::max {*}[dict values $gate_tracks]] + 0.3}]
     foreach group $groups x [lindex [row_layout $groups] 0] {
         lassign $group name even odd gate fingers length
         if {$name eq "tap"} {
@@ -122,7 +123,7 @@ proc draw_row {prefix device width y bar groups tracks gate_tracks} {
             continue
         }
         place ${prefix}_$name $device $x $y w $width l $length nf $fingers \
-            guard 0 topc 1 botc 0 conn_gates 1 viasrc 100 viadrn 100 viagate 0
+            guard 0 topc 1 botc 0 conn_gates 1 viasrc 100 viadrn 100 viagate 0 doports 0
         set k 0
         foreach strip [strips $x $fingers $length] {
             set net [expr {$k % 2 == 0 ? $even : $odd}]
@@ -132,7 +133,7 @@ proc draw_row {prefix device width y bar groups tracks gate_tracks} {
         if {$gate eq $even} {
             short_dummy $x $y $bar $fingers $length
         } else {
-            gate_stub $x $y $bar [expr {$y + [dict get $gate_tracks $gate]}]
+            gate_stub $x $y $bar [expr {$y + [dict get $gate_tracks $gate]}] $stub_top
         }
     }
 }
@@ -175,72 +176,68 @@ proc trunk {x y_list} {
     }
 }
 
-# Input pair rows
-# Each device is split in two halves, placed point-symmetrically about the array
-# centre in two rows of one n-well: L1 at the tail, L2 in the middle, U on top.
-set row_a_y 0.0
-set row_b_y -54.4
-set pmos_bar 25.045
-
-# Every two-finger group lies between n-well taps, for LU.a.
-set row_a {
+# Input pair row
+# Each device is split in halves mirrored about the row centre: L1 at the tail outside,
+# then L2, and U in the middle. Every group of two 100 um fingers lies between n-well
+# taps, because LU.a allows 20 um from any P+ point to a tap.
+set pmos_y 0.0
+set pmos_bar 50.045
+set pmos_row {
     {dummy_left vdd vdd vdd 1 10}
     {tap}
     {l1_1a tail s1a in_d 2 10}
     {tap}
-    {l1_1b tail s1a in_d 2 10}
-    {tap}
     {l1_2a tail s2a in_o 2 10}
-    {tap}
-    {l1_2b tail s2a in_o 2 10}
-    {tap}
-    {dummy_u_left vdd vdd vdd 1 0.5}
-    {u_1 s1 d1 in_d 2 0.5}
-    {u_2 s2 o1 in_o 2 0.5}
-    {dummy_u_right vdd vdd vdd 1 0.5}
     {tap}
     {l2_2a s2 s2a in_o 2 10}
     {tap}
-    {l2_2b s2 s2a in_o 2 10}
-    {tap}
     {l2_1a s1 s1a in_d 2 10}
+    {tap}
+    {dummy_u_left vdd vdd vdd 1 0.5}
+    {u_1a s1 d1 in_d 1 0.5}
+    {u_2a s2 o1 in_o 1 0.5}
+    {u_2b s2 o1 in_o 1 0.5}
+    {u_1b s1 d1 in_d 1 0.5}
+    {dummy_u_right vdd vdd vdd 1 0.5}
     {tap}
     {l2_1b s1 s1a in_d 2 10}
     {tap}
+    {l2_2b s2 s2a in_o 2 10}
+    {tap}
+    {l1_2b tail s2a in_o 2 10}
+    {tap}
+    {l1_1b tail s1a in_d 2 10}
+    {tap}
     {dummy_right vdd vdd vdd 1 10}
 }
-set row_b [lreverse $row_a]
-set pmos_half [expr {[row_width $row_a] / 2.0}]
-
-set pmos_tracks {tail -5.6 s1a -4.0 s2a -2.4 s1 -0.8 s2 0.8 d1 2.4 o1 4.0 vdd 5.6}
-# The gate tracks swap order between the rows, so both inputs get equal stubs.
-set row_a_gates {in_d 26.9 in_o 28.1}
-set row_b_gates {in_o 26.9 in_d 28.1}
-
-draw_row pa sg13_hv_pmos 50 $row_a_y $pmos_bar $row_a $pmos_tracks $row_a_gates
-draw_row pb sg13_hv_pmos 50 $row_b_y $pmos_bar $row_b $pmos_tracks $row_b_gates
+set pmos_half [expr {[row_width $pmos_row] / 2.0}]
+# Tracks are mirrored about tail so that each net meets its partner's neighbours;
+# the second vdd track only balances o1 against d1.
+set pmos_tracks {vdd -6.4 o1 -4.8 s2 -3.2 s2a -1.6 tail 0.0 s1a 1.6 s1 3.2 d1 4.8}
+set pmos_gates {in_d 51.9 in_o 53.1}
+draw_row p sg13_hv_pmos 100 $pmos_y $pmos_bar $pmos_row $pmos_tracks $pmos_gates
 
 # Row tracks; vdd runs on to the ring
 set pmos_ring_x [expr {$pmos_half + 1.8}]
 set pmos_track_x [expr {$pmos_half - 12.0}]
-foreach y [list $row_a_y $row_b_y] gates [list $row_a_gates $row_b_gates] {
-    draw_tracks $y [dict remove $pmos_tracks vdd] -$pmos_track_x $pmos_track_x
-    draw_tracks $y $gates -$pmos_track_x $pmos_track_x
-    draw_tracks $y {vdd 5.6} -$pmos_ring_x $pmos_ring_x
-    track_to_ring -$pmos_ring_x [expr {$y + 5.6}]
-    track_to_ring $pmos_ring_x [expr {$y + 5.6}]
+draw_tracks $pmos_y [dict remove $pmos_tracks vdd] -$pmos_track_x $pmos_track_x
+draw_tracks $pmos_y $pmos_gates -$pmos_track_x $pmos_track_x
+foreach track {-6.4 6.4} {
+    draw_tracks $pmos_y [list vdd $track] -$pmos_ring_x $pmos_ring_x
+    track_to_ring -$pmos_ring_x [expr {$pmos_y + $track}]
+    track_to_ring $pmos_ring_x [expr {$pmos_y + $track}]
 }
 
 # n-well and vdd ring
-set pmos_bottom [expr {$row_b_y - 27.315}]
-set pmos_top [expr {$row_a_y + 30.0}]
+set pmos_bottom [expr {$pmos_y - 52.315}]
+set pmos_top [expr {$pmos_y + $pmos_bar + 4.955}]
 rect nwell [expr {-$pmos_half - 3.1}] [expr {$pmos_bottom - 1.0}] [expr {$pmos_half + 3.1}] [expr {$pmos_top + 1.0}]
 tap_ring hvnsd hvnsc [expr {-$pmos_half - 2.1}] $pmos_bottom [expr {$pmos_half + 2.1}] $pmos_top
 
 # NMOS load row
 # Every load device is split in two, mirrored about the row centre, all gates on d1.
 puts "drawing the load and the degeneration"
-set nmos_y -97.2
+set nmos_y [expr {$pmos_bottom - 3.0 - 12.5}]
 set nmos_bar 10.045
 set nmos_row {
     {dummy_left vss vss vss 1 10}
@@ -255,24 +252,26 @@ set nmos_row {
     {dummy_right vss vss vss 1 10}
 }
 set nmos_half [expr {[row_width $nmos_row] / 2.0}]
-set nmos_tracks {d1 -4.8 o1 -3.2 m1 -1.6 m2 0.0 r1s 1.6 r2s 3.2 vss 4.8}
+set nmos_tracks {vss -5.6 o1 -4.0 m2 -2.4 r2s -0.8 r1s 0.8 m1 2.4 d1 4.0}
 set nmos_gates {d1 11.3}
-draw_row na sg13_hv_nmos 20 $nmos_y $nmos_bar $nmos_row $nmos_tracks $nmos_gates
+draw_row n sg13_hv_nmos 20 $nmos_y $nmos_bar $nmos_row $nmos_tracks $nmos_gates
 
 set nmos_ring_x [expr {$nmos_half + 1.8}]
 draw_tracks $nmos_y [dict remove $nmos_tracks vss] -93.0 93.0
 draw_tracks $nmos_y $nmos_gates -90.0 90.0
-draw_tracks $nmos_y {vss 4.8} -$nmos_ring_x $nmos_ring_x
-track_to_ring -$nmos_ring_x [expr {$nmos_y + 4.8}]
-track_to_ring $nmos_ring_x [expr {$nmos_y + 4.8}]
+foreach track {-5.6 5.6} {
+    draw_tracks $nmos_y [list vss $track] -$nmos_ring_x $nmos_ring_x
+    track_to_ring -$nmos_ring_x [expr {$nmos_y + $track}]
+    track_to_ring $nmos_ring_x [expr {$nmos_y + $track}]
+}
 tap_ring hvpsd hvpsc [expr {-$nmos_half - 2.1}] [expr {$nmos_y - 12.2}] [expr {$nmos_half + 2.1}] [expr {$nmos_y + 12.5}]
 
 # Degeneration resistors
 # Ten rppd segments of 4u x 177u, rotated to lie along x, in the order
 # dummy 1 2 2 1 1 2 2 1 dummy from the bottom, each resistor four segments in series.
-set res_y -134.58
+set res_y [expr {$nmos_y - 37.38}]
 box 0 0 0 0
-magic::gencell sg13g2::rppd rs w 4 l 177 nx 10 b 0 bar 0
+magic::gencell sg13g2::rppd rs w 4 l 177 nx 10 b 0 bar 0 doports 0
 select cell rs
 rotate 90
 set bounds [box values]
@@ -331,23 +330,15 @@ foreach x {-60.0 60.0} {
 select top cell
 property MASKHINTS_EXTBLOCK [list -89.11 [expr {$res_y - 22.34}] 89.11 [expr {$res_y + 22.34}]]
 
-# Trunks between the rows
+# Trunks down to the load and the resistors
 puts "wiring the trunks"
-set a $row_a_y
-set b $row_b_y
+set p $pmos_y
 set n $nmos_y
-trunk 0.0 [list [expr {$a - 5.6}] [expr {$b - 5.6}]]
-trunk -1.2 [list [expr {$a - 4.0}] [expr {$b - 4.0}]]
-trunk 1.2 [list [expr {$a - 2.4}] [expr {$b - 2.4}]]
-trunk -2.4 [list [expr {$a - 0.8}] [expr {$b - 0.8}]]
-trunk 2.4 [list [expr {$a + 0.8}] [expr {$b + 0.8}]]
-trunk -3.6 [list [expr {$a + 2.4}] [expr {$b + 2.4}] [expr {$n - 4.8}] [expr {$n + 11.3}]]
-trunk 3.6 [list [expr {$a + 4.0}] [expr {$b + 4.0}] [expr {$n - 3.2}]]
-trunk -4.8 [list [expr {$a + 26.9}] [expr {$b + 28.1}]]
-trunk 4.8 [list [expr {$a + 28.1}] [expr {$b + 26.9}]]
+trunk -3.6 [list [expr {$p + 4.8}] [expr {$n + 4.0}] [expr {$n + 11.3}]]
+trunk 3.6 [list [expr {$p - 4.8}] [expr {$n - 4.0}]]
 via via2 -3.6 [expr {$n + 11.3}]
-trunk -91.0 [list [expr {$n + 1.6}] [segment_y 1]]
-trunk -92.2 [list [expr {$n + 3.2}] [segment_y 2]]
+trunk -91.0 [list [expr {$n + 0.8}] [segment_y 1]]
+trunk -92.2 [list [expr {$n - 0.8}] [segment_y 2]]
 
 # Port labels
 proc port_label {name layer x1 y1 x2 y2} {
@@ -356,10 +347,10 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 port_label vdd metal1 -10.0 [expr {$pmos_top - 0.6}] 10.0 $pmos_top
 port_label vss metal1 -10.0 [expr {$nmos_y - 12.2}] 10.0 [expr {$nmos_y - 11.6}]
-port_label in_d metal4 -5.1 [expr {$a + 26.6}] -4.5 [expr {$a + 27.2}]
-port_label in_o metal4 4.5 [expr {$a + 27.8}] 5.1 [expr {$a + 28.4}]
-port_label tail metal4 -0.3 [expr {$a - 5.9}] 0.3 [expr {$a - 5.3}]
-port_label o1 metal4 3.3 [expr {$a + 3.7}] 3.9 [expr {$a + 4.3}]
+port_label in_d metal3 -10.0 [expr {$p + 51.6}] 10.0 [expr {$p + 52.2}]
+port_label in_o metal3 -10.0 [expr {$p + 52.8}] 10.0 [expr {$p + 53.4}]
+port_label tail metal3 -10.0 [expr {$p - 0.3}] 10.0 [expr {$p + 0.3}]
+port_label o1 metal4 3.3 [expr {$p - 5.1}] 3.9 [expr {$p - 4.5}]
 
 select top cell
 puts "cell [box values]"
