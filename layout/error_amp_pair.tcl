@@ -6,7 +6,7 @@ units microns
 snap internal
 puts "drawing error_amp_pair"
 
-# drawing helpers
+# Drawing helpers
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -146,22 +146,15 @@ proc draw_tracks {y tracks x_left x_right} {
 
 # Tap ring 0.6 um wide: diffusion, contact and metal1
 proc tap_ring {diffusion contact x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-            $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + 0.6}] $y2 \
-            [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+    set sides [list \
+        [list $x1 $y1 $x2 [expr {$y1 + 0.6}]] \
+        [list $x1 [expr {$y2 - 0.6}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + 0.6}] $y2] \
+        [list [expr {$x2 - 0.6}] $y1 $x2 $y2]]
+    foreach side $sides {
+        lassign $side a b c d
         rect $diffusion $a $b $c $d
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-            $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-            $x1 [expr {$y1 + 0.6}] [expr {$x1 + 0.6}] [expr {$y2 - 0.6}] \
-            [expr {$x2 - 0.6}] [expr {$y1 + 0.6}] $x2 [expr {$y2 - 0.6}]] {
         rect $contact [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-            $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + 0.6}] $y2 \
-            [expr {$x2 - 0.6}] $y1 $x2 $y2] {
         rect metal1 $a $b $c $d
     }
 }
@@ -256,8 +249,10 @@ set nmos_tracks {vss -5.6 o1 -4.0 m2 -2.4 r2s -0.8 r1s 0.8 m1 2.4 d1 4.0}
 set nmos_gates {d1 11.3}
 draw_row n sg13_hv_nmos 20 $nmos_y $nmos_bar $nmos_row $nmos_tracks $nmos_gates
 
+# The tracks reach out to the resistor trunks at x = -92.2.
 set nmos_ring_x [expr {$nmos_half + 1.8}]
-draw_tracks $nmos_y [dict remove $nmos_tracks vss] -93.0 93.0
+set nmos_track_x 93.0
+draw_tracks $nmos_y [dict remove $nmos_tracks vss] -$nmos_track_x $nmos_track_x
 draw_tracks $nmos_y $nmos_gates -90.0 90.0
 foreach track {-5.6 5.6} {
     draw_tracks $nmos_y [list vss $track] -$nmos_ring_x $nmos_ring_x
@@ -284,14 +279,14 @@ proc segment_y {k} {
     expr {$res_y - 20.16 + 4.48 * $k}
 }
 
-# metal2 stub from a segment end out to a metal3 column at x
+# Metal2 stub from a segment end out to a metal3 column at x
 proc segment_stub {k side x} {
     set y [segment_y $k]
     rect metal2 [expr {$side * 88.6}] [expr {$y - 0.5}] [expr {$side * ($x + 0.2)}] [expr {$y + 0.5}]
     via via2 [expr {$side * $x}] $y
 }
 
-# segment end to the guard ring (vss)
+# Segment end to the guard ring (vss)
 proc segment_to_ring {k side} {
     set y [segment_y $k]
     rect metal2 [expr {$side * 88.6}] [expr {$y - 0.5}] [expr {$side * 89.69}] [expr {$y + 0.5}]
@@ -321,7 +316,7 @@ foreach k {0 9} {
     segment_to_ring $k 1
 }
 
-# guard ring to the load's ring
+# Guard ring to the load's ring
 foreach x {-60.0 60.0} {
     rect metal1 [expr {$x - 0.3}] [expr {$res_y + 22.64}] [expr {$x + 0.3}] [expr {$nmos_y - 11.6}]
 }
