@@ -170,13 +170,17 @@ proc trunk {x y_list} {
 }
 
 # Input pair row
-# Each device is split in halves mirrored about the row centre: L1 at the tail outside,
-# then L2, and U in the middle. Every group of two 100 um fingers lies between n-well
-# taps, because LU.a allows 20 um from any P+ point to a tap.
+# Each device is split in halves mirrored about the row centre. From each end inwards
+# come L2, L1 of side 1, L1, L2 of side 2, and the U halves in the middle, so that every
+# half of one side meets the same neighbours as its partner of the other side. Every
+# group of two 100 um fingers lies between n-well taps, because LU.a allows 20 um from
+# any P+ point to a tap.
 set pmos_y 0.0
 set pmos_bar 50.045
 set pmos_row {
     {dummy_left vdd vdd vdd 1 10}
+    {tap}
+    {l2_1a s1 s1a in_d 2 10}
     {tap}
     {l1_1a tail s1a in_d 2 10}
     {tap}
@@ -184,22 +188,21 @@ set pmos_row {
     {tap}
     {l2_2a s2 s2a in_o 2 10}
     {tap}
-    {l2_1a s1 s1a in_d 2 10}
-    {tap}
     {dummy_u_left vdd vdd vdd 1 0.5}
     {u_1a s1 d1 in_d 1 0.5}
-    {u_2a s2 o1 in_o 1 0.5}
+    {u_2a o1 s2 in_o 1 0.5}
+    {dummy_u_middle vdd vdd vdd 1 0.5}
     {u_2b s2 o1 in_o 1 0.5}
-    {u_1b s1 d1 in_d 1 0.5}
+    {u_1b d1 s1 in_d 1 0.5}
     {dummy_u_right vdd vdd vdd 1 0.5}
-    {tap}
-    {l2_1b s1 s1a in_d 2 10}
     {tap}
     {l2_2b s2 s2a in_o 2 10}
     {tap}
     {l1_2b tail s2a in_o 2 10}
     {tap}
     {l1_1b tail s1a in_d 2 10}
+    {tap}
+    {l2_1b s1 s1a in_d 2 10}
     {tap}
     {dummy_right vdd vdd vdd 1 10}
 }
