@@ -10,9 +10,11 @@ export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 PYTHON ?= python3
 
-.PHONY: all netlists nodesets layout test typical signoff crossings mismatch300 clean
+.PHONY: all netlists nodesets layout extracted test typical signoff crossings mismatch300 clean
 
-all: netlists nodesets build/nodeset/crossings.spice benches/loop_probes.spice
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice) build/pex/ptat_npn_array.spice
+
+all: netlists layout extracted nodesets build/nodeset/crossings.spice benches/loop_probes.spice
 
 netlists: $(NETLISTS)
 
@@ -33,8 +35,19 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { tail -n 20 $(@D)/$*.log; echo "no GDS for $*"; exit 1; }
 
+extracted: $(EXTRACTED)
+
+# extract a drawn cell as the sign-off does, through its own configuration
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	@test -s $@ || { echo "no extraction of $*"; exit 1; }
+
+# npn array as simulated, without its shorted dummies
+build/pex/ptat_npn_array.spice: build/extracted/ptat_npn_array.spice scripts/npn_array_netlist.py
+	$(PYTHON) scripts/npn_array_netlist.py $< $@
+
 # operating-point guesses at each corner, from a power-up transient
-build/nodeset/%.spice: scripts/gen_nodeset.py $(NETLISTS) cells/ptat_core.spice cells/derating_thermometer.spice benches/macro_fixture.spice
+build/nodeset/%.spice: scripts/gen_nodeset.py $(NETLISTS) $(EXTRACTED) cells/ptat_core.spice cells/derating_thermometer.spice benches/macro_fixture.spice
 	@mkdir -p $(@D)
 	$(PYTHON) $< $* > $@.part
 	mv $@.part $@

@@ -30,10 +30,11 @@ SKIP = {"vdd", "vss", "en", "pd", "vsup_src", "en_src", "pd_src"}
 def leaf_netlists():
     """The netlist of every leaf as signoff simulates it: extracted where the configuration gives a layout."""
     config = tomllib.loads((ROOT / "signoff/derating_thermometer.toml").read_text())
-    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    drawn = {cell["name"]: cell.get("extracted", f"build/extracted/{cell['name']}.spice")
+             for cell in config.get("cell", []) if cell.get("layout")}
     paths = []
     for leaf in config["library"]["cells"]:
-        path = ROOT / ("build/extracted" if leaf in drawn else "build/xschem") / f"{leaf}.spice"
+        path = ROOT / drawn.get(leaf, f"build/xschem/{leaf}.spice")
         if not path.is_file():
             sys.exit(f"{path} is missing; run make netlists and make extracted")
         paths.append(path)

@@ -13,7 +13,8 @@ GROUPS = (
     ("Q2_", Q2_UNITS, "vq2", "Q2, 256 unit instances, diode-connected on vq2"),
 )
 NOTE = ("The 224 leakage-balance units on va (every pin on va) are left out, because ngspice cannot find\n"
-        "an operating point with an npn13G2 that carries no current. See the design failures.")
+        "an operating point with an npn13G2 that carries no current. See the design failures.\n"
+        "The layout's ring of 72 dummies has every pin on vss. LVS drops such shorted dummies, so they are not drawn here.")
 
 
 # Self-heating is off in every unit. At 0.1 uA a unit it is below 1 mK, and the kit's
