@@ -81,3 +81,23 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 **Smaller guesses for every bench.** The trim decks' cut to the 188 nets outside the string and the npn units was tried in the guess files of every bench. npn_dvbe and core_loop at slow_cold then ran in 3 and 8 s instead of 8 and 20 s, but the trim-range deck at slow_cold no longer reached its operating point by Newton and fell back to the transient. The guess files keep every net, and only the trim decks drop them.
 
 **Operating points at the ss crossings.** At ss, 3.0 V and 125 C, error_amp_gain, core_loop, buffer_loop and trim_range find no operating point from the guesses made at that crossing, and at ss, 3.6 V and -40 C the per-code trim-range deck falls back to the transient at almost every code (make crossings, doc/crossings.md). The decks that hold the core at a plain operating point converge there by source stepping. The cause has not been found; the guesses come from a power-up transient made without the node shunts, which is the first thing to rule out. Not fixed, and listed as crossing_runs.
+
+## Layout
+
+**Dummy ring in the npn array's netlist.** The drawn array has a ring of 72 dummy units with every pin on vss, and they were first added to the schematic as well. In the macro, npn_dvbe then took 213 s at typical (Newton and source stepping failed, and the transient fallback found the point) and 111 s at fast_hot (source stepping), against 8 s without them, for the same dVBE/T (signoff sim npn_dvbe on the schematic). A single npn13G2 with its junctions below about 0.3 V fails Newton in ngspice at 27 C and at 125 C, whatever the tolerances, iteration limit or gmin (scratch single-unit decks), because the VBIC model starts every junction at its critical voltage. LVS drops shorted dummies, so the schematic has no dummies, and the netlist that the macro simulates leaves them out (scripts/npn_array_netlist.py on Magic's extraction). The array's own configuration simulates Magic's netlist with the dummies, which converges with current sources on both diodes.
+
+**Self-heating back in the extracted array.** Magic's netlist drops the selft=0 that every schematic unit carries. With it, npn_dvbe at fast_hot found no operating point in 280 s, and with selft=0 restored it converged by Newton in 7.5 s with the schematic's 186.87 uV/K (scratch runs of signoff's deck on the edited netlist). The same script restores selft=0 on every unit.
+
+**va and vq2 straps facing each other.** With the same strap order in every row, the va strap of one row faced the vq2 strap of the next, 1.9 um away, and va to vq2 read 70.8 fF (signoff extract). Odd rows now swap the two straps, so facing straps carry the same net, and the coupling is 29.0 fF.
+
+**Magic's PSD warnings over the kit cell.** The ring ties of each unit are painted in the top cell over the read-only npn13G2 ring, and Magic reports 719 "parent and child disagree" entries. The written GDS keeps both shapes and the kit's deck checks the merged layers, so the warnings are left in place.
+
+**LU.a in the first pair layout.** The first pair had 50 um fingers in two rows with n-well ties only in the outer ring, and the kit's deck found 16 LU.a errors (P+ more than 20 um from an n-well tie). An n-well tie column now stands between every two-finger group, which also allowed one row of 100 um fingers and cut the pair's extracted devices from 76 to 53.
+
+**rppd without EXTBlock.** Magic writes rppd without EXTBlock (111/0). The script adds it through the top cell's MASKHINTS_EXTBLOCK property, whose coordinates are in the current units (microns). The first values were in internal units, the GDS had no EXTBlock, and LVS found no resistors.
+
+**Unequal neighbours in the pair.** With every half of the pair drawn in the same orientation, s1 coupled 71 fF to vdd against 59 fF for s2, and tail coupled 6.1 fF to s2 against 0.9 fF to s1 (signoff extract). The row is now ordered so that every half of one side meets the same neighbours as its partner, and the couplings are equal.
+
+**Core-loop margin with the extracted pair.** Magic's IHP rules count every gate area in its poly capacitance as well, so the extracted pair adds about 0.74 pF to each input and 0.28 pF to d1 on top of the model's gate capacitance, and o1 carries 107 fF against the 20 fF estimate. The core loop's margin at fast_hot fell from 57.0 to 55.7 degrees (signoff sim core_loop, extracted pair and array). A nulling resistor of 0.5u x 155u or 0.5u x 210u gave 55.4 and 54.6 degrees (scratch runs), so the 180 um resistor stays at its best value.
+
+**Parallel guess builds.** Two `make build/nodeset/...` runs started at once rebuilt the netlists together, and trim_mux was lost. Build the netlists first, or use `make all`, which orders them.
