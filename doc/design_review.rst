@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from schematic runs.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from the CI run of commit 0c8c094, in which the npn array and the error amplifier pair are simulated as extracted and every other block as its schematic. The review of the drawn cells raised DR22 and DR23.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - A 900 um2 pair and a 200 um2 NMOS load give more than the 0.15 mV offset sigma that the error budget allows.
      - high
      - Pair of 2 x 400u/10u a side (8000 um2) at a 6 uA tail. The load (2 x 80u/10u a side) runs at IC 4 with a 46 kohm rppd, 4 um wide, in the source of each output-side device.
-     - Row error_amp_offset_sigma (20 samples): 0.103 mV (the CI runs of commits 0d6a1e8 and 4ed151c, which gave the same figures, schematic).
+     - Row error_amp_offset_sigma (20 samples): 0.130 mV with the extracted pair, missed and pending (CI run of 0c8c094). The same circuit gave 0.103 mV on the schematic's draws, and 60 samples of the extracted netlist give 0.119 mV, so the amplifier sits at the limit. The drawn pair alone with its load meets its own row, 0.089 to 0.101 mV at the three corners (signoff/error_amp_pair.toml, same CI run, extracted).
    * - DR4
      - Two transistors cannot decode both en and pd. en low with pd low left the clamps undriven, and en high with pd high left the core on.
      - high
@@ -86,22 +86,22 @@ The plan was reviewed against the specification before design work, by reviewers
      - The kit draws every npn13G2 instance's area with a 10% sigma whatever its Nx, so one Q1 against eight Q2 units spread the untrimmed gain about 5% sigma, and many of the 20 samples clamped (worst 20.3 C after trim).
      - high
      - Q1 is 32 unit instances and Q2 256, each its own instance (typed out by scripts/gen_npn_array.py), which brings the dVBE spread to about 0.9% sigma. 64 against 512 was tried and set aside with the balance units (Design failures, "Trim codes clamp at fast_hot").
-     - error_after_trim and error_hot_3sigma with 20 samples at every corner, and make mismatch300. Met at every corner: worst 2.21 C after trim (slow_cold), 3 sigma of the signed error at 125 C at most 2.43 C, no sample clamped, codes 1 to 59 (the CI runs of commits 0d6a1e8 and 4ed151c, which gave the same figures, schematic). 300 samples at typical: worst 1.81 C, no clamp (doc/crossings.md).
+     - error_after_trim and error_hot_3sigma with 20 samples at every corner, and make mismatch300. Met at every corner: worst 2.36 C after trim (slow_cold), 3 sigma of the signed error at 125 C at most 2.96 C (slow_cold), no sample clamped, codes 6 to 59 (CI run of 0c8c094, npn array and pair extracted). 300 samples at typical: worst 1.81 C, no clamp (doc/crossings.md).
    * - DR16
      - Every diode-connected unit leaks about 85 pA into the substrate at 125 C, 0.66% of a Q2 unit's current, which adds about +1.5 C at 125 C after trim.
      - high
-     - 224 balance units on va, every terminal on va, so that va and vq2 each carry 256 substrate junctions. With them in the array, npn_dvbe gave 186.39 uV/K at 125 C against 186.85 uV/K without (fast_hot, schematic, operating point by a transient from rest), so the balance works. With the node shunts, one instance of m=224 or m=448 converges by Newton at -40 and 27 C but not at 125 C, so the units are left out of the schematic (Design failures, "Operating points fail with the leakage-balance units").
+     - 224 balance units on va, every terminal on va, so that va and vq2 each carry 256 substrate junctions. With them in the array, npn_dvbe gave 186.39 uV/K at 125 C against 186.85 uV/K without (fast_hot, schematic, operating point by a transient from rest), so the balance works. With the node shunts, one instance of m=224 or m=448 converges by Newton at -40 and 27 C but not at 125 C, so the units are left out of the schematic (Design failures, "Operating points fail with the leakage-balance units"). The drawn array's dummies are therefore a ring of 72 units with every pin on vss, not balance units.
      - npn_dvbe at -40, 27 and 125 C. Open and listed in signoff/pending as leakage_balance.
    * - DR17
      - The codes reach -3.73% (code 63) to +4.17% (code 0), and the res corners and the heads move the untrimmed gain, so a chip with heads 10 to 20% low at slow_cold can clamp.
      - high
      - R1 units are 11.57 um long. The nominal typical chip computes code 37, and the 300 mismatch samples at typical centre on code 30.3, because the kit's rppd mismatch model moves every sample's ratio by about 0.6%. This keeps the fast_hot samples and the head runs inside 0 to 63. The trim bench prints code_computed before clamping. Row head_spread trims the nominal chip with every rppd head scaled by 0.9 and 1.1 (rzspec per instance) at every corner.
-     - head_spread and error_after_trim at every corner. head_spread is met at every corner, at most 2.00 C after trim (slow_cold, heads x0.9), and no run clamps (the CI runs of commits 0d6a1e8 and 4ed151c, which gave the same figures, schematic).
+     - head_spread and error_after_trim at every corner. head_spread is met at every corner, at most 2.00 C after trim (slow_cold, heads x0.9), and no run clamps (CI run of 0c8c094, npn array and pair extracted).
    * - DR18
      - The first cut's error-amplifier offset is 0.27 mV sigma, mostly from its NMOS load, against the 0.12 mV that the error and trim-range budgets need.
      - high
      - The project row's limit is 0.12 mV. The pair alone gave 0.121 mV over the 20 draws, so it doubled to 8000 um2 a side, and the load gained 46 kohm rppd source degeneration, affordable at a 6 uA tail. error_amp_gain holds 116.7 dB at fast_hot, where va is about 0.44 V.
-     - error_amp_offset_sigma (20 samples, statistic sigma): 0.103 mV at typical (the CI runs of commits 0d6a1e8 and 4ed151c, which gave the same figures, schematic).
+     - error_amp_offset_sigma (20 samples, statistic sigma): 0.130 mV at typical with the extracted pair, missed and pending (CI run of 0c8c094). With mismatch on one group at a time over the same 20 draws, the pair's long devices give 0.071 mV, the load 0.067 mV and the load resistors 0.021 mV (scratch reruns of the CI decks, extracted).
    * - DR19
      - At -40 C the operating point came only from ngspice's 10 us transient fallback, so the loop and trim_range benches printed nothing at slow_cold, and the nodeset chosen by the supply made a fast_hot run at 3.0 V read the slow_cold file.
      - medium
@@ -111,12 +111,12 @@ The plan was reviewed against the specification before design work, by reviewers
      - wake_up was 52.3 us at slow_cold after the Miller capacitor went to 5.8 pF, and the trim's power-up transient settled 0.85 mV below the DC point.
      - medium
      - The power-up gap came from the deck's starting point (an operating point with en low, reached by source stepping) and is gone with a power-up from rest. The compensation is 10.9 pF with 94 kohm, the second stage runs at 9 uA and the first at 6 uA, so the loop crosses near 150 kHz. Wake-up is set by o1's 0.8 V climb after en, which scales with the Miller capacitor, so the 35 us aim was not reached.
-     - power_up_gap (nominal chip, every corner, 0.05 mV), wake_up and both phase margins at every corner: power_up_gap at most 4.5e-5 mV, wake_up 47.8 us at slow_cold, core-loop phase margin at least 57.0 degrees (fast_hot) and buffer phase margin at least 66.9 degrees (the CI runs of commits 0d6a1e8 and 4ed151c, which gave the same figures, schematic).
+     - power_up_gap (nominal chip, every corner, 0.05 mV), wake_up and both phase margins at every corner: power_up_gap at most 4.7e-5 mV, wake_up 48.4 us at slow_cold, core-loop phase margin at least 55.7 degrees (fast_hot) and buffer phase margin at least 66.9 degrees (CI run of 0c8c094, npn array and pair extracted).
    * - DR21
      - The first signoff took 1608 s on 8 cores, and a later CI machine may have 2 cores, with 120 minutes for the whole of .ci/run.
      - medium
      - Only the nominal run of the trim takes the power-up transient, and sample and head runs read the DC point and sweep only the trimmed code. The trim decks guess only the 188 nets outside the string and the npn units, use KLU and step the supply by 0.3 V, which brings a sample run from about 64 s to 25 s. The node shunts let Newton find the -40 C operating points, which had taken 300 to 1300 s a run through the transient fallback. The startup deck runs at a 100 ns step and the wake deck at 50 ns, both with KLU and only the nets they read.
-     - The README's CPU figure: the whole of .ci/run took 87.7 core-minutes of user and system time, and its signoff run 944 s on 8 cores, in the CI run of commit 4ed151c.
+     - The README's CPU figure: the whole of .ci/run took 113.4 core-minutes of user and system time, and the macro's signoff run 1219 s on 8 cores shared with other runs, in the CI run of commit 0c8c094, with the drawn cells extracted.
    * - R1
      - The head share of the rppd units carries the whole curvature correction, and head resistance does not follow the res corners. A lot-to-lot head shift moves the correction and no run varies it.
      - high
@@ -127,3 +127,13 @@ The plan was reviewed against the specification before design work, by reviewers
      - high
      - Q1 and Q2 are now 32 and 256 unit instances (DR15).
      - error_after_trim and error_hot_3sigma with 20 samples, met at every corner.
+   * - DR22
+     - The drawn npn array needs dummies around it, but an npn13G2 that carries no current stops ngspice's Newton solve, so dummies in the simulated netlist turn every operating point into source stepping or a transient (213 s for npn_dvbe at typical against 8 s).
+     - high
+     - The ring of 72 dummies has every pin on vss, which LVS drops. The macro simulates Magic's netlist of the array with those dummies left out and with selft=0 restored on every unit (scripts/npn_array_netlist.py and its tests), set as the cell's extracted netlist in the macro's configuration. The array's own configuration simulates Magic's netlist as it is.
+     - signoff run of signoff/ptat_npn_array.toml: DRC and LVS pass and npn_array_dvbe_per_k reads 186.91 to 186.94 uV/K at 125 C at the three corners (CI run of 0c8c094, extracted). npn_dvbe in the macro reads the schematic's 181.39, 183.41 and 186.87 uV/K (same run).
+   * - DR23
+     - Magic's extraction of the pair adds about 0.9 pF to each input and 0.49 pF to d1, of which about 0.74 pF and 0.28 pF duplicate the model's gate capacitance, and o1 carries 107 fF against the schematic's 20 fF estimate. The core loop has least margin at fast_hot.
+     - medium
+     - The pair's halves are ordered so that both sides see the same neighbours, and the nulling resistor was rechecked on the extracted netlist (0.5u x 155u and 0.5u x 210u gave 55.4 and 54.6 degrees against 55.7 degrees at 180u, scratch runs). No change to the compensation.
+     - core_loop_phase_margin at every corner: 60.6, 65.8 and 55.7 degrees at typical, slow_cold and fast_hot, and wake_up 48.4 us at slow_cold (CI run of 0c8c094, npn array and pair extracted).

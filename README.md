@@ -30,40 +30,47 @@ A 1:8 npn13G2 pair, 32 unit instances against 256, runs at equal currents, and a
 
 ## Results
 
-Every figure below is a schematic simulation with estimated wire loads, from the CI run of commit 4ed151c (`bash .ci/run` on a clean clone, whose `signoff run` took 944 s on the shared 8-core machine). The run of commit 0d6a1e8, with the same circuit, gave the same figures. Nothing is drawn or extracted yet. Open items are in signoff/pending.
+The npn array and the error amplifier's input pair with its load are drawn (see Layout below) and every row simulates them as extracted by Magic with capacitance only. Every other block is its schematic with estimated wire loads. Every figure below comes from the CI run of commit 0c8c094 (`bash .ci/run` on a clean clone, whose `signoff run` of the macro took 1219 s on the 8-core machine shared with other runs). Open items are in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Error after trim, no mismatch | ≤ 3.0 °C | 0.97 | 1.65 | 0.46 |
 | Error before trim, no mismatch (reported) | | 2.34 | 6.92 | 4.25 |
-| Error after trim, worst of 20 mismatch samples | ≤ 3.0 °C | 1.79 | 2.21 | 0.99 |
-| Signed error at 125 °C, mean ± 3σ of the 20 samples | within ±3.0 °C | 0.31 to 1.86 | 1.11 to 2.43 | −0.49 to 1.18 |
-| Error after trim, heads ×0.9 / ×1.1, no mismatch | ≤ 3.0 °C | 1.47 / 0.53 | 2.00 / 1.15 | 0.82 / 0.59 |
+| Error after trim, worst of 20 mismatch samples | ≤ 3.0 °C | 1.63 | 2.36 | 0.88 |
+| Signed error at 125 °C, mean ± 3σ of the 20 samples | within ±3.0 °C | −0.04 to 2.12 | 0.34 to 2.96 | −0.73 to 1.36 |
+| Error after trim, heads ×0.9 / ×1.1, no mismatch | ≤ 3.0 °C | 1.47 / 0.53 | 2.00 / 1.15 | 0.82 / 0.60 |
 | Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 0 to 63 | 37 / 49 / 25 | 48 / 59 / 37 | 24 / 37 / 12 |
-| Codes computed by the 20 mismatch samples | 0 to 63 | 13 to 49 | 24 to 59 | 1 to 37 |
-| Power-up against DC point, nominal chip | ≤ 0.05 mV | 0.000002 | 0.000045 | 0.000031 |
-| Wake-up | ≤ 50 µs | 33.0 | 47.8 | 23.4 |
-| Settling after a 10 µs supply ramp | ≤ 50 µs | 9.2 | 12.3 | 10.5 |
+| Codes computed by the 20 mismatch samples | 0 to 63 | 19 to 48 | 29 to 59 | 6 to 35 |
+| Power-up against DC point, nominal chip | ≤ 0.05 mV | 0.000015 | 0.000031 | 0.000047 |
+| Wake-up | ≤ 50 µs | 33.9 | 48.4 | 24.0 |
+| Settling after a 10 µs supply ramp | ≤ 50 µs | 9.5 | 12.7 | 11.1 |
 | Largest npn VCE | ≤ 1.2 V | 0.64 | 0.75 | 0.49 |
 | Error amplifier open-loop gain | ≥ 75 dB | 115.7 | 114.2 | 116.7 |
 | Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.1 / 119.0 | 107.6 / 117.4 | 108.8 / 116.9 |
-| Core loop phase margin | ≥ 55° | 61.8 | 66.9 | 57.0 |
+| Core loop phase margin | ≥ 55° | 60.6 | 65.8 | 55.7 |
 | Buffer phase margin, ADC load | ≥ 55° | 69.5 | 70.3 | 66.9 |
 | Enabled supply current | ≤ 40 µA | 34.4 | | |
-| Power-down current | ≤ 200 nA | | | 162.7 |
-| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.087 | 0.104 | 0.095 |
+| Power-down current | ≤ 200 nA | | | 164.2 |
+| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.088 | 0.103 | 0.095 |
 | Trim code 0 / 63 against 32 | ≤ −3.95% / ≥ 3.83% | −4.00 / +3.88 | −4.00 / +3.87 | −4.00 / +3.88 |
 | Trim step, largest and smallest | 0.115 to 0.135% | 0.1251, 0.1250 | 0.1251, 0.1250 | 0.1252, 0.1247 |
 | dVBE/T of the npn array (reported) | | 183.41 µV/K | 181.39 µV/K | 186.87 µV/K |
-| Error amplifier offset sigma, 20 samples | ≤ 0.12 mV | 0.103 | | |
+| Error amplifier offset sigma, 20 samples | ≤ 0.12 mV | 0.130, missed | | |
 
-The stretch rows miss: the worst error after trim is 2.21 °C at slow_cold against 2.0 °C, and wake-up is 47.8 µs against 20 µs (same run, schematic).
+The offset row misses with the extracted pair. The same circuit gave 0.103 mV on the schematic, and a 60-sample run of the extracted netlist gave 0.119 mV (signoff sim offset at typical), so the amplifier sits at the limit, and its 20-draw figure moves by about 16% with the draw. In runs with mismatch on one group at a time over the same 20 draws, the pair's long devices gave 0.071 mV, the NMOS load 0.067 mV, the load resistors 0.021 mV and the pair's short upper devices 0.004 mV (scratch reruns of the CI decks, extracted). The row is pending. The stretch rows miss as well: the worst error after trim is 2.36 °C at slow_cold against 2.0 °C, and wake-up is 48.4 µs against 20 µs.
 
-The whole of `.ci/run` in the run of 4ed151c took 87.7 core-minutes of user and system time (5233 s user and 27 s system, 17.5 minutes on 8 cores shared with other runs), within the plan's 150 core-minutes for `signoff run` alone. The largest open items are the drawn cells, the Verilog-A model, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and four benches that find no operating point at the ss, 3.0 V, 125 °C crossing (doc/crossings.md).
+The two drawn cells pass DRC and LVS and meet their own rows in their own configurations (same CI run, extracted):
+
+| Cell | Area | Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| ptat_npn_array | 138.0 × 121.3 µm | dVBE/T at 125 °C, 3.3 µA into each diode | 185.0 to 188.8 µV/K | 186.92 | 186.94 | 186.91 |
+| error_amp_pair | 226.3 × 184.1 µm | Input offset sigma with its load, 20 samples | ≤ 0.12 mV | 0.093 | 0.089 | 0.101 |
+
+The whole of `.ci/run` in that run took 113.4 core-minutes of user and system time (6762 s user and 43 s system, 23.1 minutes on 8 cores shared with other runs), within the plan's 150 core-minutes for `signoff run` alone. The largest open items are the Verilog-A model, the offset row, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and four benches that find no operating point at the ss, 3.0 V, 125 °C crossing (doc/crossings.md).
 
 ## Using it
 
-You need the tools that this machine carries (ngspice, xschem, the IHP SG13G2 PDK under PDK_ROOT) and the project's sign-off tool `signoff`, which the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
+You need the tools that this machine carries (ngspice, xschem, Magic, Netgen, the klayout Python module, the IHP SG13G2 PDK under PDK_ROOT) and the project's sign-off tool `signoff`, which the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
 Two commands do the set-up and the work:
 
@@ -72,9 +79,25 @@ Two commands do the set-up and the work:
 | `make typical` | Builds the netlists and operating-point guesses, then runs the production trim on the macro at the typical corner: power-up, read at 27 °C and 3.3 V, code, verify, and VTEMP over −40 to 125 °C at 3.0, 3.3 and 3.6 V |
 | `make test` | Builds the netlists and operating-point guesses, and runs the tests of the trim procedure, its ngspice runner, the loop-gain lines, the mismatch summary, the generated files and the own layout rule check |
 
+`make layout` draws the two cells into build/layout/, `make extracted` extracts them with `signoff extract` through each cell's own configuration, `make layout_rules` runs the project's own check of LU.b and the wide-line spacing rules on them (CI runs it), and `make layout_png` redraws their pictures in doc/.
+
 Two longer runs are make targets outside CI. `make crossings` runs the shortest bench of each block at six crossings of process, supply, temperature and passives (crossings/derating_thermometer_crossings.toml), and `make mismatch300` runs the trim with 300 mismatch samples at typical and prints the worst error, the 3σ of the error after trim and of the signed error at 125 °C, and the share of clamped samples. Their results, with the commands that made them, are in doc/crossings.md: the 300 samples at typical give a worst error of 1.81 °C after trim and no clamped code, and four benches find no operating point at the ss, 3.0 V, 125 °C crossing.
 
-`bash .ci/run` does what CI does: it installs the Python packages, builds everything, runs the tests and runs `signoff run` on every configuration in signoff/.
+`bash .ci/run` does what CI does: it installs the Python packages, builds everything, runs the tests and the own layout rule check, and runs `signoff run` on every configuration in signoff/.
+
+## Layout
+
+Two cells are drawn by short Magic Tcl scripts in layout/, each with its own configuration of kind analog (signoff/ptat_npn_array.toml, signoff/error_amp_pair.toml) that checks DRC with the kit's KLayout deck, LVS, and one row on the cell alone. The macro's configuration gives both a layout key, so every row of the macro runs on their extracted netlists.
+
+![npn array](doc/ptat_npn_array.png)
+
+The npn array is a 20 × 18 grid of the kit's npn13G2 cell at a 6.3 × 6.71 µm pitch, 138.0 × 121.3 µm. The 288 active units fill the inner 18 × 16, and Q1's 32 units sit where (column + 3·row) mod 9 = 4, two a row, point-symmetric about the centre, so Q1 and Q2 share one centroid. A ring of 72 dummy units surrounds them with every pin on vss. Each unit is wired alike: collector and base through a Metal1 and Metal2 bar, one via2 to its Metal3 strap, the emitter through two via2 to the vss strap, and a substrate tie on its right side. Odd rows swap the va and vq2 straps, which keeps facing straps on one net and holds va to vq2 at 29 fF. Extracted capacitance is 176 fF on va and 472 fF on vq2.
+
+LVS drops shorted dummies, so the schematic has none. The netlist that the macro simulates is Magic's, with the 72 dummies left out and selft=0 restored on every unit (scripts/npn_array_netlist.py), because ngspice finds no Newton operating point with an npn13G2 that carries no current, nor at 125 °C with the units' thermal nodes (Design failures). The array's own configuration simulates Magic's netlist as it is.
+
+![error amplifier pair](doc/error_amp_pair.png)
+
+The error amplifier pair is 226.3 × 184.1 µm. The PMOS pair sits in its own n-well with a vdd tie ring, in one row of 100 µm fingers. Each composite device is split into halves mirrored about the row centre, and side 1's and side 2's halves alternate so that every half meets the same neighbours as its partner, with dummies at both ends and n-well tie columns between every two-finger group. The NMOS load stacks sit in one row of 20 µm fingers in the order 1A 2A 2B 1B 1B 2B 2A 1A with end dummies, and the two rppd resistors are four 4 × 177 µm segments each, interleaved as dummy 1 2 2 1 1 2 2 1 dummy. The Metal3 tracks run the full row and are mirrored about tail. Magic's rules for this kit count every gate area in its poly capacitance as well, so each input reads about 0.9 pF, of which about 0.74 pF duplicates the model's own gate capacitance, and d1 reads 0.49 pF.
 
 ## Production trim bench
 
@@ -91,7 +114,7 @@ Every run prints code_computed, the code before clamping, and the saturated and 
 
 On one thread a nominal run of the trim takes about 74 s and a mismatch sample or head run about 25 s, of which the sweep deck is about 22 s and the operating point 1.4 s (signoff sim of the trim at each corner with 2 samples, schematic). The trim decks guess only the 188 nets outside the string and the npn units, because each guessed net costs a search over every node in each Newton iteration that holds the guesses, and they use the KLU solver.
 
-With nominal devices the trim range holds heads scaled by 0.9 and 1.1 against the sheet at every corner (row head_spread, at most 2.00 °C after trim, CI run of 4ed151c, schematic). In the same run the nominal chip computes code 48 at slow_cold and 59 with heads at 90%, and code 24 at fast_hot and 12 with heads at 110%, about 12 codes for each 10% of head resistance. The trim range therefore holds the heads from about 13% low to about 20% high with nominal devices. A chip whose heads are 10% off and whose npn draw is 2σ as well can clamp, which the specification's ±4% trim range cannot hold.
+With nominal devices the trim range holds heads scaled by 0.9 and 1.1 against the sheet at every corner (row head_spread, at most 2.00 °C after trim, CI run of 0c8c094, with the npn array and pair extracted). In the same run the nominal chip computes code 48 at slow_cold and 59 with heads at 90%, and code 24 at fast_hot and 12 with heads at 110%, about 12 codes for each 10% of head resistance. The trim range therefore holds the heads from about 13% low to about 20% high with nominal devices. A chip whose heads are 10% off and whose npn draw is 2σ as well can clamp, which the specification's ±4% trim range cannot hold.
 
 ## Layout of the repository
 
@@ -101,10 +124,11 @@ With nominal devices the trim range holds heads scaled by 0.9 and 1.1 against th
 | cells/ | The hand-written SPICE levels above the leaves, ptat_core and derating_thermometer |
 | benches/ | ngspice decks of the sign-off benches and their fixtures |
 | derating_trim/ | The production trim procedure and its ngspice runner |
-| scripts/ | Generators of the npn array, the gain string, the trim mux, the loop-probe copies and the operating-point guesses, and the mismatch summary |
+| scripts/ | Generators of the npn array, the gain string, the trim mux, the loop-probe copies and the operating-point guesses, the mismatch summary, the npn array netlist filter, the own layout rule check and the layout pictures |
 | crossings/ | The configuration of the crossing runs, outside CI |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design review table and design failures |
+| signoff/ | The macro's configuration, the two drawn cells' configurations, the locked limits and the pending list |
+| layout/ | Magic Tcl scripts of the drawn cells |
+| doc/ | Design review table, design failures, crossings and the pictures of the drawn cells (made by scripts/layout_png.py) |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 
 The npn array, gain string and trim mux schematics are generated by scripts/gen_npn_array.py, scripts/gen_gain_string.py and scripts/gen_trim_mux.py, and benches/loop_probes.spice by scripts/gen_loop_probes.py from the SPICE levels. Each says so, and a test compares each with its generator's output. The other schematics were placed with labels on every pin and are edited as schematics.
