@@ -91,13 +91,13 @@ Two cells are drawn by short Magic Tcl scripts in layout/, each with its own con
 
 ![npn array](doc/ptat_npn_array.png)
 
-The npn array is a 20 × 18 grid of the kit's npn13G2 cell at a 6.3 × 6.71 µm pitch, 138.0 × 121.3 µm. The 288 active units fill the inner 18 × 16, and Q1's 32 units sit where (column + 3·row) mod 9 = 4, two a row, point-symmetric about the centre, so Q1 and Q2 share one centroid. A ring of 72 dummy units surrounds them with every pin on vss. Each unit is wired alike: collector and base through a Metal1 and Metal2 bar, one via2 to its Metal3 strap, the emitter through two via2 to the vss strap, and a substrate tie on its right side. Odd rows swap the va and vq2 straps, which keeps facing straps on one net and holds va to vq2 at 29 fF. Magic's netlist holds 32 units on va, 256 on vq2 and the 72 dummies, 360 devices and nothing else, with 176 fF on va, 472 fF on vq2 and 29 fF between them, about 1.3 fF of wiring a unit plus each net's straps and spine (signoff extract, read line by line).
+The npn array is a 20 × 18 grid of the kit's npn13G2 cell at a 6.3 × 6.71 µm pitch, 138.0 × 121.3 µm. The 288 active units fill the inner 18 × 16, and Q1's 32 units sit where (column + 3·row) mod 9 = 4, two a row, point-symmetric about the centre, so Q1 and Q2 share one centroid. A ring of 72 dummy units surrounds them with every pin on vss. Each unit is wired alike: collector and base through a Metal1 and Metal2 bar, one via2 to its Metal3 strap, the emitter through two via2 to the vss strap, and a substrate tie on its right side. Odd rows swap the va and vq2 straps, which keeps facing straps on one net and holds va to vq2 at 29 fF. Magic's netlist holds 32 units on va, 256 on vq2 and the 72 dummies, 360 devices and nothing else, with 176 fF on va, 472 fF on vq2 and 29 fF between them, about 1.3 fF of wiring a unit plus each net's straps and spine (signoff extract, devices counted and capacitance summed net by net).
 
 LVS drops shorted dummies, so the schematic has none. The netlist that the macro simulates is Magic's, with the 72 dummies left out and selft=0 restored on every unit (scripts/npn_array_netlist.py), because ngspice finds no Newton operating point with an npn13G2 that carries no current, nor at 125 °C with the units' thermal nodes (Design failures). The array's own configuration simulates Magic's netlist as it is.
 
 ![error amplifier pair](doc/error_amp_pair.png)
 
-The error amplifier pair is 226.3 × 184.1 µm. The PMOS pair sits in its own n-well with a vdd tie ring, in one row of 100 µm fingers. Each composite device is split into halves mirrored about the row centre, and side 1's and side 2's halves alternate so that every half meets the same neighbours as its partner, with dummies at both ends and n-well tie columns between every two-finger group. The NMOS load stacks sit in one row of 20 µm fingers in the order 1A 2A 2B 1B 1B 2B 2A 1A with end dummies, and the two rppd resistors are four 4 × 177 µm segments each, interleaved as dummy 1 2 2 1 1 2 2 1 dummy. The Metal3 tracks run the full row and are mirrored about tail. Magic's rules for this kit count every gate area in its poly capacitance as well, so each input reads about 0.9 pF, of which about 0.74 pF duplicates the model's own gate capacitance, and d1 reads 0.49 pF. Magic's netlist holds 53 devices: each 400u/10u device as four 100 µm parts and each upper device as two, each load device as four 20 µm parts, each resistor as four segments, and five PMOS, two NMOS and two rppd dummies, each with every pin on one rail. s1 and s2 read 171.5 and 171.6 fF, s1a and s2a 116.2 fF each, and o1 107 fF (signoff extract, read line by line).
+The error amplifier pair is 226.3 × 184.1 µm. The PMOS pair sits in its own n-well with a vdd tie ring, in one row of 100 µm fingers. Each composite device is split into halves mirrored about the row centre, and side 1's and side 2's halves alternate so that every half meets the same neighbours as its partner, with dummies at both ends and n-well tie columns between every two-finger group. The NMOS load stacks sit in one row of 20 µm fingers in the order 1A 2A 2B 1B 1B 2B 2A 1A with end dummies, and the two rppd resistors are four 4 × 177 µm segments each, interleaved as dummy 1 2 2 1 1 2 2 1 dummy. The Metal3 tracks run the full row and are mirrored about tail. Magic's rules for this kit count every gate area in its poly capacitance as well, so each input reads about 0.9 pF, of which about 0.74 pF duplicates the model's own gate capacitance, and d1 reads 0.49 pF. Magic's netlist holds 53 devices: each 400u/10u device as four 100 µm parts and each upper device as two, each load device as four 20 µm parts, each resistor as four segments, and five PMOS, two NMOS and two rppd dummies, each with every pin on one rail. s1 and s2 read 171.5 and 171.6 fF, s1a and s2a 116.2 fF each, and o1 107 fF (signoff extract, devices counted and capacitance summed net by net).
 
 ## Production trim bench
 
