@@ -10,11 +10,11 @@ export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 PYTHON ?= python3
 
-.PHONY: all netlists nodesets layout extracted test typical signoff crossings mismatch300 clean
+.PHONY: all netlists nodesets layout extracted model test typical signoff crossings mismatch300 clean
 
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice) build/pex/ptat_npn_array.spice
 
-all: netlists layout extracted nodesets build/nodeset/crossings.spice benches/loop_probes.spice
+all: netlists layout extracted nodesets build/nodeset/crossings.spice benches/loop_probes.spice model
 
 netlists: $(NETLISTS)
 
@@ -66,6 +66,13 @@ xschem/trim_mux.sch: scripts/gen_trim_mux.py
 
 xschem/ptat_npn_array.sch: scripts/gen_npn_array.py
 	$(PYTHON) $< > $@
+
+model: build/model/derating_thermometer.osdi
+
+# compile the Verilog-A model
+build/model/derating_thermometer.osdi: model/derating_thermometer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # probe copies of the macro levels for the loop benches
 benches/loop_probes.spice: scripts/gen_loop_probes.py cells/ptat_core.spice cells/derating_thermometer.spice
