@@ -1,0 +1,1 @@
+"""Verilog-A model of the derating thermometer, its characterisation and checks."""
