@@ -8,49 +8,53 @@ module derating_thermometer(vdd, vss, en, pd, trim5, trim4, trim3, trim2, trim1,
     electrical vdd, vss, en, pd, trim5, trim4, trim3, trim2, trim1, trim0, vtemp;
     electrical settled;
 
+    // Defaults are the fit at the typical corner by the model bench at commit ee052a8, with the npn array and the
+    // error amplifier pair extracted and the other leaves schematic. Temperature coefficients are taken about
+    // temp_fit and the supply sensitivity about vdd_fit.
+
     // Characterisation point
     parameter real temp_fit = 27.0;
     parameter real vdd_fit = 3.3 from (0:inf);
 
-    // npn pair, Q2 of area_ratio units against Q1
+    // npn pair, Q2 area_ratio times Q1
     parameter real area_ratio = 8.0 from (1:inf);
-    parameter real emission = 1.02 from (0:inf);
-    parameter real emission_tc = 1.7e-4;
+    parameter real emission = 1.02355 from (0:inf);
+    parameter real emission_tc = 1.66093e-4;
 
     // Substrate leakage of Q2, as a share of its current at leakage_temp
-    parameter real leakage_share = 0.0 from (-1:1);
+    parameter real leakage_share = 5.82196e-3 from (-1:1);
     parameter real leakage_temp = 125.0;
     parameter real leakage_gap = 1.12 from (0:inf);
     parameter real leakage_xti = 3.0;
 
     // Gain string, in string units
     parameter real tap_base_units = 768.0 from (0:inf);
-    parameter real r1_units = 29.5 from (0:inf);
-    parameter real string_head_share = 0.17 from [0:1];
-    parameter real r1_head_share = 0.024 from [0:1];
+    parameter real r1_units = 29.5432 from (0:inf);
+    parameter real string_head_share = 0.173149 from [0:1];
+    parameter real r1_head_share = 0.023506 from [0:1];
     parameter real head_tc = -950e-6;
     parameter real body_tc1 = 170e-6;
     parameter real body_tc2 = 0.4e-6;
 
     // Offsets at the dVBE node and at the buffer, with their drift
-    parameter real error_amp_offset = 0.0;
-    parameter real error_amp_offset_tc1 = 0.0;
-    parameter real error_amp_offset_tc2 = 0.0;
-    parameter real buffer_offset = 0.0;
-    parameter real buffer_offset_tc1 = 0.0;
-    parameter real buffer_offset_tc2 = 0.0;
-    parameter real supply_sensitivity = 0.0;
+    parameter real error_amp_offset = 20.3759e-6;
+    parameter real error_amp_offset_tc1 = 0.18432e-6;
+    parameter real error_amp_offset_tc2 = 1.08787e-9;
+    parameter real buffer_offset = 141.804e-6;
+    parameter real buffer_offset_tc1 = 0.74394e-6;
+    parameter real buffer_offset_tc2 = 3.32551e-9;
+    parameter real supply_sensitivity = -0.146667e-3;
 
     // Supply current, enabled and in power-down
-    parameter real supply_current = 34e-6 from [0:inf);
-    parameter real supply_current_tc1 = 0.0;
-    parameter real supply_current_tc2 = 0.0;
-    parameter real powerdown_current = 10e-9 from (0:inf);
-    parameter real powerdown_current_tc1 = 0.0;
-    parameter real powerdown_current_tc2 = 0.0;
+    parameter real supply_current = 34.4329e-6 from [0:inf);
+    parameter real supply_current_tc1 = 0.112574e-6;
+    parameter real supply_current_tc2 = -2.45632e-12;
+    parameter real powerdown_current = 14.0551e-9 from (0:inf);
+    parameter real powerdown_current_tc1 = 7.02336e-3;
+    parameter real powerdown_current_tc2 = 66.0398e-6;
 
     // Wake-up and logic thresholds
-    parameter real wake_time_constant = 5e-6 from (0:inf);
+    parameter real wake_time_constant = 4.77416e-6 from (0:inf);
     parameter real logic_width = 0.05 from (0:inf);
 
     real supply, dtemp, kelvin, thermal_voltage;
