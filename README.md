@@ -66,7 +66,17 @@ The two drawn cells pass DRC and LVS and meet their own rows in their own config
 | ptat_npn_array | 138.0 × 121.3 µm | dVBE/T at 125 °C, 3.3 µA into each diode | 185.0 to 188.8 µV/K | 186.92 | 186.94 | 186.91 |
 | error_amp_pair | 226.3 × 184.1 µm | Input offset sigma with its load, 20 samples | ≤ 0.12 mV | 0.093 | 0.089 | 0.101 |
 
-The whole of `.ci/run` in that run took 113.4 core-minutes of user and system time (6762 s user and 43 s system, 23.1 minutes on 8 cores shared with other runs), within the plan's 150 core-minutes for `signoff run` alone. The largest open items are the Verilog-A model, the offset row, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and four benches that find no operating point at the ss, 3.0 V, 125 °C crossing (doc/crossings.md).
+The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes its parameters at each corner from block simulations that the `model` bench runs on the macro through the sign-off's own netlists: ΔVBE and the tap-over-R1 ratio from DC temperature sweeps, the two offsets, the supply sensitivity, the enabled and power-down currents, and the wake time from the wake deck. It then runs the compiled model and the transistors over −40 to 125 °C at code 32 (signoff sim of the model bench at each corner at commit 7374bcf, npn array and pair extracted):
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Model against transistors, as temperature | ≤ 0.3 °C | 0.027 | 0.025 | 0.018 |
+| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample (model, reported) | | 1.35 µA | 1.31 µA | 1.52 µA |
+| Share of 10,000 parameter draws within ±3.0 °C after trim (model, reported) | | 99.92% | 97.34% | 99.91% |
+
+Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, the offset row's sigma, a string-ratio spread of 0.39% from the offset bench's samples and a buffer offset of 1 mV sigma, the error budget's allowance, because no run has measured the buffer's mismatch.
+
+The whole of `.ci/run` in that run took 113.4 core-minutes of user and system time (6762 s user and 43 s system, 23.1 minutes on 8 cores shared with other runs), within the plan's 150 core-minutes for `signoff run` alone. The largest open items are the offset row, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and four benches that find no operating point at the ss, 3.0 V, 125 °C crossing (doc/crossings.md).
 
 ## Using it
 
@@ -124,6 +134,8 @@ With nominal devices the trim range holds heads scaled by 0.9 and 1.1 against th
 | cells/ | The hand-written SPICE levels above the leaves, ptat_core and derating_thermometer |
 | benches/ | ngspice decks of the sign-off benches and their fixtures |
 | derating_trim/ | The production trim procedure and its ngspice runner |
+| model/ | The Verilog-A model |
+| derating_model/ | The model bench: characterisation, fit, comparison and trim yield |
 | scripts/ | Generators of the npn array, the gain string, the trim mux, the loop-probe copies and the operating-point guesses, the mismatch summary, the npn array netlist filter, the own layout rule check and the layout pictures |
 | crossings/ | The configuration of the crossing runs, outside CI |
 | signoff/ | The macro's configuration, the two drawn cells' configurations, the locked limits and the pending list |
