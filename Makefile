@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 PYTHON ?= python3
 
-.PHONY: all netlists nodesets layout extracted test typical signoff crossings mismatch300 clean
+.PHONY: all netlists nodesets layout extracted test typical signoff crossings mismatch300 datasheet clean
 
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice) build/pex/ptat_npn_array.spice
 
@@ -98,6 +98,14 @@ mismatch300: all
 
 signoff: all
 	signoff run signoff/derating_thermometer.toml
+
+# datasheet plots from the trim, wake, startup and loop benches at every corner
+datasheet: all
+	signoff sim signoff/derating_thermometer.toml trim --corner typical,slow_cold,fast_hot --samples 20 -j 3 \
+	  --out build/datasheet/trim
+	signoff sim signoff/derating_thermometer.toml wake startup core_loop buffer_loop \
+	  --corner typical,slow_cold,fast_hot --samples 0 -j 3 --out build/datasheet/dynamics
+	$(PYTHON) scripts/datasheet_plots.py --runs build/datasheet --out doc --samples 20 -j 3
 
 clean:
 	rm -rf build
