@@ -1,0 +1,200 @@
+# Derating thermometer datasheet
+
+The derating thermometer is an analog temperature sensor macro on IHP SG13G2 for the derating loop of automotive power-stage controllers. Its output VTEMP is 5 mV/K times the absolute temperature, about 1.17 V at −40 °C and 1.99 V at 125 °C, and after one production trim at 27 °C it stays within ±3 °C from −40 to 125 °C on a 3.0 to 3.6 V supply. It wakes from enable in under 50 µs, so you can switch it off between readings. The MOS devices are sg13_hv, the sensing devices npn13G2 and the resistors rppd.
+
+## Block diagram
+
+```
+ vdd ──┬──────────────┬───────────────┬──────────────────────┐
+       │ MP1          │ MP2           │ MP3                  │
+       │  PMOS mirror, gate pg                               │
+  start-up ──► pg ◄──── error amp ◄── (+) vb, (−) va        │
+       va             vb                               gain string, 831 units
+       │              R1                               taps t0..t63 at 768..831 units
+       Q1 (32 units)  Q2 (256 units)                        │
+ vss ──┴──────────────┴────────── trim mux ◄── trim[5:0] ────┘
+                                     │
+                                   buffer ──► vtemp ──► ADC switch and 2 pF
+```
+
+A 1:8 npn13G2 pair (32 unit instances against 256) runs at equal currents, and a two-stage error amplifier holds its ΔVBE across R1. A PMOS mirror copies the PTAT current into a string of 831 identical rppd units, so the gain is a ratio of like resistors. The short string units and the long R1 units have different shares of contact-head resistance, and the ratio falls with temperature by just enough to cancel the curvature of the npn13G2 ΔVBE. A 64:1 transmission-gate mux selects the tap for the 6-bit trim code, and a unity-gain buffer drives the host ADC. A start-up circuit pulls pg low until the core carries current, on the supply ramp and on every enable. The error amplifier and the buffer use composite cascode stages in weak and moderate inversion, which give cascode gain without a cascode bias line.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | ground | |
+| en | input | Enable, active high, vdd-level CMOS |
+| pd | input | Power-down, active high, overrides en |
+| trim5 to trim0 | input | Gain code, 0 to 63, nominal 32, one code is 0.125% of gain, static while enabled |
+| vtemp | output | 5 mV/K × T, 0 V in power-down |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 3.0 | 3.3 | 3.6 | V |
+| Temperature | −40 | 27 | 125 | °C |
+| en, pd and trim high level | | vdd | | V |
+| en, pd and trim low level | | 0 | | V |
+
+Every testbench loads vtemp with the host ADC's input, an sg13_hv NMOS sampling switch (2 µm / 0.45 µm) held closed and a 2 pF cap_cmim behind it. The supply has 2 Ω of source resistance and every digital pin is driven through 1 kΩ. The figures below hold for that load and those sources.
+
+The corners of the figures are these:
+
+| Corner | MOS | vdd | Temperature | res, cap and hbt |
+|---|---|---|---|---|
+| typical | tt | 3.3 V | 27 °C | typical |
+| slow_cold | ss | 3.0 V | −40 °C | wcs |
+| fast_hot | ff | 3.6 V | 125 °C | bcs |
+
+The trim rows sweep every chip over the 13 temperatures from −40 to 125 °C and over 3.0, 3.3 and 3.6 V at each corner's process, so a corner there names the process and passives.
+
+## Electrical characteristics
+
+Every figure below comes from one of three runs:
+
+| Run | What was run |
+|---|---|
+| CI | The CI run of commit 0c8c094, `signoff run signoff/derating_thermometer.toml` (its spec/table.md and spec/values.csv) |
+| CI cell | The same CI run, `signoff run signoff/ptat_npn_array.toml` and `signoff run signoff/error_amp_pair.toml` |
+| DS | `make datasheet` on the circuit of commit 0c8c094, which gave the same figures as CI for every row that both runs hold |
+
+The source column says which netlist made the figure. "Cells extracted" is the macro with the npn array and the error-amplifier pair simulated from their extracted layouts (capacitance only) and the other six leaves from their schematics with estimated wire loads. The CI run's own table calls these rows schematic, and its netlists folder holds the two extracted netlists. "Extracted layout" is a drawn cell simulated alone from its extraction.
+
+| Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| Error after trim, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 0.97 | 1.65 | 0.46 | °C | met | cells extracted | CI, DS |
+| Error after trim, worst of 20 mismatch samples | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0, stretch ≤ 2.0 | 1.63 | 2.36 | 0.88 | °C | met, stretch missed at slow_cold | cells extracted | CI, DS |
+| Signed error after trim, mean ± 3σ of the 20 samples | 125 °C, 3.3 V | −3.0 to 3.0 | −0.04 to 2.12 | 0.34 to 2.96 | −0.73 to 1.36 | °C | met | cells extracted | CI, DS |
+| Error after trim, rppd heads ×0.9 / ×1.1, nominal devices | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 1.47 / 0.53 | 2.00 / 1.15 | 0.82 / 0.60 | °C | met | cells extracted | CI, DS |
+| Error before trim, code 32, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | reported | 2.34 | 6.92 | 4.25 | °C | reported | cells extracted | CI, DS |
+| Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 27 °C, 3.3 V | 0 to 63 | 37 / 49 / 25 | 48 / 59 / 37 | 24 / 37 / 12 | code | met | cells extracted | CI, DS |
+| Codes computed by the 20 mismatch samples | 27 °C, 3.3 V | 0 to 63 | 19 to 48 | 29 to 59 | 6 to 35 | code | met | cells extracted | CI, DS |
+| Settled power-up against the DC point, code 32 | 27 °C, 3.3 V | ≤ 0.05 | 0.000015 | 0.000031 | 0.000047 | mV | met | cells extracted | CI, DS |
+| Wake-up, en to within 1.25 mV of final | code 32 | ≤ 50, stretch ≤ 20 | 33.9 | 48.4 | 24.0 | µs | met, stretch missed | cells extracted | CI, DS |
+| Settling after a 10 µs supply ramp, to 1.25 mV | code 32 | ≤ 50 | 9.5 | 12.7 | 11.1 | µs | met | cells extracted | CI, DS |
+| Largest npn VCE, supply ramp and en and pd steps included | | ≤ 1.2 | 0.64 | 0.75 | 0.49 | V | met | cells extracted | CI, DS |
+| VTEMP in power-down, en low or pd high | startup testbench | < 10 | 0.0002 | 0.0001 | 0.0025 | mV | met | cells extracted | CI, DS |
+| Error amplifier open-loop gain | | ≥ 75 | 115.7 | 114.2 | 116.7 | dB | met | cells extracted | CI |
+| Buffer open-loop gain, input at 1.12 / 2.07 V | | ≥ 75 | 111.1 / 119.0 | 107.6 / 117.4 | 108.8 / 116.9 | dB | met | cells extracted | CI |
+| Core loop phase margin | loop cut at pg | ≥ 55 | 60.6 | 65.8 | 55.7 | ° | met | cells extracted | CI, DS |
+| Core loop crossover | loop cut at pg | reported | 155 | 140 | 163 | kHz | reported | cells extracted | DS |
+| Buffer phase margin | ADC load, switch closed | ≥ 55 | 69.5 | 70.3 | 66.9 | ° | met | cells extracted | CI, DS |
+| Buffer loop crossover | ADC load, switch closed | reported | 847 | 655 | 1029 | kHz | reported | cells extracted | DS |
+| Enabled supply current | code 32 | ≤ 40 at typical | 34.4 | | | µA | met | cells extracted | CI |
+| Power-down current, worse of en low and pd high | | ≤ 200 at fast_hot | | | 164.2 | nA | met | cells extracted | CI |
+| VTEMP shift, supply 3.0 to 3.6 V | code 32 | ≤ 2.5 | 0.088 | 0.103 | 0.095 | mV | met | cells extracted | CI |
+| Gain at code 0 / 63 against code 32 | | ≤ −3.95 / ≥ 3.83 | −4.00 / +3.88 | −4.00 / +3.87 | −4.00 / +3.88 | % | met | cells extracted | CI |
+| Gain step between adjacent codes, largest / smallest | | ≤ 0.135 / ≥ 0.115 | 0.1251 / 0.1250 | 0.1251 / 0.1250 | 0.1252 / 0.1247 | % | met | cells extracted | CI |
+| Error amplifier input offset, sigma of 20 samples | in the macro | ≤ 0.12 | 0.130 | | | mV | missed | cells extracted | CI |
+| Pair input offset, sigma of 20 samples | pair and load alone | ≤ 0.12 | 0.093 | 0.089 | 0.101 | mV | met | extracted layout | CI cell |
+| ΔVBE/T of the npn array in the macro | corner temperature | reported | 183.41 | 181.39 | 186.87 | µV/K | reported | cells extracted | CI |
+| ΔVBE/T of the npn array alone, 3.3 µA into each diode | 125 °C | 185.0 to 188.8 | 186.92 | 186.94 | 186.91 | µV/K | met | extracted layout | CI cell |
+
+The Verilog-A model is not built yet, so its agreement with the transistors, the average supply current under 1 kHz duty-cycling and the trim yield over many parameter draws are not given here. They will be added to this table when the model lands.
+
+When a later run refreshes the figures, take the macro rows from its spec/values.csv, the cell rows from the cells' own runs and the curves from `make datasheet`, and change the Run column and the table of runs with them.
+
+### Curves
+
+VTEMP of the 20 mismatch samples after trim, at 3.3 V and each corner (DS, cells extracted):
+
+![VTEMP against temperature](datasheet_vtemp.png)
+
+Error after trim of the same samples at 3.0, 3.3 and 3.6 V. The error is largest at 125 °C (DS, cells extracted):
+
+![Error after trim against temperature](datasheet_error.png)
+
+Wake-up from en at each corner, and the distance from the final value against the 1.25 mV band (DS, cells extracted):
+
+![Wake-up transient](datasheet_wake.png)
+
+Start-up on a 10 µs supply ramp, followed by pd high, en low with pd high, en high with pd still high and a 0.5 µs en pulse (DS, cells extracted):
+
+![Start-up transient](datasheet_startup.png)
+
+Loop gain and phase of the core loop and of the buffer with the ADC load. The phase is shown against its value at 1 mHz, so the margin is its distance from −180° at the crossover (DS, cells extracted):
+
+![Loop gain and phase](datasheet_loops.png)
+
+## Production trim
+
+The trim sets the gain once, at 27 °C and 3.3 V, from a single reading. It uses these constants:
+
+| Name | Value |
+|---|---|
+| Target at 27 °C (5 mV/K × 300.15 K) | 1.50075 V |
+| Tap of code c | 768 + c units, code 32 at 800 |
+| Settling tolerance of a reading | 0.05 mV between two reads |
+| Verify window, half a step plus the read tolerance | ±0.988 mV |
+
+The steps are:
+
+1. Power the chip at 27 °C and 3.3 V with code 32 (trim5 high, the rest low), en high and pd low.
+2. Read VTEMP until two successive reads agree within 0.05 mV, and take the last read as V_read.
+3. Compute code = round(800 × 1.50075 V / V_read − 768) and clamp it to 0 to 63. A clamped code marks the chip as saturated.
+4. Apply the code and read again as in step 2.
+5. If the reading is more than 0.988 mV from 1.50075 V, step the code once, up if the reading is low and down if it is high, and read again. A step that would leave 0 to 63 marks the chip as saturated.
+6. If the reading is still outside the window, mark the chip as unverified. A saturated or unverified chip fails the trim.
+
+For example, the nominal chip at typical reads 1.4914 V at code 32, which gives code 37 (CI run, cells extracted).
+
+The procedure is in derating_trim/procedure.py. A tester wraps its instruments in a subclass of `Chip` with `set_code(code)`, `power_up(temp_c, vdd_v)` and `read(temp_c, vdd_v)`. `code_for(v_read)` gives the code before clamping, and `settled_read(chip, temp_c, vdd_v)` repeats reads until they settle and raises `NotSettledError` after 200 reads. `trim(chip)` runs every step above and returns the read, the computed and final code and the saturated and unverified flags, but it then also reads the chip over the 13 temperatures and three supplies of the error grid through `read_grid`. That sweep is a characterisation step for the simulator, so a tester at one temperature must run steps 1 to 6 through `code_for` and `settled_read` itself.
+
+The trim pins must not change while en is high, except during the trim. Keep the code in the host's storage and apply it before you assert en.
+
+## Power-down and duty-cycling
+
+| en | pd | State | vtemp |
+|---|---|---|---|
+| high | low | on | 5 mV/K × T |
+| low | low | off | pulled to vss |
+| low or high | high | off | pulled to vss |
+
+In both off states every bias is clamped and the start-up is held off. A reading near 0 V lies outside the valid range of about 1.1 to 2.1 V, so the host can tell a sensor that is off from a temperature. The supply current in power-down is at most 164.2 nA at fast_hot against the 200 nA limit, and 34.4 µA when enabled at typical (CI run, cells extracted).
+
+To duty-cycle the sensor, assert en (with pd low), wait 50 µs, sample vtemp and release en. The slowest wake-up is 48.4 µs at slow_cold, and the first reading after that time is within 1.25 mV (0.25 °C) of the settled value. The start-up acts on every enable, and after a 0.5 µs low pulse on en the reading returns within 1.25 mV (startup testbench, CI and DS).
+
+## Head-resistance tolerance
+
+The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 2.00 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
+
+With nominal devices the trim range therefore holds heads from about 13% low (slow_cold, code 48 with 15 codes to spare) to about 20% high (fast_hot, code 24 with 24 codes to spare). The mismatch samples use part of that room. The highest sample at slow_cold computes code 59 and the lowest at fast_hot code 6, so such chips clamp once the heads are more than about 3% low or 5% high. A chip whose heads are 10% off and whose npn draw is 2σ can therefore clamp, which the ±4% trim range of the specification cannot hold. You must screen the trim for saturated chips.
+
+## Area
+
+| Cell | Width (µm) | Height (µm) | Area (µm²) | Source | Run |
+|---|---|---|---|---|---|
+| ptat_npn_array | 138.0 | 121.32 | 16,742 | drawn layout | CI cell |
+| error_amp_pair | 226.30 | 184.095 | 41,661 | drawn layout | CI cell |
+
+The mirror, start-up, second stage, gain string, trim mux and buffer are not drawn yet, so the area of the macro is not known.
+
+The npn array places Q1 on a point-symmetric lattice among Q2, inside a ring of dummy units:
+
+![npn array layout](ptat_npn_array.png)
+
+The error-amplifier pair is one row of 100 µm fingers between n-well taps, with the halves of each side meeting the same neighbours:
+
+![Error amplifier pair layout](error_amp_pair.png)
+
+## Known limits
+
+- The error-amplifier offset row misses. In the macro its sigma over the 20 samples is 0.130 mV against 0.12 mV, while the drawn pair alone gives 0.093 mV at typical (CI and CI cell). The error rows above include this offset and still hold.
+- The error after trim reaches 2.36 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.96 °C, close to the 3.0 °C limit.
+- Wake-up takes 48.4 µs at slow_cold, within the 50 µs limit but far from the 20 µs stretch goal.
+- The core loop's phase margin is 55.7° at fast_hot, close to its 55° limit.
+- The leakage-balance units are left out of the array, because ngspice finds no operating point with them at 125 °C. The unbalanced substrate leakage of the npn units adds about 1 °C at 125 °C after trim, and the error figures above include it.
+- At ss, 3.0 V and 125 °C the error-amplifier gain, both loop margins and the trim range have no figure, because those testbenches find no operating point there. The trim range has none at ss, 3.6 V and −40 °C either, and the buffer gain at a 1.12 V input has none at ss, 3.3 V and 27 °C with bcs passives. The testbenches that hold the core at a plain operating point show the blocks working at those crossings (doc/crossings.md, schematic).
+- The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
+- In the CI run the buffer-gain testbench at typical with a 1.12 V input reached its operating point only through ngspice's transient fallback.
+- Only the npn array and the error-amplifier pair are drawn. Every other block is simulated from its schematic with estimated wire loads.
+- The Verilog-A model, with its agreement, duty-cycled current and trim yield, is not built yet.
+
+## Making the figures again
+
+`make datasheet` runs the trim testbench with 20 samples at the three corners, then the wake, startup, core_loop and buffer_loop testbenches, with `signoff sim` on 3 cores into build/datasheet. scripts/datasheet_plots.py then reruns each transient and loop deck in a copy that writes its curves, checks that the copy prints the same figure as the run, and writes the PNG files above into doc/. Each PNG names its generator in its text chunks.
+
+The plots need matplotlib, which CI does not install. Install it with `python3 -m pip install matplotlib` where it is missing. On this machine the trim runs took 12.7 minutes, the other testbenches 5.2 minutes and the reruns 4.9 minutes, all on 3 cores. `python3 scripts/datasheet_plots.py --reuse` draws the plots again from the reruns already in build/datasheet/waves.
