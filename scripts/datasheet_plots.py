@@ -318,7 +318,7 @@ def plot_trim(plt, trim, out, samples):
     temps = settings.SWEEP_TEMPS_C
     ideal = [settings.GAIN_V_PER_K * (temp + settings.KELVIN) for temp in temps]
 
-    # VTEMP over temperature at 3.3 V
+    # Plot VTEMP over temperature at 3.3 V
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     axes.plot(temps, ideal, "k--", lw=1.2, label="5 mV/K x T")
     for corner in CORNERS:
@@ -333,7 +333,7 @@ def plot_trim(plt, trim, out, samples):
     save(figure, out / "datasheet_vtemp.png", f"signoff sim trim, {samples} samples at each corner")
     plt.close(figure)
 
-    # Error after trim, every sample and supply
+    # Plot the error after trim of every sample at every supply
     figure, panels = plt.subplots(1, 3, figsize=(9.6, 3.6), sharey=True)
     styles = {3.0: ":", 3.3: "-", 3.6: "--"}
     for axes, corner in zip(panels, CORNERS):
@@ -392,8 +392,8 @@ def plot_startup(plt, waves, out):
                    label=f"{corner}, settled {result['figure']:.1f} us after the ramp")
     typical = waves[("startup", "typical")]["rows"]
     times = [row["scale"] * 1e6 for row in typical]
-    for name, colour, offset in (("vdd", "k", 0.0), ("en", "tab:purple", 0.0), ("pd", "tab:orange", 0.0)):
-        lower.plot(times, [row[name] + offset for row in typical], color=colour, label=name)
+    for name, colour in (("vdd", "k"), ("en", "tab:purple"), ("pd", "tab:orange")):
+        lower.plot(times, [row[name] for row in typical], color=colour, label=name)
     upper.set_ylabel("VTEMP (V)")
     upper.legend(loc="lower right")
     upper.set_title("Start-up on a 10 us supply ramp, then pd and en steps")

@@ -197,4 +197,4 @@ The error-amplifier pair is one row of 100 µm fingers between n-well taps, with
 
 `make datasheet` runs the trim testbench with 20 samples at the three corners, then the wake, startup, core_loop and buffer_loop testbenches, with `signoff sim` on 3 cores into build/datasheet. scripts/datasheet_plots.py then reruns each transient and loop deck in a copy that writes its curves, checks that the copy prints the same figure as the run, and writes the PNG files above into doc/. Each PNG names its generator in its text chunks.
 
-The plots need matplotlib, which CI does not install. Install it with `python3 -m pip install matplotlib` where it is missing. On this machine the trim runs took 12.7 minutes, the other testbenches 5.2 minutes and the reruns 4.9 minutes, all on 3 cores. `python3 scripts/datasheet_plots.py --reuse` draws the plots again from the reruns already in build/datasheet/waves.
+The plots need matplotlib, which CI does not install. Install it with `python3 -m pip install matplotlib` where it is missing. On the shared 8-core machine `make datasheet` took 24.5 minutes on 3 cores and 70 core-minutes of user time, about half of it in the trim runs. `python3 scripts/datasheet_plots.py --reuse` draws the plots again from the reruns already in build/datasheet/waves.
