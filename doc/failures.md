@@ -30,6 +30,26 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Wake-up slowed by the larger Miller capacitor.** The offset rework first kept the loop's crossover near 80 kHz with a 17 pF Miller capacitor and a 26 kohm nulling resistor, and wake_up read 61.7, 43.0 and 31.7 us at slow_cold, typical and fast_hot (signoff sim of the wake bench, schematic). After en, o1 starts from the power-down clamp at vss and must climb to about 0.8 V at slow_cold before MN6 takes pg. During that climb the core holds only about 20 mV across the amplifier's inputs, so the first stage charges the Miller capacitor at roughly gm·20 mV, and the climb took about 30 us. The crossover frequency does not set it: 12.2 pF with 73 kohm crossed at 119 kHz at slow_cold and still woke in 50.6 us (scratch wake runs at slow_cold on the edited netlist, schematic). Wake-up at slow_cold fell with the capacitor alone, 52.0 us at 13.6 pF and 47.7 us at 10.9 pF, and a wider MN6L (24u), which lowers o1's final level by 0.05 V, gained only 3 us. The capacitor is now 10.9 pF, and a 94 kohm nulling resistor places its zero near 160 kHz, which keeps the core loop's margin near 57 degrees at fast_hot.
 
+**Error amplifier offset at its limit with the extracted pair.** The row error_amp_offset_sigma read 0.130 mV over its 20 draws in the CI run of 0c8c094 and 0.119 mV over 60 samples, against 0.12 mV, with the pair extracted. The pair's long devices and the NMOS load each carried about half of the variance. Any change on either side costs core-loop margin at fast_hot (55.7 degrees against 55) or wake-up time at slow_cold (48.4 us against 50), so each candidate below was measured on the extracted pair with `signoff sim signoff/derating_thermometer.toml offset --corner typical --samples 60 -j 3`, `core_loop error_amp_gain --corner fast_hot`, `core_loop --corner slow_cold`, `wake --corner slow_cold` and `supply_current --corner typical`.
+
+**Wider input pair broke the core loop.** The first attempt made every long pair device 800u/10u (16,000 um2 a side, IC 0.8) and left the compensation alone. The offset fell to 0.079 mV over 60 samples and the pair's own row read 0.070, 0.063 and 0.080 mV, but core_loop at fast_hot gave 27.8 degrees at a 171 kHz crossover (signoff sim, extracted pair). The pair's gate capacitance loads va and vb, where vb sits behind R1 and Q2, and twice that capacitance pulls those poles close to the crossover. A scratch rerun of the same deck with the original pair read 55.7 degrees. The pair's area therefore cannot grow at this crossover.
+
+**More load degeneration cost margin.** Rerunning the 60 offset decks with the original pair and RS1 and RS2 doubled to 4u x 1416u (92 kohm) gave 0.099 mV, and the same edit gave 50.9 degrees at fast_hot (scratch reruns of the signoff decks with the extracted netlist edited). The degenerated load raises the impedance of d1, which moves the mirror pole down. A 12.2 pF Miller capacitor gave the margin back (57.3 degrees), but wake-up at slow_cold grows with the capacitor, so this was not used.
+
+**Shorter input pair at the same area.** The second attempt keeps 8000 um2 a side and draws the long pair devices as 800u/5u (IC 0.4). The pair's gm rises by about 40%, which divides the share of the load and its resistors by as much, while the gate capacitance stays the same. The higher gm moves the crossover out, and with the 10.9 pF capacitor the margin at fast_hot fell to 42 to 45 degrees (scratch reruns, with RS also doubled). The wider pair also charges the Miller capacitor faster after en, so a larger capacitor costs less wake-up time than before: 16.2 pF woke in 51.8 us (with RS doubled) and 14.2 pF in 48.1 us (scratch wake runs at slow_cold, extracted netlist edited). The Miller capacitor is now 14.2 pF (97u x 97u) and the nulling resistor 73 kohm (0.5u x 140u), which keeps the zero near 155 kHz, since 125u and 160u of resistor gave 55.7 and 54.8 degrees against 55.9 at 140u (scratch, 13.6 pF). The load and its resistors are unchanged. The results on the built cell with the pair extracted (signoff sim at each corner, and `signoff run signoff/error_amp_pair.toml` for the pair's own row) are:
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Offset sigma, 60 samples | aim 0.095 mV | 0.087 | | |
+| error_amp_offset_sigma, 20 samples | ≤ 0.12 mV | 0.063 | | |
+| Core loop phase margin | ≥ 55 degrees | 62.7 | 67.5 | 57.9 |
+| Error amplifier open-loop gain | ≥ 75 dB | 116.7 | 115.2 | 116.5 |
+| Wake-up | ≤ 50 us | 33.9 | 48.2 | 24.0 |
+| Enabled supply current | ≤ 40 uA | 34.4 | | |
+| pair_offset_sigma, 20 samples | ≤ 0.12 mV | 0.089 | 0.078 | 0.112 |
+
+The 60 samples have a mean offset of 0.041 mV. The pair cell passes DRC and LVS and measures 237.6 x 184.4 um.
+
 ## Simulation
 
 **Operating points with self-heating HBTs.** The kit's npn13G2 has a thermal node. On the first Newton step of an operating point it received NaN, gmin stepping then failed, and the fallbacks took minutes. The configuration goes straight to source stepping (gminsteps=0), and every deck includes a nodeset of every net of the macro, made at its own corner by a power-up transient from rest (`make nodesets`). An operating point seeded from another corner's temperature or supply still falls back to a slow transient, so each corner has its own file.
@@ -99,5 +119,7 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 **Unequal neighbours in the pair.** With every half of the pair drawn in the same orientation, s1 coupled 71 fF to vdd against 59 fF for s2, and tail coupled 6.1 fF to s2 against 0.9 fF to s1 (signoff extract). The row is now ordered so that every half of one side meets the same neighbours as its partner, and the couplings are equal.
 
 **Core-loop margin with the extracted pair.** Magic's IHP rules count every gate area in its poly capacitance as well, so the extracted pair adds about 0.74 pF to each input and 0.28 pF to d1 on top of the model's gate capacitance, and o1 carries 107 fF against the 20 fF estimate. The core loop's margin at fast_hot fell from 57.0 to 55.7 degrees (signoff sim core_loop, extracted pair and array). A nulling resistor of 0.5u x 155u or 0.5u x 210u gave 55.4 and 54.6 degrees (scratch runs), so the 180 um resistor stays at its best value.
+
+**Pair tracks short of the outer groups.** The pair's Metal3 tracks stopped 12 um inside each row end, which suited the 10 um end dummies. With the 5 um pair the outer groups moved 5 um outwards, their outer strips missed the tracks, and LVS found four unmatched nets. The tracks now stop 7 um inside each row end.
 
 **Parallel guess builds.** Two `make build/nodeset/...` runs started at once rebuilt the netlists together, and trim_mux was lost. Build the netlists first, or use `make all`, which orders them.
