@@ -28,7 +28,7 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Systematic offset from the degenerated load.** The 0.14 V across the load resistors raised d1 about 0.34 V above o1 at fast_hot, where the first stage has the least gain, and the nominal offset went from -0.028 to 0.156 mV, worth about 0.28 C at 125 C. MN6L is now 12u/2u at IC 6 and the second stage runs at 9 uA, so o1 sits 0.13 V below d1 and the nominal offset is 0.044 mV at fast_hot (scratch operating points, schematic).
 
-**Wake-up slowed by the larger Miller capacitor.** The offset rework first kept the loop's crossover near 80 kHz with a 17 pF Miller capacitor and a 26 kohm nulling resistor, and wake_up read 61.7, 43.0 and 31.7 us at slow_cold, typical and fast_hot (signoff sim of the wake bench, schematic). After en, o1 starts from the power-down clamp at vss and must climb to about 0.8 V at slow_cold before MN6 takes pg. During that climb the core holds only about 20 mV across the amplifier's inputs, so the first stage charges the Miller capacitor at roughly gm·20 mV, and the climb took about 30 us. The crossover frequency does not set it: 12.2 pF with 73 kohm crossed at 119 kHz at slow_cold and still woke in 50.6 us (scratch wake runs at slow_cold on the edited netlist, schematic). Wake-up at slow_cold fell with the capacitor alone, 52.0 us at 13.6 pF and 47.7 us at 10.9 pF, and a wider MN6L (24u), which lowers o1's final level by 0.05 V, gained only 3 us. The capacitor is now 10.9 pF, and a 94 kohm nulling resistor places its zero near 160 kHz, which keeps the core loop's margin near 57 degrees at fast_hot.
+**Wake-up slowed by the larger Miller capacitor.** The offset rework first kept the loop's crossover near 80 kHz with a 17 pF Miller capacitor and a 26 kohm nulling resistor, and wake_up read 61.7, 43.0 and 31.7 us at slow_cold, typical and fast_hot (signoff sim of the wake bench, schematic). After en, o1 starts from the power-down clamp at vss and must climb to about 0.8 V at slow_cold before MN6 takes pg. During that climb the core holds only about 20 mV across the amplifier's inputs, so the first stage charges the Miller capacitor at roughly gm·20 mV, and the climb took about 30 us. The crossover frequency does not set it: 12.2 pF with 73 kohm crossed at 119 kHz at slow_cold and still woke in 50.6 us (scratch wake runs at slow_cold on the edited netlist, schematic). Wake-up at slow_cold fell with the capacitor alone, 52.0 us at 13.6 pF and 47.7 us at 10.9 pF, and a wider MN6L (24u), which lowers o1's final level by 0.05 V, gained only 3 us. The capacitor was then set to 10.9 pF with a 94 kohm nulling resistor, whose zero near 160 kHz kept the core loop's margin near 57 degrees at fast_hot on the schematic. The short pair of the offset rework on the drawn pair later moved it to 14.2 pF with 73 kohm (below).
 
 **Error amplifier offset at its limit with the extracted pair.** The row error_amp_offset_sigma read 0.130 mV over its 20 draws in the CI run of 0c8c094 and 0.119 mV over 60 samples, against 0.12 mV, with the pair extracted. The pair's long devices and the NMOS load each carried about half of the variance. Any change on either side costs core-loop margin at fast_hot (55.7 degrees against 55) or wake-up time at slow_cold (48.4 us against 50), so each candidate below was measured on the extracted pair with `signoff sim signoff/derating_thermometer.toml offset --corner typical --samples 60 -j 3`, `core_loop error_amp_gain --corner fast_hot`, `core_loop --corner slow_cold`, `wake --corner slow_cold` and `supply_current --corner typical`.
 
