@@ -170,31 +170,23 @@ proc trunk {x y_list} {
 }
 
 # Input pair row
-# Each device is split in halves mirrored about the row centre, and each long half in two
-# groups side by side. From each end inwards come L2, L1 of side 1, L1, L2 of side 2, and
-# the U halves in the middle, so that every half of one side meets the same neighbours as
-# its partner of the other side. Every group of two 100 um fingers lies between n-well
-# taps, because LU.a allows 20 um from any P+ point to a tap.
+# Each device is split in halves mirrored about the row centre. From each end inwards
+# come L2, L1 of side 1, L1, L2 of side 2, and the U halves in the middle, so that every
+# half of one side meets the same neighbours as its partner of the other side. Every
+# group of two 100 um fingers lies between n-well taps, because LU.a allows 20 um from
+# any P+ point to a tap.
 set pmos_y 0.0
 set pmos_bar 50.045
 set pmos_row {
-    {dummy_left vdd vdd vdd 1 5}
+    {dummy_left vdd vdd vdd 1 10}
     {tap}
-    {l2_1a s1 s1a in_d 2 5}
+    {l2_1a s1 s1a in_d 2 10}
     {tap}
-    {l2_1c s1 s1a in_d 2 5}
+    {l1_1a tail s1a in_d 2 10}
     {tap}
-    {l1_1a tail s1a in_d 2 5}
+    {l1_2a tail s2a in_o 2 10}
     {tap}
-    {l1_1c tail s1a in_d 2 5}
-    {tap}
-    {l1_2a tail s2a in_o 2 5}
-    {tap}
-    {l1_2c tail s2a in_o 2 5}
-    {tap}
-    {l2_2a s2 s2a in_o 2 5}
-    {tap}
-    {l2_2c s2 s2a in_o 2 5}
+    {l2_2a s2 s2a in_o 2 10}
     {tap}
     {dummy_u_left vdd vdd vdd 1 0.5}
     {u_1a s1 d1 in_d 1 0.5}
@@ -204,23 +196,15 @@ set pmos_row {
     {u_1b d1 s1 in_d 1 0.5}
     {dummy_u_right vdd vdd vdd 1 0.5}
     {tap}
-    {l2_2d s2 s2a in_o 2 5}
+    {l2_2b s2 s2a in_o 2 10}
     {tap}
-    {l2_2b s2 s2a in_o 2 5}
+    {l1_2b tail s2a in_o 2 10}
     {tap}
-    {l1_2d tail s2a in_o 2 5}
+    {l1_1b tail s1a in_d 2 10}
     {tap}
-    {l1_2b tail s2a in_o 2 5}
+    {l2_1b s1 s1a in_d 2 10}
     {tap}
-    {l1_1d tail s1a in_d 2 5}
-    {tap}
-    {l1_1b tail s1a in_d 2 5}
-    {tap}
-    {l2_1d s1 s1a in_d 2 5}
-    {tap}
-    {l2_1b s1 s1a in_d 2 5}
-    {tap}
-    {dummy_right vdd vdd vdd 1 5}
+    {dummy_right vdd vdd vdd 1 10}
 }
 set pmos_half [expr {[row_width $pmos_row] / 2.0}]
 # Tracks are mirrored about tail so that each net meets its partner's neighbours;
@@ -231,7 +215,7 @@ draw_row p sg13_hv_pmos 100 $pmos_y $pmos_bar $pmos_row $pmos_tracks $pmos_gates
 
 # Row tracks; vdd runs on to the ring
 set pmos_ring_x [expr {$pmos_half + 1.8}]
-set pmos_track_x [expr {$pmos_half - 7.0}]
+set pmos_track_x [expr {$pmos_half - 12.0}]
 draw_tracks $pmos_y [dict remove $pmos_tracks vdd] -$pmos_track_x $pmos_track_x
 draw_tracks $pmos_y $pmos_gates -$pmos_track_x $pmos_track_x
 foreach track {-6.4 6.4} {

@@ -36,14 +36,14 @@ C {lab_pin.sym} 880 0 0 0 {name=p19 lab=pb}
 C {lab_pin.sym} 920 30 0 1 {name=p20 lab=pg}
 C {lab_pin.sym} 920 0 0 1 {name=p21 lab=vdd}
 T {load 9 uA, 18 x MPB} 880 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RZ model=rppd spiceprefix=X b=0 m=1 w=0.5e-6 l=140e-6 body=vss}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RZ model=rppd spiceprefix=X b=0 m=1 w=0.5e-6 l=180e-6 body=vss}
 C {lab_pin.sym} 1200 -30 0 1 {name=p22 lab=o1}
 C {lab_pin.sym} 1200 30 0 0 {name=p23 lab=cz}
-T {nulling 73 kohm, zero near 155 kHz for phase lead} 1180 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CC model=cap_cmim spiceprefix=X m=1 w=97e-6 l=97e-6}
+T {nulling 94 kohm, zero near 160 kHz for phase lead} 1180 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CC model=cap_cmim spiceprefix=X m=1 w=85e-6 l=85e-6}
 C {lab_pin.sym} 1500 -30 0 1 {name=p24 lab=cz}
 C {lab_pin.sym} 1500 30 0 0 {name=p25 lab=pg}
-T {Miller 14.2 pF, small because it sets the slew of o1 at wake-up} 1480 40 0 0 0.18 0.18 {}
+T {Miller 10.9 pF, small because it sets the slew of o1 at wake-up} 1480 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 0 160 0 0 {name=CW1 model=cparasitic spiceprefix=X C=30f}
 C {lab_pin.sym} 0 130 0 1 {name=p26 lab=pg}
 C {lab_pin.sym} 0 190 0 0 {name=p27 lab=vss}

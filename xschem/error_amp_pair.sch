@@ -12,13 +12,13 @@ C {ipin.sym} -200 -140 0 0 {name=p3 lab=in_o}
 C {iopin.sym} -200 -120 0 0 {name=p4 lab=tail}
 C {opin.sym} -200 -100 0 0 {name=p5 lab=o1}
 T {PMOS composite input pair} 0 -60 0 0 0.35 0.35 {}
-C {symbols/hv_pmos.sym} 0 0 0 0 {name=MP1L1 w=800u l=5u ng=80}
+C {symbols/hv_pmos.sym} 0 0 0 0 {name=MP1L1 w=400u l=10u ng=40}
 C {lab_pin.sym} 20 -30 0 1 {name=p6 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=p7 lab=in_d}
 C {lab_pin.sym} 20 30 0 1 {name=p8 lab=s1a}
 C {lab_pin.sym} 20 0 0 1 {name=p9 lab=vdd}
-T {IC 0.4 over 2 x 5 um, 8000 um2 a side for 0.07 mV dVT} -20 40 0 0 0.18 0.18 {}
-C {symbols/hv_pmos.sym} 300 0 0 0 {name=MP1L2 w=800u l=5u ng=80}
+T {IC 1.6 over 2 x 10 um, 8000 um2 a side for 0.07 mV dVT} -20 40 0 0 0.18 0.18 {}
+C {symbols/hv_pmos.sym} 300 0 0 0 {name=MP1L2 w=400u l=10u ng=40}
 C {lab_pin.sym} 320 -30 0 1 {name=p10 lab=s1a}
 C {lab_pin.sym} 280 0 0 0 {name=p11 lab=in_d}
 C {lab_pin.sym} 320 30 0 1 {name=p12 lab=s1}
@@ -29,13 +29,13 @@ C {lab_pin.sym} 580 0 0 0 {name=p15 lab=in_d}
 C {lab_pin.sym} 620 30 0 1 {name=p16 lab=d1}
 C {lab_pin.sym} 620 0 0 1 {name=p17 lab=vdd}
 T {composite upper, IC 0.07} 580 40 0 0 0.18 0.18 {}
-C {symbols/hv_pmos.sym} 900 0 0 0 {name=MP2L1 w=800u l=5u ng=80}
+C {symbols/hv_pmos.sym} 900 0 0 0 {name=MP2L1 w=400u l=10u ng=40}
 C {lab_pin.sym} 920 -30 0 1 {name=p18 lab=tail}
 C {lab_pin.sym} 880 0 0 0 {name=p19 lab=in_o}
 C {lab_pin.sym} 920 30 0 1 {name=p20 lab=s2a}
 C {lab_pin.sym} 920 0 0 1 {name=p21 lab=vdd}
-T {IC 0.4, well at vdd for headroom} 880 40 0 0 0.18 0.18 {}
-C {symbols/hv_pmos.sym} 1200 0 0 0 {name=MP2L2 w=800u l=5u ng=80}
+T {IC 1.6, well at vdd for headroom} 880 40 0 0 0.18 0.18 {}
+C {symbols/hv_pmos.sym} 1200 0 0 0 {name=MP2L2 w=400u l=10u ng=40}
 C {lab_pin.sym} 1220 -30 0 1 {name=p22 lab=s2a}
 C {lab_pin.sym} 1180 0 0 0 {name=p23 lab=in_o}
 C {lab_pin.sym} 1220 30 0 1 {name=p24 lab=s2}
