@@ -28,7 +28,7 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Systematic offset from the degenerated load.** The 0.14 V across the load resistors raised d1 about 0.34 V above o1 at fast_hot, where the first stage has the least gain, and the nominal offset went from -0.028 to 0.156 mV, worth about 0.28 C at 125 C. MN6L is now 12u/2u at IC 6 and the second stage runs at 9 uA, so o1 sits 0.13 V below d1 and the nominal offset is 0.044 mV at fast_hot (scratch operating points, schematic).
 
-**Wake-up slowed by the larger Miller capacitor.** The offset rework first kept the loop's crossover near 80 kHz with a 17 pF Miller capacitor and a 26 kohm nulling resistor, and wake_up read 61.7, 43.0 and 31.7 us at slow_cold, typical and fast_hot (signoff sim of the wake bench, schematic). After en, o1 starts from the power-down clamp at vss and must climb to about 0.8 V at slow_cold before MN6 takes pg. During that climb the core holds only about 20 mV across the amplifier's inputs, so the first stage charges the Miller capacitor at roughly gm·20 mV, and the climb took about 30 us. The crossover frequency does not set it: 12.2 pF with 73 kohm crossed at 119 kHz at slow_cold and still woke in 50.6 us (scratch wake runs at slow_cold on the edited netlist, schematic). Wake-up at slow_cold fell with the capacitor alone, 52.0 us at 13.6 pF and 47.7 us at 10.9 pF, and a wider MN6L (24u), which lowers o1's final level by 0.05 V, gained only 3 us. The capacitor was then set to 10.9 pF with a 94 kohm nulling resistor, whose zero near 160 kHz kept the core loop's margin near 57 degrees at fast_hot on the schematic. The short pair of the offset rework on the drawn pair later moved it to 14.2 pF with 73 kohm (below).
+**Wake-up slowed by the larger Miller capacitor.** The offset rework first kept the loop's crossover near 80 kHz with a 17 pF Miller capacitor and a 26 kohm nulling resistor, and wake_up read 61.7, 43.0 and 31.7 us at slow_cold, typical and fast_hot (signoff sim of the wake bench, schematic). After en, o1 starts from the power-down clamp at vss and must climb to about 0.8 V at slow_cold before MN6 takes pg. During that climb the core holds only about 20 mV across the amplifier's inputs, so the first stage charges the Miller capacitor at roughly gm·20 mV, and the climb took about 30 us. The crossover frequency does not set it: 12.2 pF with 73 kohm crossed at 119 kHz at slow_cold and still woke in 50.6 us (scratch wake runs at slow_cold on the edited netlist, schematic). Wake-up at slow_cold fell with the capacitor alone, 52.0 us at 13.6 pF and 47.7 us at 10.9 pF, and a wider MN6L (24u), which lowers o1's final level by 0.05 V, gained only 3 us. The capacitor was then set to 10.9 pF with a 94 kohm nulling resistor, whose zero near 160 kHz kept the core loop's margin near 57 degrees at fast_hot on the schematic. The short pair tried in the offset rework on the drawn pair moved it to 14.2 pF with 73 kohm, and it went back with that pair (below).
 
 **Error amplifier offset at its limit with the extracted pair.** The row error_amp_offset_sigma read 0.130 mV over its 20 draws in the CI run of 0c8c094 and 0.119 mV over 60 samples, against 0.12 mV, with the pair extracted. The pair's long devices and the NMOS load each carried about half of the variance. Any change on either side costs core-loop margin at fast_hot (55.7 degrees against 55) or wake-up time at slow_cold (48.4 us against 50), so each candidate below was measured on the extracted pair with `signoff sim signoff/derating_thermometer.toml offset --corner typical --samples 60 -j 3`, `core_loop error_amp_gain --corner fast_hot`, `core_loop --corner slow_cold`, `wake --corner slow_cold` and `supply_current --corner typical`.
 
@@ -36,7 +36,7 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **More load degeneration cost margin.** Rerunning the 60 offset decks with the original pair and RS1 and RS2 doubled to 4u x 1416u (92 kohm) gave 0.099 mV, and the same edit gave 50.9 degrees at fast_hot (scratch reruns of the signoff decks with the extracted netlist edited). The degenerated load raises the impedance of d1, which moves the mirror pole down. A 12.2 pF Miller capacitor gave the margin back (57.3 degrees), but wake-up at slow_cold grows with the capacitor, so this was not used.
 
-**Shorter input pair at the same area.** The second attempt keeps 8000 um2 a side and draws the long pair devices as 800u/5u (IC 0.4). The pair's gm rises by about 40%, which divides the share of the load and its resistors by as much, while the gate capacitance stays the same. The higher gm moves the crossover out, and with the 10.9 pF capacitor the margin at fast_hot fell to 42 to 45 degrees (scratch reruns, with RS also doubled). The wider pair also charges the Miller capacitor faster after en, so a larger capacitor costs less wake-up time than before: 16.2 pF woke in 51.8 us (with RS doubled) and 14.2 pF in 48.1 us (scratch wake runs at slow_cold, extracted netlist edited). The Miller capacitor is now 14.2 pF (97u x 97u) and the nulling resistor 73 kohm (0.5u x 140u), which keeps the zero near 155 kHz, since 125u and 160u of resistor gave 55.7 and 54.8 degrees against 55.9 at 140u (scratch, 13.6 pF). The load and its resistors are unchanged. The results on the built cell with the pair extracted (signoff sim at each corner, and `signoff run signoff/error_amp_pair.toml` for the pair's own row) are:
+**Shorter input pair at the same area.** The second attempt keeps 8000 um2 a side and draws the long pair devices as 800u/5u (IC 0.4). The pair's gm rises by about 40%, which divides the share of the load and its resistors by as much, while the gate capacitance stays the same. The higher gm moves the crossover out, and with the 10.9 pF capacitor the margin at fast_hot fell to 42 to 45 degrees (scratch reruns, with RS also doubled). The wider pair also charges the Miller capacitor faster after en, so a larger capacitor costs less wake-up time than before: 16.2 pF woke in 51.8 us (with RS doubled) and 14.2 pF in 48.1 us (scratch wake runs at slow_cold, extracted netlist edited). The attempt set the Miller capacitor to 14.2 pF (97u x 97u) and the nulling resistor to 73 kohm (0.5u x 140u), which keeps the zero near 155 kHz, since 125u and 160u of resistor gave 55.7 and 54.8 degrees against 55.9 at 140u (scratch, 13.6 pF). The load and its resistors are unchanged. The results on the built cell with the pair extracted (signoff sim at each corner, and `signoff run signoff/error_amp_pair.toml` for the pair's own row) are:
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -49,6 +49,8 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 | pair_offset_sigma, 20 samples | ≤ 0.12 mV | 0.089 | 0.078 | 0.112 |
 
 The 60 samples have a mean offset of 0.041 mV. The pair cell passes DRC and LVS and measures 237.6 x 184.4 um.
+
+The CI run of commit 8739435, with this pair, then failed error_hot_3sigma: the signed error at 125 C at slow_cold reached 3.02 C at mean plus 3 sigma against 3.0 C (2.96 C with the 400u/10u pair in the CI run of 0c8c094). The short pair moved the whole error, not only its spread. The nominal error after trim rose from 0.97 to 1.21 C at typical and from 1.65 to 1.93 C at slow_cold, the worst sample after trim from 2.36 to 2.93 C, the supply shift from 0.088 to 0.166 mV at typical, and the power-down current at fast_hot from 164 to 199 nA against 200 nA, because the 800 um pair devices leak twice as much when off (same CI run, npn array and pair extracted). A 5 um channel also drifts more in systematic offset over temperature than the 10 um one. The pair, the Miller capacitor and the nulling resistor are back at 400u/10u, 10.9 pF and 94 kohm, and the offset row is open with 0.130 mV.
 
 ## Simulation
 
