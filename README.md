@@ -30,7 +30,7 @@ A 1:8 npn13G2 pair, 32 unit instances against 256, runs at equal currents, and a
 
 ## Results
 
-The npn array and the error amplifier's input pair with its load are drawn (see Layout below) and every row simulates them as extracted by Magic with capacitance only. Every other block is its schematic with estimated wire loads. Every figure below comes from the CI run of commit 0c8c094 (`bash .ci/run` on a clean clone, whose `signoff run` of the macro took 1219 s on the 8-core machine shared with other runs). Open items are in signoff/pending.
+The npn array and the error amplifier's input pair with its load are drawn (see Layout below) and every row simulates them as extracted by Magic with capacitance only. Every other block is its schematic with estimated wire loads. Every figure below comes from the CI run of commit f9de04f (`bash .ci/run` on a clean clone, whose `signoff run` of the macro took 1013 s on the 8-core machine, SIGNOFF OPEN). The CI run of commit 0c8c094, with the same circuit and no model yet, gave the same figures for every row that both hold. Open items are in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -57,16 +57,16 @@ The npn array and the error amplifier's input pair with its load are drawn (see 
 | dVBE/T of the npn array (reported) | | 183.41 µV/K | 181.39 µV/K | 186.87 µV/K |
 | Error amplifier offset sigma, 20 samples | ≤ 0.12 mV | 0.130, missed | | |
 
-The offset row misses with the extracted pair. The same circuit gave 0.103 mV on the schematic, and a 60-sample run of the extracted netlist gave 0.119 mV (signoff sim offset at typical), so the amplifier sits at the limit, and its 20-draw figure moves by about 16% with the draw. In runs with mismatch on one group at a time over the same 20 draws, the pair's long devices gave 0.071 mV, the NMOS load 0.067 mV, the load resistors 0.021 mV and the pair's short upper devices 0.004 mV (scratch reruns of the CI decks, extracted). The row is pending. The stretch rows miss as well: the worst error after trim is 2.36 °C at slow_cold against 2.0 °C, and wake-up is 48.4 µs against 20 µs.
+The offset row misses with the extracted pair. The same circuit gave 0.103 mV on the schematic, and a 60-sample run of the extracted netlist gave 0.119 mV (signoff sim offset at typical), so the amplifier sits at the limit, and its 20-draw figure moves by about 16% with the draw. In runs with mismatch on one group at a time over the same 20 draws, the pair's long devices gave 0.071 mV, the NMOS load 0.067 mV, the load resistors 0.021 mV and the pair's short upper devices 0.004 mV (scratch reruns of the CI decks, extracted). Two attempts on the drawn pair failed (Design failures): twice the pair area took the core loop to 27.8° at fast_hot, and 800u/5u devices at the same area met the offset (0.063 mV) but raised the error at 125 °C past the hot 3σ row (3.02 °C at slow_cold, CI run of 8739435). The row is pending. The stretch rows miss as well: the worst error after trim is 2.36 °C at slow_cold against 2.0 °C, and wake-up is 48.4 µs against 20 µs.
 
-The two drawn cells pass DRC and LVS and meet their own rows in their own configurations (same CI run, extracted):
+The two drawn cells pass DRC and LVS and meet their own rows in their own configurations (same CI run, extracted, SIGNOFF PASS for each):
 
 | Cell | Area | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | ptat_npn_array | 138.0 × 121.3 µm | dVBE/T at 125 °C, 3.3 µA into each diode | 185.0 to 188.8 µV/K | 186.92 | 186.94 | 186.91 |
 | error_amp_pair | 226.3 × 184.1 µm | Input offset sigma with its load, 20 samples | ≤ 0.12 mV | 0.093 | 0.089 | 0.101 |
 
-The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes its parameters at each corner from block simulations that the `model` bench runs on the macro through the sign-off's own netlists: ΔVBE and the tap-over-R1 ratio from DC temperature sweeps, the two offsets, the supply sensitivity, the enabled and power-down currents, and the wake time from the wake deck. It then runs the compiled model and the transistors over −40 to 125 °C at code 32 (signoff sim of the model bench at each corner at commit 7374bcf, npn array and pair extracted):
+The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes its parameters at each corner from block simulations that the `model` bench runs on the macro through the sign-off's own netlists: ΔVBE and the tap-over-R1 ratio from DC temperature sweeps, the two offsets, the supply sensitivity, the enabled and power-down currents, and the wake time from the wake deck. It then runs the compiled model and the transistors over −40 to 125 °C at code 32 (same CI run, npn array and pair extracted):
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes i
 
 Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, the offset row's sigma, a string-ratio spread of 0.39% from the offset bench's samples and a buffer offset of 1 mV sigma, the error budget's allowance, because no run has measured the buffer's mismatch.
 
-The whole of `.ci/run` in that run took 113.4 core-minutes of user and system time (6762 s user and 43 s system, 23.1 minutes on 8 cores shared with other runs), within the plan's 150 core-minutes for `signoff run` alone. The largest open items are the offset row, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and four benches that find no operating point at the ss, 3.0 V, 125 °C crossing (doc/crossings.md).
+The whole of `.ci/run` in that run took 107.6 core-minutes of user and system time (6416 s user and 39 s system, 19.4 minutes on 8 cores), within the plan's 150 core-minutes for `signoff run` alone. The model bench takes about 2 minutes a corner of it. The largest open items are the offset row, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and four benches that find no operating point at the ss, 3.0 V, 125 °C crossing (doc/crossings.md).
 
 ## Using it
 
