@@ -60,6 +60,7 @@ Every figure below comes from one of three runs:
 | CI | The CI run of commit 0c8c094, `signoff run signoff/derating_thermometer.toml` (its spec/table.md and spec/values.csv) |
 | CI cell | The same CI run, `signoff run signoff/ptat_npn_array.toml` and `signoff run signoff/error_amp_pair.toml` |
 | DS | `make datasheet` on the circuit of commit 0c8c094, which gave the same figures as CI for every row that both runs hold |
+| CI model | The CI run of commit f9de04f, with the same circuit and the Verilog-A model, whose transistor rows equal those of CI |
 
 The source column says which netlist made the figure. "Cells extracted" is the macro with the npn array and the error-amplifier pair simulated from their extracted layouts (capacitance only) and the other six leaves from their schematics with estimated wire loads. The CI run's own table calls these rows schematic, and its netlists folder holds the two extracted netlists. "Extracted layout" is a drawn cell simulated alone from its extraction.
 
@@ -93,7 +94,15 @@ The source column says which netlist made the figure. "Cells extracted" is the m
 | ΔVBE/T of the npn array in the macro | corner temperature | reported | 183.41 | 181.39 | 186.87 | µV/K | reported | cells extracted | CI |
 | ΔVBE/T of the npn array alone, 3.3 µA into each diode | 125 °C | 185.0 to 188.8 | 186.92 | 186.94 | 186.91 | µV/K | met | extracted layout | CI cell |
 
-The Verilog-A model is not built yet, so its agreement with the transistors, the average supply current under 1 kHz duty-cycling and the trim yield over many parameter draws are not given here. They will be added to this table when the model lands.
+The Verilog-A model (model/derating_thermometer.va) takes its parameters at each corner from block simulations of the macro, made by the model bench in the same run, and is compared with the transistors over −40 to 125 °C at code 32:
+
+| Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply | ≤ 0.3 | 0.027 | 0.025 | 0.018 | °C | met | model against cells extracted | CI model |
+| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample | | reported | 1.35 | 1.31 | 1.52 | µA | reported | model | CI model |
+| Share of 10,000 parameter draws within ±3.0 °C after the production trim | 3.0, 3.3 and 3.6 V | reported | 99.92 | 97.34 | 99.91 | % | reported | model | CI model |
+
+Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), the macro's offset sigma of 0.130 mV, a string-ratio spread of 0.39% from the offset bench's samples, and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure.
 
 When a later run refreshes the figures, take the macro rows from its spec/values.csv, the cell rows from the cells' own runs and the curves from `make datasheet`, and change the Run column and the table of runs with them.
 
@@ -155,7 +164,7 @@ The trim pins must not change while en is high, except during the trim. Keep the
 
 In both off states every bias is clamped and the start-up is held off. A reading near 0 V lies outside the valid range of about 1.1 to 2.1 V, so the host can tell a sensor that is off from a temperature. The supply current in power-down is at most 164.2 nA at fast_hot against the 200 nA limit, and 34.4 µA when enabled at typical (CI run, cells extracted).
 
-To duty-cycle the sensor, assert en (with pd low), wait 50 µs, sample vtemp and release en. The slowest wake-up is 48.4 µs at slow_cold, and the first reading after that time is within 1.25 mV (0.25 °C) of the settled value. The start-up acts on every enable, and after a 0.5 µs low pulse on en the reading returns within 1.25 mV (startup testbench, CI and DS).
+To duty-cycle the sensor, assert en (with pd low), wait 50 µs, sample vtemp and release en. The model gives an average supply current of 1.31 to 1.52 µA over the corners for en pulsed at 1 kHz for the wake time plus a 5 µs sample (CI model); with en low the macro draws 59 nA at fast_hot (the model bench's power-down transient at 125 °C, CI model), below the 164 nA of the worse off state. The slowest wake-up is 48.4 µs at slow_cold, and the first reading after that time is within 1.25 mV (0.25 °C) of the settled value. The start-up acts on every enable, and after a 0.5 µs low pulse on en the reading returns within 1.25 mV (startup testbench, CI and DS).
 
 ## Head-resistance tolerance
 
@@ -191,7 +200,7 @@ The error-amplifier pair is one row of 100 µm fingers between n-well taps, with
 - The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
 - In the CI run the buffer-gain testbench at typical with a 1.12 V input reached its operating point only through ngspice's transient fallback.
 - Only the npn array and the error-amplifier pair are drawn. Every other block is simulated from its schematic with estimated wire loads.
-- The Verilog-A model, with its agreement, duty-cycled current and trim yield, is not built yet.
+- The model's trim yield assumes a buffer offset of 1 mV sigma, because no run has measured the buffer's mismatch, and its duty-cycled current assumes a 5 µs ADC sample.
 
 ## Making the figures again
 
