@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from the CI run of commit 0c8c094, in which the npn array and the error amplifier pair are simulated as extracted and every other block as its schematic. The review of the drawn cells raised DR22 and DR23.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from the CI run of commit 0c8c094, in which the npn array and the error amplifier pair are simulated as extracted and every other block as its schematic. The review of the drawn cells raised DR22 and DR23. The CI run of commit f9de04f, which adds the model, gave the same figures for every row of the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - 20 samples at fixed seeds reach only about 2.1 sigma.
      - medium
      - The project adds error_hot_3sigma, the signed error at 125 C and 3.3 V as 3 sigma about the mean of the same samples.
-     - error_hot_3sigma. The 300-sample run is not built yet and is listed.
+     - error_hot_3sigma at every corner: at most 2.96 C at slow_cold (CI run of 0c8c094, npn array and pair extracted). `make mismatch300`, outside CI, gave a worst error of 1.81 C and a hot 3 sigma of 1.99 C over 300 samples at typical (doc/crossings.md, schematic).
    * - DR9
      - A fault aimed at a sampled row reruns 60 trim runs.
      - medium
@@ -101,7 +101,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - The first cut's error-amplifier offset is 0.27 mV sigma, mostly from its NMOS load, against the 0.12 mV that the error and trim-range budgets need.
      - high
      - The project row's limit is 0.12 mV. The pair alone gave 0.121 mV over the 20 draws, so it doubled to 8000 um2 a side, and the load gained 46 kohm rppd source degeneration, affordable at a 6 uA tail. error_amp_gain holds 116.7 dB at fast_hot, where va is about 0.44 V.
-     - error_amp_offset_sigma (20 samples, statistic sigma): 0.130 mV at typical with the extracted pair, missed and pending (CI run of 0c8c094). With mismatch on one group at a time over the same 20 draws, the pair's long devices give 0.071 mV, the load 0.067 mV and the load resistors 0.021 mV (scratch reruns of the CI decks, extracted).
+     - error_amp_offset_sigma (20 samples, statistic sigma): 0.130 mV at typical with the extracted pair, missed and pending (CI run of 0c8c094). With mismatch on one group at a time over the same 20 draws, the pair's long devices give 0.071 mV, the load 0.067 mV and the load resistors 0.021 mV (scratch reruns of the CI decks, extracted). Two attempts on the drawn pair failed: twice the pair area took the core loop to 27.8 degrees at fast_hot, and 800u/5u devices met the offset but raised the hot 3 sigma error to 3.02 C at slow_cold (CI run of 8739435), so the pair is back at 400u/10u (Design failures).
    * - DR19
      - At -40 C the operating point came only from ngspice's 10 us transient fallback, so the loop and trim_range benches printed nothing at slow_cold, and the nodeset chosen by the supply made a fast_hot run at 3.0 V read the slow_cold file.
      - medium
@@ -116,7 +116,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - The first signoff took 1608 s on 8 cores, and a later CI machine may have 2 cores, with 120 minutes for the whole of .ci/run.
      - medium
      - Only the nominal run of the trim takes the power-up transient, and sample and head runs read the DC point and sweep only the trimmed code. The trim decks guess only the 188 nets outside the string and the npn units, use KLU and step the supply by 0.3 V, which brings a sample run from about 64 s to 25 s. The node shunts let Newton find the -40 C operating points, which had taken 300 to 1300 s a run through the transient fallback. The startup deck runs at a 100 ns step and the wake deck at 50 ns, both with KLU and only the nets they read.
-     - The README's CPU figure: the whole of .ci/run took 113.4 core-minutes of user and system time, and the macro's signoff run 1219 s on 8 cores shared with other runs, in the CI run of commit 0c8c094, with the drawn cells extracted.
+     - The README's CPU figure: the whole of .ci/run took 107.6 core-minutes of user and system time, and the macro's signoff run 1013 s on 8 cores, in the CI run of commit f9de04f, with the drawn cells extracted and the model bench at three corners.
    * - R1
      - The head share of the rppd units carries the whole curvature correction, and head resistance does not follow the res corners. A lot-to-lot head shift moves the correction and no run varies it.
      - high
