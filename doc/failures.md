@@ -125,3 +125,19 @@ The CI run of commit 8739435, with this pair, then failed error_hot_3sigma: the 
 **Pair tracks short of the outer groups.** The pair's Metal3 tracks stopped 12 um inside each row end, which suited the 10 um end dummies. With the 5 um pair the outer groups moved 5 um outwards, their outer strips missed the tracks, and LVS found four unmatched nets. The tracks now stop 7 um inside each row end.
 
 **Parallel guess builds.** Two `make build/nodeset/...` runs started at once rebuilt the netlists together, and trim_mux was lost. Build the netlists first, or use `make all`, which orders them.
+
+## Model and datasheet
+
+**Power-down operating point.** A DC operating point with en low converges at no corner, because every npn13G2 then carries no current. The model bench reads the power-down current from short transients from rest, averaged over 50 to 60 us as the powerdown deck does.
+
+**Start of the power-down transients.** A supply step with uic, as in the powerdown deck, failed its first time point at ff and -40 C, and a 10 us supply ramp failed at ss and -40 C. A 1 us ramp starts at every corner.
+
+**Supply points at ss.** At ss no operating point converged at 3.6 V from the 3.0 V guesses, at -40 or 27 C, whether by a DC sweep of the supply in 0.1 V or 0.05 V steps or with the sweep placed first. The model bench reads the supply sensitivity from a transient supply step from the operating point, as the supply_shift deck does.
+
+**String-ratio fit at slow_cold.** The least-squares fit of the head and body shares through three temperatures never met a step tolerance of 1e-12 at slow_cold. It stops at 1e-9, far below the figures' resolution.
+
+**numpy numbers in the trim procedure.** The yield draws passed numpy floats into the production trim, whose report strings then failed. Parameters and draws are converted to plain floats first.
+
+**Datasheet reruns without PSP models.** The plot script gave ngspice a relative SPICE_USERINIT_DIR, which no longer pointed at the .spiceinit with the osdi lines once ngspice ran inside the copied folder. The script passes an absolute path.
+
+**Error plot over 100 kB.** 180 semi-transparent curves made a 102 kB PNG. The plot is reduced to a 128-colour palette before saving, which gives 29 kB.
