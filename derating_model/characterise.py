@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from derating_trim.ngspice import core_nodeset
+from derating_trim.settings import CODE_MID as CODE, TAP_MATCH_V
 from derating_model.spice import SpiceError, control_block, printed, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 NODESETS = {"tt": "build/nodeset/typical.spice", "ss": "build/nodeset/slow_cold.spice",
             "ff": "build/nodeset/fast_hot.spice"}
 
-CODE = 32
 CODE_BITS = 6
 FIT_TEMPS_C = (-40.0, 125.0, 27.0)
 SWEEP_STEP_C = 14.0
@@ -23,9 +23,6 @@ SUPPLY_RAMP_S = 10e-6
 SUPPLY_HOLD_S = 40e-6
 SUPPLY_READ_S = 2e-6
 MATCH = 1e-6
-
-# Largest distance between vtemp and the selected tap at a running point, as in the trim bench
-TAP_MATCH_V = 5e-3
 
 # Power-down reading, as benches/powerdown.sp takes it
 OFF_STOP_S = 60e-6

@@ -5,8 +5,8 @@ import math
 from derating_model import model
 from derating_model.characterise import CODE_BITS, sweep_command
 from derating_model.spice import SpiceError, control_block, printed, read_table
+from derating_trim.settings import GAIN_V_PER_K
 
-GAIN_V_PER_K = 0.005
 
 # Enable of benches/wake.sp: low until 10 us, then a 100 ns edge
 WAKE_EDGE_S = 100e-9

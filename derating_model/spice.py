@@ -1,30 +1,13 @@
 """ngspice runs of the model bench."""
 
-import math
 import re
 import subprocess
 import time
 from pathlib import Path
 
-from derating_trim.ngspice import ERROR_LINE, NUMBER
+from derating_trim.ngspice import ERROR_LINE, SpiceError, check_log, number, read_columns
 
 PRINTED = re.compile(r"^\s*(\w+)\s+=\s+(\S+)", re.M)
-
-
-class SpiceError(RuntimeError):
-    pass
-
-
-def number(text, what, where):
-    if not NUMBER.fullmatch(text) or not math.isfinite(value := float(text)):
-        raise SpiceError(f"{what} is {text!r}, not a finite number; see {where}")
-    return value
-
-
-def check_log(text, log):
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise SpiceError(f"ngspice reported {len(errors)} error line(s): {'; '.join(errors[:3])}; see {log}")
 
 
 def printed(text, names, log):
@@ -37,23 +20,8 @@ def printed(text, names, log):
 
 
 def read_table(path, names, log):
-    """Rows of {scale, name: value} from a wrdata file whose vectors share one scale."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"ngspice wrote no data file {path.name}; see {log}")
-    rows = []
-    for line_number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if len(words) != 2 * len(names):
-            raise SpiceError(f"{path.name} line {line_number} has {len(words)} columns, not {2 * len(names)};"
-                             f" see {log}")
-        values = [number(word, f"{path.name} line {line_number}", log) for word in words]
-        if any(scale != values[0] for scale in values[::2]):
-            raise SpiceError(f"{path.name} line {line_number} has two different scale values; see {log}")
-        rows.append({"scale": values[0], **dict(zip(names, values[1::2]))})
-    if not rows:
-        raise SpiceError(f"{path.name} holds no rows; see {log}")
-    return rows
+    """Rows of {scale, name: value} from a wrdata file whose vectors share one scale, one row or more."""
+    return read_columns(path, names, log, least=1)
 
 
 def control_block(commands):

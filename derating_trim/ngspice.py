@@ -59,8 +59,8 @@ def core_fault(point, where, log):
         f" vtemp {point['vtemp']:.4f} V against tap {point['tap']:.4f} V; see {log}")
 
 
-def read_columns(path, names, log):
-    """Rows of {scale, name: value} from a wrdata file whose vectors all share one scale."""
+def read_columns(path, names, log, least=2):
+    """Rows of {scale, name: value} from a wrdata file whose vectors all share one scale, at least least of them."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"ngspice wrote no data file {path}; see {log}")
@@ -73,8 +73,8 @@ def read_columns(path, names, log):
         if any(scale != values[0] for scale in values[::2]):
             raise SpiceError(f"{path} line {line_number} has two different scale values; see {log}")
         rows.append({"scale": values[0], **dict(zip(names, values[1::2]))})
-    if len(rows) < 2:
-        raise SpiceError(f"{path} holds {len(rows)} rows; see {log}")
+    if len(rows) < least:
+        raise SpiceError(f"{path} holds {len(rows) or 'no'} rows; see {log}")
     return rows
 
 

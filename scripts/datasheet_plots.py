@@ -137,21 +137,22 @@ def crossover(freqs_hz, gain_db, phase_deg):
     raise DatasheetError("the loop gain never falls through 0 dB")
 
 
+def insert_before(deck, lines, mark, where):
+    """The deck with lines added just before its one line that reads mark."""
+    text = deck.splitlines()
+    marks = [index for index, line in enumerate(text) if line.strip().lower() == mark]
+    if len(marks) != 1:
+        raise DatasheetError(f"{where} has {len(marks)} {mark} lines, not one")
+    return "\n".join(text[:marks[0]] + list(lines) + text[marks[0]:]) + "\n"
+
+
 def insert_before_endc(deck, lines, where):
     """The deck with lines added at the end of its one control block."""
-    marks = [index for index, line in enumerate(deck.splitlines()) if line.strip().lower() == ".endc"]
-    if len(marks) != 1:
-        raise DatasheetError(f"{where} has {len(marks)} .endc lines, not one")
-    text = deck.splitlines()
-    return "\n".join(text[:marks[0]] + list(lines) + text[marks[0]:]) + "\n"
+    return insert_before(deck, lines, ".endc", where)
 
 
 def insert_before_control(deck, lines, where):
-    marks = [index for index, line in enumerate(deck.splitlines()) if line.strip().lower() == ".control"]
-    if len(marks) != 1:
-        raise DatasheetError(f"{where} has {len(marks)} .control lines, not one")
-    text = deck.splitlines()
-    return "\n".join(text[:marks[0]] + list(lines) + text[marks[0]:]) + "\n"
+    return insert_before(deck, lines, ".control", where)
 
 
 def read_text(path):
