@@ -168,9 +168,9 @@ To duty-cycle the sensor, assert en (with pd low), wait 50 µs, sample vtemp and
 
 ## Head-resistance tolerance
 
-The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 2.00 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
+The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run (cells extracted) every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 2.00 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
 
-With nominal devices the trim range therefore holds heads from about 13% low (slow_cold, code 48 with 15 codes to spare) to about 20% high (fast_hot, code 24 with 24 codes to spare). The mismatch samples use part of that room. The highest sample at slow_cold computes code 59 and the lowest at fast_hot code 6, so such chips clamp once the heads are more than about 3% low or 5% high. A chip whose heads are 10% off and whose npn draw is 2σ can therefore clamp, which the ±4% trim range of the specification cannot hold. You must screen the trim for saturated chips.
+With nominal devices the trim range therefore holds heads from about 13% low (slow_cold, code 48 with 15 codes to spare) to about 20% high (fast_hot, code 24 with 24 codes to spare). The mismatch samples use part of that room. The highest sample at slow_cold computes code 59 and the lowest at fast_hot code 6 (same run), so such chips clamp once the heads are more than about 3% low or 5% high. A chip whose heads are 10% off and whose npn draw is 2σ can therefore clamp, which the ±4% trim range of the specification cannot hold. You must screen the trim for saturated chips.
 
 ## Area
 

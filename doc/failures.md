@@ -104,6 +104,8 @@ The CI run of commit 8739435, with this pair, then failed error_hot_3sigma: the 
 
 **Operating points at the ss crossings.** At ss, 3.0 V and 125 C, error_amp_gain, core_loop, buffer_loop and trim_range find no operating point from the guesses made at that crossing, and at ss, 3.6 V and -40 C the per-code trim-range deck falls back to the transient at almost every code (make crossings, doc/crossings.md). The decks that hold the core at a plain operating point converge there by source stepping. The cause has not been found; the guesses come from a power-up transient made without the node shunts, which is the first thing to rule out. Not fixed, and listed as crossing_runs.
 
+**Buffer gain at a 1.12 V input with the extracted cells.** With the npn array and pair extracted, buffer_gain at typical with its input forced to 1.12 V found its operating point only through the transient fallback (445 s in the CI run of 0c8c094), and at fast_hot through source stepping (207 s), against about 15 s for the other points. A two-step operating point, first with the input at 1.5 V near the guessed tap and then at 1.12 V, took longer (348 s, source stepping on the first step already; scratch rerun of the CI deck), so the deck is unchanged and the cost stays in the CPU figure.
+
 ## Layout
 
 **Dummy ring in the npn array's netlist.** The drawn array has a ring of 72 dummy units with every pin on vss, and they were first added to the schematic as well. In the macro, npn_dvbe then took 213 s at typical (Newton and source stepping failed, and the transient fallback found the point) and 111 s at fast_hot (source stepping), against 8 s without them, for the same dVBE/T (signoff sim npn_dvbe on the schematic). A single npn13G2 with its junctions below about 0.3 V fails Newton in ngspice at 27 C and at 125 C, whatever the tolerances, iteration limit or gmin (scratch single-unit decks), because the VBIC model starts every junction at its critical voltage. LVS drops shorted dummies, so the schematic has no dummies, and the netlist that the macro simulates leaves them out (scripts/npn_array_netlist.py on Magic's extraction). The array's own configuration simulates Magic's netlist with the dummies, which converges with current sources on both diodes.
