@@ -103,24 +103,24 @@ C {lab_pin.sym} -20 600 0 0 {name=p70 lab=pg}
 C {lab_pin.sym} 20 630 0 1 {name=p71 lab=nb}
 C {lab_pin.sym} 20 600 0 1 {name=p72 lab=vdd}
 T {bias replica 0.5 uA, IC 35} -20 640 0 0 0.18 0.18 {}
-C {symbols/hv_nmos.sym} 300 600 0 0 {name=MN1 w=2u l=10u ng=1}
+C {symbols/hv_nmos.sym} 300 600 0 0 {name=MN1 w=10u l=2u ng=2}
 C {lab_pin.sym} 320 570 0 1 {name=p73 lab=nb}
 C {lab_pin.sym} 280 600 0 0 {name=p74 lab=nb}
 C {lab_pin.sym} 320 630 0 1 {name=p75 lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=p76 lab=vss}
-T {nb diode, IC 13} 280 640 0 0 0.18 0.18 {}
-C {symbols/hv_nmos.sym} 600 600 0 0 {name=MN2 w=2u l=10u ng=1}
+T {nb diode, IC 0.1, weak inversion up to about 20 times the core current} 280 640 0 0 0.18 0.18 {}
+C {symbols/hv_nmos.sym} 600 600 0 0 {name=MN2 w=200u l=2u ng=20}
 C {lab_pin.sym} 620 570 0 1 {name=p77 lab=pb}
 C {lab_pin.sym} 580 600 0 0 {name=p78 lab=nb}
-C {lab_pin.sym} 620 630 0 1 {name=p79 lab=vss}
+C {lab_pin.sym} 620 630 0 1 {name=p79 lab=sd}
 C {lab_pin.sym} 620 600 0 1 {name=p80 lab=vss}
-T {copy of MN1} 580 640 0 0 0.18 0.18 {}
+T {Widlar sink, 20 x MN1 over RD: pb grows with the log of the core current, so the tail and load stay bounded when pg is low} 580 640 0 0 0.18 0.18 {}
 C {symbols/hv_pmos.sym} 900 600 0 0 {name=MPB w=1.5u l=10u ng=1}
 C {lab_pin.sym} 920 570 0 1 {name=p81 lab=vdd}
 C {lab_pin.sym} 880 600 0 0 {name=p82 lab=pb}
 C {lab_pin.sym} 920 630 0 1 {name=p83 lab=pb}
 C {lab_pin.sym} 920 600 0 1 {name=p84 lab=vdd}
-T {pb diode, matches MP4 so pb follows pg} 880 640 0 0 0.18 0.18 {}
+T {pb diode, 0.5 uA at the design point} 880 640 0 0 0.18 0.18 {}
 C {symbols/hv_pmos.sym} 1200 600 0 0 {name=MP5 w=3.75u l=10u ng=1}
 C {lab_pin.sym} 1220 570 0 1 {name=p85 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=p86 lab=pg}
@@ -139,3 +139,7 @@ C {sg13g2_pr/cap_cpara.sym} 300 760 0 0 {name=CW3 model=cparasitic spiceprefix=X
 C {lab_pin.sym} 300 730 0 1 {name=p93 lab=vb}
 C {lab_pin.sym} 300 790 0 0 {name=p94 lab=vss}
 T {vb route} 280 800 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 600 760 0 0 {name=RD model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=660e-6 body=vss}
+C {lab_pin.sym} 600 730 0 1 {name=p95 lab=sd}
+C {lab_pin.sym} 600 790 0 0 {name=p96 lab=vss}
+T {Widlar degeneration, about 170 kohm, 85 mV at 0.5 uA} 580 800 0 0 0.18 0.18 {}
