@@ -52,6 +52,13 @@ The 60 samples have a mean offset of 0.041 mV. The pair cell passes DRC and LVS 
 
 The CI run of commit 8739435, with this pair, then failed error_hot_3sigma: the signed error at 125 C at slow_cold reached 3.02 C at mean plus 3 sigma against 3.0 C (2.96 C with the 400u/10u pair in the CI run of 0c8c094). The short pair moved the whole error, not only its spread. The nominal error after trim rose from 0.97 to 1.21 C at typical and from 1.65 to 1.93 C at slow_cold, the worst sample after trim from 2.36 to 2.93 C, the supply shift from 0.088 to 0.166 mV at typical, and the power-down current at fast_hot from 164 to 199 nA against 200 nA, because the 800 um pair devices leak twice as much when off (same CI run, npn array and pair extracted). A 5 um channel also drifts more in systematic offset over temperature than the 10 um one. The pair, the Miller capacitor and the nulling resistor are back at 400u/10u, 10.9 pF and 94 kohm, and the offset row is open with 0.130 mV.
 
+**Second stable state on fast supply ramps.** On a 1 us ramp with en tied to the supply, the macro settled at typical with pg at 0.45 V, vtemp at 3.22 V and 484 uA from the supply, and the core check read it as off. The pb chain copied pg through two simple mirrors, so with pg low the error amplifier's tail and second-stage load (both biased from pb) grew with the core current. The degenerated first-stage load could not sink that tail, o1 rose to 2.3 V, MN6 held pg low, and the start-up saw full current and stayed off. With pg forced by a source and swept from 0 V to the supply (DC sweep of the macro fixture, schematic, circuit before the fix), the current that the circuit pushes into pg was positive only down to pg = 1.23 V (core at about 7.5 times its current, tail near 45 uA), negative below that, and zero again near 0.45 V, the false state.
+The fix bounds pb. MN2 is now a Widlar sink, 20 times MN1 (which runs in weak inversion) over about 172 kohm of rppd, so the pb current grows only with the logarithm of the core current. The same forced-pg sweep on the fixed circuit finds one crossing at every corner, at the designed point: below it the circuit pushes 6.9 to 19.7 uA into pg at slow_cold, 13.8 to 32.5 uA at fast_hot, and o1 stays below 0.15 V (slow_cold) and 0.29 V (fast_hot), with pb held within 1.56 to 1.83 V and 1.99 to 2.39 V. Every bias in the loop around pg is then bounded when pg is low, so no second crossing can form. Every ramp of the supply_ramp bench (100 ns to 1 ms) ends in the designed state at every corner. The core loop's phase margin rose slightly (56.9 degrees at fast_hot, scratch core_loop run, schematic), because the Widlar lowers the pb chain's gain.
+
+**vtemp overshoot after a fast supply ramp.** Not fixed. On ramps of 10 us and shorter vtemp rises to 2.9 to 3.6 V for about 5 us after the supply arrives, above the 2.2 V at which a host would raise a false hot alarm (supply_ramp bench, schematic). While the supply rises, o1 climbs to about 2 V with the start-up's pull on pg, the second stage holds pg near vss, and the core runs at many times its current. pg then returns at the second stage's load current (9 uA) into about 20 pF of mirror gates and Miller capacitance, which takes 3 to 4 us, and the buffer follows the string down at its sink current. Ramps of 100 us and longer stay within 2.04 V. The row stays pending.
+
+**Supply step glitch.** A 0.3 V step with 50 ns edges moves vtemp by 0.6 to 1.1 V, and vtemp returns within 1.25 mV after 9.4 to 16.8 us (supply_step bench at the three corners, schematic, with the Widlar sink). pg does not follow the supply at high frequency, because the Miller capacitor closes a local loop through MN6 that holds pg at about 1/gm6 (near 8 kohm) to vss. A capacitor from pg to the supply only helps above gm6/(2 pi C), so it would have to be about 100 pF to cover the core loop's settling. Attempt 1 put 3 pF and 10 pF cmim from pg to vdd: the glitch at typical fell from 1016 to 1006 and 986 mV, the recovery went from 14.1 to 14.4 and 14.8 us, and the core loop's margin at fast_hot fell from 56.9 to 55.4 and 52.0 degrees (scratch runs of the supply_step and core_loop decks on the edited netlist, schematic). A second stage referenced to vdd would let pg follow the supply, but the 0.6 V input common mode needs the PMOS pair and its NMOS load, so o1 is referenced to vss. The recovery and the glitch are reported rows, and the datasheet states them.
+
 ## Simulation
 
 **Operating points with self-heating HBTs.** The kit's npn13G2 has a thermal node. On the first Newton step of an operating point it received NaN, gmin stepping then failed, and the fallbacks took minutes. The configuration goes straight to source stepping (gminsteps=0), and every deck includes a nodeset of every net of the macro, made at its own corner by a power-up transient from rest (`make nodesets`). An operating point seeded from another corner's temperature or supply still falls back to a slow transient, so each corner has its own file.
@@ -105,6 +112,8 @@ The CI run of commit 8739435, with this pair, then failed error_hot_3sigma: the 
 **Operating points at the ss crossings.** At ss, 3.0 V and 125 C, error_amp_gain, core_loop, buffer_loop and trim_range find no operating point from the guesses made at that crossing, and at ss, 3.6 V and -40 C the per-code trim-range deck falls back to the transient at almost every code (make crossings, doc/crossings.md). The decks that hold the core at a plain operating point converge there by source stepping. The cause has not been found; the guesses come from a power-up transient made without the node shunts, which is the first thing to rule out. Not fixed, and listed as crossing_runs.
 
 **Buffer gain at a 1.12 V input with the extracted cells.** With the npn array and pair extracted, buffer_gain at typical with its input forced to 1.12 V found its operating point only through the transient fallback (445 s in the CI run of 0c8c094), and at fast_hot through source stepping (207 s), against about 15 s for the other points. A two-step operating point, first with the input at 1.5 V near the guessed tap and then at 1.12 V, took longer (348 s, source stepping on the first step already; scratch rerun of the CI deck), so the deck is unchanged and the cost stays in the CPU figure.
+
+**Transient from the zero-supply operating point settles below the DC point.** The supply_ramp bench starts from the operating point at zero supply, and its ramps settle 0.47 mV (slow_cold), 0.67 mV (typical) and 0.94 mV (fast_hot) below the DC operating point at the end of the run, flat over the last 30 us. Comparing every node of the two solutions at typical (scratch run) shows the whole string shifted by 0.67 mV while VR1 moved by only 7 uV, so the string-to-R1 ratio differs by 0.045%. This is the same effect as in the trim's power-up, where the rppd bodies leak a few pA. A start with uic avoids it, but at -40 C uic leaves pg at -1.3 V and vtemp at -0.4 V in the first step with nothing powered, which the row would read as an excursion below vss, so the bench keeps the zero-supply operating point and the 1.25 mV band holds the gap.
 
 ## Layout
 
