@@ -22,14 +22,15 @@ rramp ramp_time 0 1meg
 * settled level from the designed operating point
 op
 .include core_check.spice
-* Slow ramps step coarsely, since the supply moves by under 0.5% a step; the timestep control
-* still shortens the step at every edge of the core's own start.
+* Step the 1 ms ramp at 250 ns, where the supply moves by 0.025% a step; the timestep control still
+* shortens the step at every edge of the core's own start. At 125 C a 5 us step gave the same figures as
+* 50 ns, but at -40 C 5 us and 1 us stop with 'timestep too small' on an npn below 0.6 V of supply.
 let tramp = @vramp[dc]
 let t_arrive = 1u + tramp
 let t_stop = t_arrive + 60u
 let t_max = 50n
-if tramp gt 10u
-  let t_max = tramp / 200
+if tramp gt 200u
+  let t_max = tramp / 4000
 end
 * Keep what the transient needs as variables: the op plot's vectors go with destroy.
 set dc_on_s = $&core_on
