@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 PYTHON ?= python3
 
-.PHONY: all netlists nodesets layout extracted model test typical signoff crossings mismatch300 datasheet clean
+.PHONY: all netlists nodesets layout extracted model packages test typical signoff crossings mismatch300 datasheet clean
 
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice) build/pex/ptat_npn_array.spice
 
@@ -78,11 +78,18 @@ build/model/derating_thermometer.osdi: model/derating_thermometer.va
 benches/loop_probes.spice: scripts/gen_loop_probes.py cells/ptat_core.spice cells/derating_thermometer.spice
 	$(PYTHON) $< > $@
 
-test: all
+# install the Python packages that the tests and the benches import, where an import fails
+PACKAGES := pytest numpy klayout
+packages:
+	@for package in $(PACKAGES); do \
+	  $(PYTHON) -c "import $$package" 2>/dev/null || { echo "installing $$package"; $(PYTHON) -m pip install -q $$package; } || exit 1; \
+	done
+
+test: all packages
 	$(PYTHON) -m pytest -v tests
 
 # trim at 27 C and read VTEMP over temperature, typical corner
-typical: all
+typical: all packages
 	signoff sim signoff/derating_thermometer.toml trim --corner typical --samples 0
 
 # shortest bench of each block at the crossings of process, supply, temperature and passives

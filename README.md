@@ -80,7 +80,7 @@ The whole of `.ci/run` in that run took 107.6 core-minutes of user and system ti
 
 ## Using it
 
-You need the tools that this machine carries (ngspice, xschem, Magic, Netgen, the klayout Python module, the IHP SG13G2 PDK under PDK_ROOT) and the project's sign-off tool `signoff`, which the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
+You need the tools that this machine carries (ngspice, xschem, Magic, Netgen, OpenVAF, Python 3.11 or later with pip, the IHP SG13G2 PDK under PDK_ROOT) and the project's sign-off tool `signoff`, which the project needs but does not contain. The Python packages that the benches and tests import (pytest, numpy and klayout) are installed by `make typical` and `make test` with `python3 -m pip` where an import fails, so those two commands do the whole set-up (`make packages` does this step alone). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
 Two commands do the set-up and the work:
 
