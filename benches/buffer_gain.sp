@@ -13,6 +13,13 @@ vpd pd_src 0 dc 0
 vvin vin_src 0 dc {vin}
 rvin vin_src vinp 100k
 
+* Guess the buffer's nets from vin, because the corner's guesses hold the pair's sources near the tap
+* level and leave vinp, vinn and vtemp out, and from there Newton fails at 1.12 V and the operating
+* point falls back to the transient. The sources are guessed 0.1 to 0.3 V below their level, where
+* Newton converged at every corner and both levels, and failed from 60 mV above it at slow_cold.
+.nodeset v(vinp)={vin} v(xdut.vinn)={vin} v(vtemp)={vin} v(adc)={vin} v(xdut.xbuffer.xcmiller.1)={vin}
+.nodeset v(xdut.xbuffer.tail)={vin-1.0} v(xdut.xbuffer.plus_mid)={vin-0.9} v(xdut.xbuffer.minus_mid)={vin-0.9}
+
 .control
 op
 .include core_check.spice

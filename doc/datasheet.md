@@ -198,7 +198,6 @@ The error-amplifier pair is one row of 100 µm fingers between n-well taps, with
 - The leakage-balance units are left out of the array, because ngspice finds no operating point with them at 125 °C. The unbalanced substrate leakage of the npn units adds about 1 °C at 125 °C after trim, and the error figures above include it.
 - At ss, 3.0 V and 125 °C the error-amplifier gain, both loop margins and the trim range have no figure, because those testbenches find no operating point there. The trim range has none at ss, 3.6 V and −40 °C either, and the buffer gain at a 1.12 V input has none at ss, 3.3 V and 27 °C with bcs passives. The testbenches that hold the core at a plain operating point show the blocks working at those crossings (doc/crossings.md, schematic).
 - The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
-- In the CI run the buffer-gain testbench at typical with a 1.12 V input reached its operating point only through ngspice's transient fallback.
 - Only the npn array and the error-amplifier pair are drawn. Every other block is simulated from its schematic with estimated wire loads.
 - The model's trim yield assumes a buffer offset of 1 mV sigma, because no run has measured the buffer's mismatch, and its duty-cycled current assumes a 5 µs ADC sample.
 

@@ -104,7 +104,7 @@ The CI run of commit 8739435, with this pair, then failed error_hot_3sigma: the 
 
 **Operating points at the ss crossings.** At ss, 3.0 V and 125 C, error_amp_gain, core_loop, buffer_loop and trim_range find no operating point from the guesses made at that crossing, and at ss, 3.6 V and -40 C the per-code trim-range deck falls back to the transient at almost every code (make crossings, doc/crossings.md). The decks that hold the core at a plain operating point converge there by source stepping. The cause has not been found; the guesses come from a power-up transient made without the node shunts, which is the first thing to rule out. Not fixed, and listed as crossing_runs.
 
-**Buffer gain at a 1.12 V input with the extracted cells.** With the npn array and pair extracted, buffer_gain at typical with its input forced to 1.12 V found its operating point only through the transient fallback (445 s in the CI run of 0c8c094), and at fast_hot through source stepping (207 s), against about 15 s for the other points. A two-step operating point, first with the input at 1.5 V near the guessed tap and then at 1.12 V, took longer (348 s, source stepping on the first step already; scratch rerun of the CI deck), so the deck is unchanged and the cost stays in the CPU figure.
+**Buffer gain at a 1.12 V input with the extracted cells.** With the npn array and pair extracted, buffer_gain at typical with its input forced to 1.12 V found its operating point only through the transient fallback (445 s in the CI run of 0c8c094), and at fast_hot through source stepping (207 s), against about 15 s for the other points. The corner's guesses hold the buffer's tail and cascode nodes where they sit with the input at the tap (1.49 V at typical), so at 1.12 V the tail guess was 0.29 V high and the input pair started nearly off, and they guess nothing for vinp, vinn and vtemp, which the dt_buffer_open copy moves. Newton and source stepping failed for the operating point and again for the ac analysis (625 s of CPU in `signoff sim` at typical). Guessing the tail and cascode nodes alone cured 1.12 V but broke 2.07 V, and guesses 60 to 90 mV above their levels failed at slow_cold. The deck now guesses vinp, vinn, vtemp and adc at vin, and the tail and cascode nodes at vin − 1.0 V and vin − 0.9 V, 0.1 to 0.3 V below their levels. Newton then converges at every corner and both inputs with no stepping or transient fallback, in 26 to 39 s of CPU a point including signoff's set-up, and the gain is unchanged at the CI figures' 0.1 dB: 111.09 / 118.97 dB at typical, 107.56 / 117.37 at slow_cold and 108.84 / 116.93 at fast_hot (`signoff sim signoff/derating_thermometer.toml buffer_gain --corner CORNER --at vin=1.12` and `2.07`, npn array and pair extracted). Guesses 0.1 V higher or lower converged as well (scratch reruns at typical and slow_cold).
 
 ## Layout
 
