@@ -53,7 +53,7 @@ The trim rows sweep every chip over the 13 temperatures from −40 to 125 °C an
 
 ## Electrical characteristics
 
-Every figure below comes from one of three runs:
+Every figure below comes from one of these runs:
 
 | Run | What was run |
 |---|---|
@@ -61,6 +61,7 @@ Every figure below comes from one of three runs:
 | CI cell | The same CI run, `signoff run signoff/ptat_npn_array.toml` and `signoff run signoff/error_amp_pair.toml` |
 | DS | `make datasheet` on the circuit of commit 0c8c094, which gave the same figures as CI for every row that both runs hold |
 | CI model | The CI run of commit f9de04f, with the same circuit and the Verilog-A model, whose transistor rows equal those of CI |
+| SIM | `signoff sim signoff/derating_thermometer.toml noise --corner CORNER` and the same for acquisition, at typical, slow_cold and fast_hot, on the circuit of commit 0c8c094. The last line of each run lists the six leaves simulated from their schematics, so the npn array and the pair are extracted |
 
 The source column says which netlist made the figure. "Cells extracted" is the macro with the npn array and the error-amplifier pair simulated from their extracted layouts (capacitance only) and the other six leaves from their schematics with estimated wire loads. The CI run's own table calls these rows schematic, and its netlists folder holds the two extracted netlists. "Extracted layout" is a drawn cell simulated alone from its extraction.
 
@@ -166,6 +167,23 @@ In both off states every bias is clamped and the start-up is held off. A reading
 
 To duty-cycle the sensor, assert en (with pd low), wait 50 µs, sample vtemp and release en. The model gives an average supply current of 1.31 to 1.52 µA over the corners for en pulsed at 1 kHz for the wake time plus a 5 µs sample (CI model); with en low the macro draws 59 nA at fast_hot (the model bench's power-down transient at 125 °C, CI model), below the 164 nA of the worse off state. The slowest wake-up is 48.4 µs at slow_cold, and the first reading after that time is within 1.25 mV (0.25 °C) of the settled value. The start-up acts on every enable, and after a 0.5 µs low pulse on en the reading returns within 1.25 mV (startup testbench, CI and DS).
 
+## Sampling with the host ADC
+
+Your ADC's input is taken as an sg13_hv NMOS sampling switch (2 µm / 0.45 µm) in front of a 2 pF cap_cmim hold capacitor. When the switch closes, the buffer must recharge the capacitor from whatever level your last conversion left on it. When the switch opens, the capacitor keeps the output noise of that moment along with the reading.
+
+The acquisition time runs from the switch's gate edge (1 ns, driven through 1 kΩ) until the hold capacitor is within 1.25 mV (0.25 °C) of the buffer's level. The buffer is enabled and settled with the switch open, and the capacitor starts at 0 V in one run and at vdd in the other. From vdd the buffer's output stage must sink the capacitor's charge, which is slowest at slow_cold. Keep the switch closed for at least 3.5 µs before you open it. The 5 µs sample that the model's duty-cycled current assumes covers this.
+
+The output noise is integrated at the hold capacitor from 1 Hz to 1 GHz, with the macro enabled at code 32 and the switch closed. It is an estimate from ngspice's .noise analysis, because ngspice's devices make no noise in a transient, so the sampling itself is not simulated. One sample carries up to 0.46 °C at 3σ (fast_hot). At typical 95% of the noise power lies between 1 kHz and 1 MHz, where the core loop and the buffer set the spectrum, so you can average N reads taken at least 10 µs apart to divide the noise by about √N, down to the 55 µV (0.011 °C) that lies below 1 kHz, mostly flicker noise. The sampling switch adds 23 µV in quadrature, and its noise is positive at every frequency, which the testbench checks before it prints a figure. The split by frequency and by device comes from a scratch rerun of the SIM deck at typical that kept each device's spectrum.
+
+These rows are simulated from the schematic, with the drawn npn array and error-amplifier pair extracted:
+
+| Parameter | Conditions | typical | slow_cold | fast_hot | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Acquisition, capacitor held at 0 V | to within 1.25 mV of the buffer's level, code 32 | 0.59 | 0.73 | 0.49 | µs | cells extracted | SIM |
+| Acquisition, capacitor held at vdd | to within 1.25 mV of the buffer's level, code 32 | 1.89 | 3.44 | 1.71 | µs | cells extracted | SIM |
+| Output noise at the hold capacitor, estimate from .noise | 1 Hz to 1 GHz, switch closed, code 32 | 654 | 564 | 772 | µV rms | cells extracted | SIM |
+| Output noise as temperature, estimate from .noise | 5 mV/K | 0.131 | 0.113 | 0.154 | °C rms | cells extracted | SIM |
+
 ## Head-resistance tolerance
 
 The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run (cells extracted) every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 2.00 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
@@ -198,10 +216,13 @@ The error-amplifier pair is one row of 100 µm fingers between n-well taps, with
 - The leakage-balance units are left out of the array, because ngspice finds no operating point with them at 125 °C. The unbalanced substrate leakage of the npn units adds about 1 °C at 125 °C after trim, and the error figures above include it.
 - At ss, 3.0 V and 125 °C the error-amplifier gain, both loop margins and the trim range have no figure, because those testbenches find no operating point there. The trim range has none at ss, 3.6 V and −40 °C either, and the buffer gain at a 1.12 V input has none at ss, 3.3 V and 27 °C with bcs passives. The testbenches that hold the core at a plain operating point show the blocks working at those crossings (doc/crossings.md, schematic).
 - The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
+- The noise and acquisition figures come from single-testbench runs (SIM), not yet from a CI run, and the noise is an estimate from .noise.
 - Only the npn array and the error-amplifier pair are drawn. Every other block is simulated from its schematic with estimated wire loads.
 - The model's trim yield assumes a buffer offset of 1 mV sigma, because no run has measured the buffer's mismatch, and its duty-cycled current assumes a 5 µs ADC sample.
 
 ## Making the figures again
+
+The noise and acquisition rows come from `signoff sim signoff/derating_thermometer.toml noise acquisition --corner typical,slow_cold,fast_hot`, which takes about 30 s and 55 s of CPU a corner for the two testbenches, and `signoff run` prints both as reported rows.
 
 `make datasheet` runs the trim testbench with 20 samples at the three corners, then the wake, startup, core_loop and buffer_loop testbenches, with `signoff sim` on 3 cores into build/datasheet. scripts/datasheet_plots.py then reruns each transient and loop deck in a copy that writes its curves, checks that the copy prints the same figure as the run, and writes the PNG files above into doc/. Each PNG names its generator in its text chunks.
 
