@@ -43,34 +43,20 @@ Each crossing reads operating-point guesses made at its own process, temperature
 
 ### Results
 
-These runs used the trim-range deck as it was before it read each code at its own operating point, when the code was still swept by DC analyses (Design failures, "Trim-range sweep opened at code 0"). The last section reruns trim_range at the crossings where that sweep failed.
+This run is on the circuit of commit 02de1ca, with the Widlar sink in the pb chain and before the wake assist, with the per-code trim-range deck. The first three crossings (ss_hot_low, ff_hot_low, ss_cold_high) ran the earlier buffer-gain deck, and the last three the deck that guesses the buffer's nets from its input level. The six crossings ran three at a time with `-j 2` each, from 07:34 to 08:50 on the shared 8-core machine, and took 11,653 s of user time (194 core-minutes), of which ss_hot_low took 4,923 s.
 
 | Row (limit) | ss_hot_low | ff_hot_low | ss_cold_high | ff_cold_high | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|---|---|
-| error_amp_gain (≥ 75 dB) | no figure | 116.7 | 114.1 | 117.2 | 114.6 | 116.8 |
-| buffer_gain, 1.12 / 2.07 V (≥ 75 dB) | 88.6 / 109.6 | 108.6 / 114.2 | 109.7 / 118.6 | 116.7 / 122.1 | 115.0 / 119.4 | no figure / 116.5 |
-| core_loop_phase_margin (≥ 55°) | no figure | 56.5 | 67.6 | 57.1 | 60.4 | 62.0 |
-| buffer_phase_margin (≥ 55°) | no figure | 66.7 | 70.5 | 67.4 | 71.6 | 67.2 |
-| supply_shift (≤ 2.5 mV) | 0.094 | 0.095 | 0.103 | 0.018 | 0.056 | 0.144 |
-| supply_current (40 µA at typical only) | 41.3 | 50.2 | 24.6 | 30.0 | 31.5 | 38.0 |
+| error_amp_gain (≥ 75 dB) | 113.4 | 116.7 | 114.2 | 117.3 | 114.5 | 116.9 |
+| buffer_gain, 1.12 / 2.07 V (≥ 75 dB) | 102.8 / 109.6 | 108.6 / 114.2 | 109.7 / 118.6 | 116.7 / 122.1 | 115.0 / 119.4 | 106.0 / 116.5 |
+| core_loop_phase_margin (≥ 55°) | 80.4 | 56.5 | 67.3 | 55.8 | 63.2 | 60.3 |
+| buffer_phase_margin (≥ 55°) | 70.8 | 66.7 | 70.5 | 67.4 | 71.6 | 67.2 |
+| supply_shift (≤ 2.5 mV) | 0.084 | 0.100 | 0.099 | 0.014 | 0.051 | 0.139 |
+| supply_current (40 µA at typical only) | 40.8 | 50.0 | 24.8 | 30.4 | 31.3 | 38.2 |
 | trim_low / trim_high (≤ −3.95% / ≥ 3.83%) | no figure | −4.00 / +3.88 | no figure | −4.00 / +3.88 | −4.00 / +3.88 | −4.00 / +3.87 |
-| trim_step / trim_monotonic (≤ 0.135% / ≥ 0.115%) | no figure | 0.1251 / 0.1250 | no figure | 0.1252 / 0.0890, missed | 0.1251 / 0.1250 | 0.1252 / 0.1249 |
-| npn_dvbe (µV/K, reported) | 187.00 | 186.87 | 181.39 | 181.36 | 183.42 | 183.41 |
+| trim_step / trim_monotonic (≤ 0.135% / ≥ 0.115%) | no figure | 0.1253 / 0.1248 | no figure | 0.1251 / 0.1250 | 0.1251 / 0.1250 | 0.1251 / 0.1249 |
+| npn_dvbe (µV/K, reported) | 187.01 | 186.87 | 181.39 | 181.36 | 183.42 | 183.41 |
 
-Where a cell says no figure, the bench's operating point was not found. At ss_hot_low (ss, 3.0 V, 125 °C) error_amp_gain, buffer_loop and trim_range failed Newton and source stepping, and the transient fallback stopped with 'timestep too small', while core_loop ran past its 30 minutes. The decks that hold the core at a plain operating point (npn_dvbe, buffer_gain, supply_shift, supply_current) converged there, by source stepping, and show the block working. buffer_gain at ss_passives_bcs with its input forced to 1.12 V failed the same way. These cases are listed in signoff/pending as crossing_runs.
+Every bench now finds its operating point at every crossing except trim_range at ss_hot_low (ss, 3.0 V, 125 °C) and ss_cold_high (ss, 3.6 V, −40 °C), where the per-code deck needs source stepping or the transient at almost every code and stops at the bench's 30 minutes. These two cases are listed in signoff/pending as crossing_runs. In the earlier run, on the circuit before the Widlar sink, error_amp_gain, buffer_loop and core_loop also had no operating point at ss_hot_low, and buffer_gain at 1.12 V had none at ss_passives_bcs.
 
-The core-loop phase margin is closest to its limit at the fast process (56.5° at ff_hot_low, 57.1° at ff_cold_high), as it is at fast_hot. The enabled supply current exceeds 40 µA in the hot crossings, where the limit does not apply.
-
-### trim_range rerun with the per-code deck
-
-Command, for each of the three crossings:
-
-    signoff sim crossings/derating_thermometer_crossings.toml trim_range --corner CORNER --samples 0 -j 1 --out build/crossings2/CORNER
-
-| Crossing | Result |
-|---|---|
-| ff_cold_high | trim_low −4.00%, trim_high +3.88%, steps 0.1250% to 0.1251%, every row met |
-| ss_hot_low | no figure: each code's operating point needed source stepping, and the run stopped at the bench's 30 minutes after 27 of 64 codes |
-| ss_cold_high | no figure: Newton failed at 13 of the first 14 codes from the guesses made at ss_cold_high, each fell back to the transient, and the run stopped at the bench's 30 minutes |
-
-The ff_cold_high step of 0.089% in the first run came from the DC sweep, not from the string. At the two ss crossings the operating points are the open problem, as at ss_hot_low above.
+The core-loop phase margin is closest to its limit at the fast process (56.5° at ff_hot_low, 55.8° at ff_cold_high), as it is at fast_hot. The enabled supply current exceeds 40 µA in the hot crossings, where the limit does not apply.
