@@ -170,3 +170,47 @@ C {lab_pin.sym} 320 1130 0 1 {name=p118 lab=o1}
 C {lab_pin.sym} 280 1160 0 0 {name=p119 lab=pd}
 C {lab_pin.sym} 320 1190 0 1 {name=p120 lab=vss}
 C {lab_pin.sym} 320 1160 0 1 {name=p121 lab=vss}
+T {Wake assist} 0 1320 0 0 0.35 0.35 {}
+C {symbols/hv_pmos.sym} 0 1380 0 0 {name=MAE w=0.6u l=0.5u ng=1}
+C {lab_pin.sym} 20 1350 0 1 {name=p122 lab=vdd}
+C {lab_pin.sym} -20 1380 0 0 {name=p123 lab=en_b}
+C {lab_pin.sym} 20 1410 0 1 {name=p124 lab=gated_mid}
+C {lab_pin.sym} 20 1380 0 1 {name=p125 lab=vdd}
+T {supply while enabled} -20 1420 0 0 0.18 0.18 {}
+C {symbols/hv_pmos.sym} 300 1380 0 0 {name=MAD w=0.6u l=0.5u ng=1}
+C {lab_pin.sym} 320 1350 0 1 {name=p126 lab=gated_mid}
+C {lab_pin.sym} 280 1380 0 0 {name=p127 lab=pd}
+C {lab_pin.sym} 320 1410 0 1 {name=p128 lab=gated_supply}
+C {lab_pin.sym} 320 1380 0 1 {name=p129 lab=vdd}
+T {and out of power-down} 280 1420 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 600 1380 0 0 {name=RW model=rhigh spiceprefix=X b=0 m=1 w=0.5e-6 l=300e-6 body=vss}
+C {lab_pin.sym} 600 1350 0 1 {name=p130 lab=gated_supply}
+C {lab_pin.sym} 600 1410 0 0 {name=p131 lab=window}
+T {0.9 Mohm at 27 C, -2300 ppm/K, so the window is longest cold, where o1 climbs furthest} 580 1420 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1380 0 0 {name=CW model=cap_cmim spiceprefix=X m=1 w=52e-6 l=52e-6}
+C {lab_pin.sym} 900 1350 0 1 {name=p132 lab=window}
+C {lab_pin.sym} 900 1410 0 0 {name=p133 lab=vss}
+T {4 pF, 3.6 us with RW at 27 C} 880 1420 0 0 0.18 0.18 {}
+C {symbols/hv_nmos.sym} 1200 1380 0 0 {name=MWE w=4u l=0.5u ng=1}
+C {lab_pin.sym} 1220 1350 0 1 {name=p134 lab=window}
+C {lab_pin.sym} 1180 1380 0 0 {name=p135 lab=en_b}
+C {lab_pin.sym} 1220 1410 0 1 {name=p136 lab=vss}
+C {lab_pin.sym} 1220 1380 0 1 {name=p137 lab=vss}
+T {empties the window in under 50 ns, so a short en pulse re-arms it} 1180 1420 0 0 0.18 0.18 {}
+C {symbols/hv_nmos.sym} 1500 1380 0 0 {name=MWD w=4u l=0.5u ng=1}
+C {lab_pin.sym} 1520 1350 0 1 {name=p138 lab=window}
+C {lab_pin.sym} 1480 1380 0 0 {name=p139 lab=pd}
+C {lab_pin.sym} 1520 1410 0 1 {name=p140 lab=vss}
+C {lab_pin.sym} 1520 1380 0 1 {name=p141 lab=vss}
+C {symbols/hv_pmos.sym} 0 1540 0 0 {name=MAW w=2u l=2u ng=1}
+C {lab_pin.sym} 20 1510 0 1 {name=p142 lab=gated_supply}
+C {lab_pin.sym} -20 1540 0 0 {name=p143 lab=window}
+C {lab_pin.sym} 20 1570 0 1 {name=p144 lab=assist}
+C {lab_pin.sym} 20 1540 0 1 {name=p145 lab=vdd}
+T {full current until the window nears 1.3 V at slow_cold, then fades over about 3 us, so the loop takes o1 over smoothly} -20 1580 0 0 0.18 0.18 {}
+C {symbols/hv_pmos.sym} 300 1540 0 0 {name=MAI w=0.6u l=6u ng=1}
+C {lab_pin.sym} 320 1510 0 1 {name=p146 lab=assist}
+C {lab_pin.sym} 280 1540 0 0 {name=p147 lab=vss}
+C {lab_pin.sym} 320 1570 0 1 {name=p148 lab=o1}
+C {lab_pin.sym} 320 1540 0 1 {name=p149 lab=vdd}
+T {about 6 uA into o1, more than the first stage sinks while va is still low} 280 1580 0 0 0.18 0.18 {}
