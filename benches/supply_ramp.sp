@@ -22,13 +22,17 @@ rramp ramp_time 0 1meg
 * settled level from the designed operating point
 op
 .include core_check.spice
-* Step the 1 ms ramp at 250 ns, where the supply moves by 0.025% a step; the timestep control still
-* shortens the step at every edge of the core's own start. At 125 C a 5 us step gave the same figures as
+* Step the ramps of 10 us and shorter at 20 ns, because with the wake assist 50 ns stopped at -40 C with
+* 'timestep too small' on an npn during a 10 us ramp. Step the 1 ms ramp at 250 ns, where the supply
+* moves by 0.025% a step; the timestep control still shortens the step at every edge of the core's own start. At 125 C a 5 us step gave the same figures as
 * 50 ns, but at -40 C 5 us and 1 us stop with 'timestep too small' on an npn below 0.6 V of supply.
 let tramp = @vramp[dc]
 let t_arrive = 1u + tramp
-let t_stop = t_arrive + 60u
-let t_max = 50n
+let t_stop = t_arrive + 40u
+let t_max = 20n
+if tramp gt 10u
+  let t_max = 50n
+end
 if tramp gt 200u
   let t_max = tramp / 4000
 end
