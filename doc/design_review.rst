@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from the CI run of commit 0c8c094, in which the npn array and the error amplifier pair are simulated as extracted and every other block as its schematic. The review of the drawn cells raised DR22 and DR23. The CI run of commit f9de04f, which adds the model, gave the same figures for every row of the circuit.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from the CI run of commit 0c8c094, in which the npn array and the error amplifier pair are simulated as extracted and every other block as its schematic. The review of the drawn cells raised DR22 and DR23. The CI run of commit f9de04f, which adds the model, gave the same figures for every row of the circuit. The review of the revised plan raised DR24 to DR32, whose status comes from the CI run of commit 660f3cb.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,48 @@ The plan was reviewed against the specification before design work, by reviewers
      - medium
      - The pair's halves are ordered so that both sides see the same neighbours, and the nulling resistor was rechecked on the extracted netlist (0.5u x 155u and 0.5u x 210u gave 55.4 and 54.6 degrees against 55.7 degrees at 180u, scratch runs). No change to the compensation.
      - core_loop_phase_margin at every corner: 60.6, 65.8 and 55.7 degrees at typical, slow_cold and fast_hot, and wake_up 48.4 us at slow_cold (CI run of 0c8c094, npn array and pair extracted).
+   * - DR24
+     - With the balance units in the macro at fast_hot, Newton, gmin and source stepping all fail, also with guesses made with the units. The transient operating point works but takes about 4 minutes a solve, and the trim and trim_range need about 280 fresh operating points at fast_hot.
+     - high
+     - Not fixed yet. The units stay out of the simulated macro, as the array's vss dummies do, and the error that they would remove is carried in the pending list.
+     - Pending row leakage_balance with the figures: npn_dvbe at fast_hot reads 186.85 against 186.39 uV/K with the units (schematic).
+   * - DR25
+     - A drawn gain string has no head_scale on Magic's .subckt line, and R1 drawn as eight segments carries 16 heads instead of 8 (514 ohm, 2.3%, 18 codes).
+     - high
+     - Not drawn yet. The string and R1 are simulated as the schematic, where head_scale and rzspec reach every unit and R1 is whole.
+     - head_spread at every corner on the schematic string. The drawn string, its netlist filter and the test with a split R1 come with the layout.
+   * - DR26
+     - A wake assist that holds o1 at a replica level never releases, one that raises the tail while the loop closes costs margin at fast_hot, and one re-armed through a slow RC does not fire after a 200 ns en pulse.
+     - high
+     - A wake assist in the start-up leaf. A supply gated by en and pd (two series PMOS, like the clamps) charges a window node through 0.9 Mohm of rhigh into a 52 um square cmim, and a PMOS switched by that window feeds about 6 uA into o1 through a 0.6u/6u limiter until the window nears the supply. en low or pd high empties the window through two 4u/0.5u NMOS in under 50 ns. Nothing holds o1 at a level, no latch is used, and once the window is full the assist carries no current.
+     - WAKE_STATUS
+   * - DR27
+     - The 2.0 C stretch budget closed only at slow_cold, and the leakage balance moves fast_hot by about -1.0 C at 125 C.
+     - medium
+     - Not fixed yet. The balance is not in the simulated macro (DR24), so the budget at the three corners is still the one without it.
+     - error_after_trim_stretch and error_hot_3sigma at every corner: ERR_STATUS
+   * - DR28
+     - Wiring resistance in series with R1 and the string links is not extracted. A 200 um Metal2 route to R1 is 35 to 41 ohm, about -0.2 C at 125 C.
+     - low
+     - Not drawn yet. The string and R1 are schematic, with no wiring resistance.
+     - None yet. The wiring line of the budget comes with the drawn string.
+   * - DR29
+     - On a supply ramp of 1 us or faster with en tied to the supply, the macro settled in a second state with pg at 0.45 V, vtemp at 3.22 V and 484 uA, because pb followed pg down and the tail and second-stage load grew with the core current.
+     - high
+     - The pb chain sinks through a Widlar stage (MN2 20 times MN1 over about 172 kohm), so pb grows only with the logarithm of the core current. A DC sweep of pg forced by a source at every corner finds a single crossing, at the designed point (Design failures, "Second stable state on fast supply ramps").
+     - Rows supply_ramp_settling (ramps of 100 ns, 1 us, 10 us, 100 us and 1 ms) and supply_dip_settling at every corner, with the core check: RAMP_STATUS. The vtemp overshoot on ramps of 10 us and shorter is in the pending list (supply_ramp_vtemp_high).
+   * - DR30
+     - A 0.3 V supply step with 50 ns edges moves vtemp by 0.5 to 1.2 V for 12 to 21 us, because pg does not follow vdd at high frequency.
+     - medium
+     - Not fixed. The Miller capacitor holds pg at about 1/gm6 to vss, so a capacitor from pg to vdd would need about 100 pF (3 and 10 pF changed nothing and cost margin). The recovery and the glitch are reported rows and datasheet figures.
+     - Rows supply_step_recovery and supply_step_glitch at every corner, with the core check: STEP_STATUS
+   * - DR31
+     - The integrated output noise at the hold capacitor is 0.56 to 0.77 mV rms, and the trim takes one read once two reads agree within 0.05 mV, so the code carries about 0.4 C at 3 sigma.
+     - medium
+     - Not fixed yet in the trim. The datasheet gives the noise at the hold capacitor so that a host can choose how many samples to average.
+     - NOISE_STATUS
+   * - DR32
+     - The nominal chip computes code 24 at fast_hot and 48 at slow_cold, and mismatch spreads the code by about 10 codes sigma, against a 64-code range. The model's trim yield is 97.3% at slow_cold.
+     - medium
+     - Not fixed yet.
+     - model_trim_yield at every corner: YIELD_STATUS
