@@ -52,6 +52,12 @@ The 60 samples have a mean offset of 0.041 mV. The pair cell passes DRC and LVS 
 
 The CI run of commit 8739435, with this pair, then failed error_hot_3sigma: the signed error at 125 C at slow_cold reached 3.02 C at mean plus 3 sigma against 3.0 C (2.96 C with the 400u/10u pair in the CI run of 0c8c094). The short pair moved the whole error, not only its spread. The nominal error after trim rose from 0.97 to 1.21 C at typical and from 1.65 to 1.93 C at slow_cold, the worst sample after trim from 2.36 to 2.93 C, the supply shift from 0.088 to 0.166 mV at typical, and the power-down current at fast_hot from 164 to 199 nA against 200 nA, because the 800 um pair devices leak twice as much when off (same CI run, npn array and pair extracted). A 5 um channel also drifts more in systematic offset over temperature than the 10 um one. The pair, the Miller capacitor and the nulling resistor are back at 400u/10u, 10.9 pF and 94 kohm, and the offset row is open with 0.130 mV.
 
+**Wake assist with a hard stop.** The wake assist was first tried as an ideal current source into o1 from en, in scratch copies of the wake deck at slow_cold (schematic). The deck starts with va below vb (see the off state of the wake deck below), so for the first few microseconds the first stage pulls o1 down against the source. 2 and 3 uA for 5 us woke in 40.6 and 40.5 us, against 40.7 us without an assist, and a current that decays from 8 uA with a 3 us time constant woke in 39.9 us, because o1 fell back once the source faded and its slow climb began again. 6 uA for 8 us with a hard stop woke in 24.0 us. The core ran at about three times its current while va caught up, vtemp reached 2.98 V, and o1 fell to 0.36 V when the source stopped. 5 uA for 4 us followed by a linear fade over 3 us woke in 14.2, 15.1 and 13.6 us at slow_cold, typical and fast_hot. The assist is therefore a flat current that fades out over a few microseconds, so that the loop takes o1 over without a step.
+
+**First assist faded too early.** The first transistor assist had a 0.6u/8u source and a 1u/2u switch. It gave 4.4 uA and began to fade 3 us after en at slow_cold, while va was still 0.3 V below vb, and woke in 39.2 us at slow_cold and 21.9 us at typical (scratch wake runs, schematic). A 0.6u/6u source (6 uA at slow_cold) and a 2u/2u switch, which holds the full current until the window reaches about 1.3 V, woke in 17.2, 13.7 and 13.1 us at slow_cold, typical and fast_hot.
+
+**Slow window discharge.** With 1u/0.5u discharge devices the window took 44.3 ns at typical and 46.5 ns at slow_cold to fall to a tenth of the supply after the 0.2 us en pulse, counted from en's mid level (signoff sim startup, schematic), against 50 ns. Most of that is the discharge of the 4 pF window capacitor. The devices are now 4u/0.5u, and the same figure is about 22 ns.
+
 ## Simulation
 
 **Operating points with self-heating HBTs.** The kit's npn13G2 has a thermal node. On the first Newton step of an operating point it received NaN, gmin stepping then failed, and the fallbacks took minutes. The configuration goes straight to source stepping (gminsteps=0), and every deck includes a nodeset of every net of the macro, made at its own corner by a power-up transient from rest (`make nodesets`). An operating point seeded from another corner's temperature or supply still falls back to a slow transient, so each corner has its own file.
@@ -105,6 +111,12 @@ The CI run of commit 8739435, with this pair, then failed error_hot_3sigma: the 
 **Operating points at the ss crossings.** At ss, 3.0 V and 125 C, error_amp_gain, core_loop, buffer_loop and trim_range find no operating point from the guesses made at that crossing, and at ss, 3.6 V and -40 C the per-code trim-range deck falls back to the transient at almost every code (make crossings, doc/crossings.md). The decks that hold the core at a plain operating point converge there by source stepping. The cause has not been found; the guesses come from a power-up transient made without the node shunts, which is the first thing to rule out. Not fixed, and listed as crossing_runs.
 
 **Buffer gain at a 1.12 V input with the extracted cells.** With the npn array and pair extracted, buffer_gain at typical with its input forced to 1.12 V found its operating point only through the transient fallback (445 s in the CI run of 0c8c094), and at fast_hot through source stepping (207 s), against about 15 s for the other points. A two-step operating point, first with the input at 1.5 V near the guessed tap and then at 1.12 V, took longer (348 s, source stepping on the first step already; scratch rerun of the CI deck), so the deck is unchanged and the cost stays in the CPU figure.
+
+**Off state of the wake deck.** The wake deck applies the supply as a step at time 0 (uic). At slow_cold that step leaves va at -0.57 V, held by the npn's collector-substrate junction, and vb at 0.40 V, because the error amplifier's tail starts near the supply and pulls both inputs down through the pair's gate capacitance as it falls, and at -40 C no leakage restores them before en at 10 us. About 12 us of the 40.7 us wake without an assist was va's climb from there. A scratch copy of the deck that ramps the supply in 1 us left va at +0.43 V and vb at -0.15 V instead, and woke in 19.9 us without an assist. Neither is the settled off state. The deck keeps the step, which is the slower case, and the wake assist is sized for it.
+
+**KLU on en edges.** With the wake assist's 4u discharge devices, the wake deck at fast_hot stopped with 'timestep too small' 31 ns into its en edge, and the startup deck at slow_cold 22 ns into the edge that ends the 0.5 us en pulse, both with KLU (signoff sim, schematic). The default sparse solver runs both, and the wake deck at fast_hot took 71 s instead of 90 s. The wake and startup decks use it. supply_ramp and the trim decks still use KLU.
+
+**Re-enable after a few microseconds off.** The startup deck first held en low for 5 us before raising pd during the wake assist. The transient stopped with 'timestep too small' 30 to 60 ns into that en edge at typical and fast_hot, naming the npn array's first unit, va, nb or the string top, and a release of pd after 8 us high stopped in the same way at typical (signoff sim startup, schematic). A scratch deck with only that sequence stopped at the same point at typical with main's start-up and without the assist's source, at fast_hot with either solver, and at typical with a 50 ns maximum step, a 1 us edge, itl4 at 50 and 200, gmin at 1e-11 and trapezoidal integration. With abstol at 1e-10 it passed that edge but stopped on the supply ramp at typical and slow_cold. The cause is not found. The deck now holds en low for 20 us and pd high for 1 us, which runs at every corner, as does pd held high for 20 us.
 
 ## Layout
 
