@@ -59,6 +59,12 @@ The fix bounds pb. MN2 is now a Widlar sink, 20 times MN1 (which runs in weak in
 
 **Supply step glitch.** A 0.3 V step with 50 ns edges moves vtemp by 0.6 to 1.1 V, and vtemp returns within 1.25 mV after 9.4 to 16.8 us (supply_step bench at the three corners, schematic, with the Widlar sink). pg does not follow the supply at high frequency, because the Miller capacitor closes a local loop through MN6 that holds pg at about 1/gm6 (near 8 kohm) to vss. A capacitor from pg to the supply only helps above gm6/(2 pi C), so it would have to be about 100 pF to cover the core loop's settling. Attempt 1 put 3 pF and 10 pF cmim from pg to vdd: the glitch at typical fell from 1016 to 1006 and 986 mV, the recovery went from 14.1 to 14.4 and 14.8 us, and the core loop's margin at fast_hot fell from 56.9 to 55.4 and 52.0 degrees (scratch runs of the supply_step and core_loop decks on the edited netlist, schematic). A second stage referenced to vdd would let pg follow the supply, but the 0.6 V input common mode needs the PMOS pair and its NMOS load, so o1 is referenced to vss. The recovery and the glitch are reported rows, and the datasheet states them.
 
+**Wake assist with a hard stop.** The wake assist was first tried as an ideal current source into o1 from en, in scratch copies of the wake deck at slow_cold (schematic). The deck starts with va below vb (see the off state of the wake deck below), so for the first few microseconds the first stage pulls o1 down against the source. 2 and 3 uA for 5 us woke in 40.6 and 40.5 us, against 40.7 us without an assist, and a current that decays from 8 uA with a 3 us time constant woke in 39.9 us, because o1 fell back once the source faded and its slow climb began again. 6 uA for 8 us with a hard stop woke in 24.0 us. The core ran at about three times its current while va caught up, vtemp reached 2.98 V, and o1 fell to 0.36 V when the source stopped. 5 uA for 4 us followed by a linear fade over 3 us woke in 14.2, 15.1 and 13.6 us at slow_cold, typical and fast_hot. The assist is therefore a flat current that fades out over a few microseconds, so that the loop takes o1 over without a step.
+
+**First assist faded too early.** The first transistor assist had a 0.6u/8u source and a 1u/2u switch. It gave 4.4 uA and began to fade 3 us after en at slow_cold, while va was still 0.3 V below vb, and woke in 39.2 us at slow_cold and 21.9 us at typical (scratch wake runs, schematic). A 0.6u/6u source (6 uA at slow_cold) and a 2u/2u switch, which holds the full current until the window reaches about 1.3 V, woke in 17.2, 13.7 and 13.1 us at slow_cold, typical and fast_hot.
+
+**Slow window discharge.** With 1u/0.5u discharge devices the window took 44.3 ns at typical and 46.5 ns at slow_cold to fall to a tenth of the supply after the 0.2 us en pulse, counted from en's mid level (signoff sim startup, schematic), against 50 ns. Most of that is the discharge of the 4 pF window capacitor. The devices are now 4u/0.5u, and the same figure is about 22 ns.
+
 ## Simulation
 
 **Operating points with self-heating HBTs.** The kit's npn13G2 has a thermal node. On the first Newton step of an operating point it received NaN, gmin stepping then failed, and the fallbacks took minutes. The configuration goes straight to source stepping (gminsteps=0), and every deck includes a nodeset of every net of the macro, made at its own corner by a power-up transient from rest (`make nodesets`). An operating point seeded from another corner's temperature or supply still falls back to a slow transient, so each corner has its own file.
@@ -114,6 +120,12 @@ The fix bounds pb. MN2 is now a Widlar sink, 20 times MN1 (which runs in weak in
 **Buffer gain at a 1.12 V input with the extracted cells.** With the npn array and pair extracted, buffer_gain at typical with its input forced to 1.12 V found its operating point only through the transient fallback (445 s in the CI run of 0c8c094), and at fast_hot through source stepping (207 s), against about 15 s for the other points. The corner's guesses hold the buffer's tail and cascode nodes where they sit with the input at the tap (1.49 V at typical), so at 1.12 V the tail guess was 0.29 V high and the input pair started nearly off, and they guess nothing for vinp, vinn and vtemp, which the dt_buffer_open copy moves. Newton and source stepping failed for the operating point and again for the ac analysis (625 s of CPU in `signoff sim` at typical). Guessing the tail and cascode nodes alone cured 1.12 V but broke 2.07 V, and guesses 60 to 90 mV above their levels failed at slow_cold. The deck now guesses vinp, vinn, vtemp and adc at vin, and the tail and cascode nodes at vin − 1.0 V and vin − 0.9 V, 0.1 to 0.3 V below their levels. Newton then converges at every corner and both inputs with no stepping or transient fallback, in 26 to 39 s of CPU a point including signoff's set-up, and the gain is unchanged at the CI figures' 0.1 dB: 111.09 / 118.97 dB at typical, 107.56 / 117.37 at slow_cold and 108.84 / 116.93 at fast_hot (`signoff sim signoff/derating_thermometer.toml buffer_gain --corner CORNER --at vin=1.12` and `2.07`, npn array and pair extracted). Guesses 0.1 V higher or lower converged as well (scratch reruns at typical and slow_cold).
 
 **Transient from the zero-supply operating point settles below the DC point.** The supply_ramp bench starts from the operating point at zero supply, and its ramps settle 0.47 mV (slow_cold), 0.67 mV (typical) and 0.94 mV (fast_hot) below the DC operating point at the end of the run, flat over the last 30 us. Comparing every node of the two solutions at typical (scratch run) shows the whole string shifted by 0.67 mV while VR1 moved by only 7 uV, so the string-to-R1 ratio differs by 0.045%. This is the same effect as in the trim's power-up, where the rppd bodies leak a few pA. A start with uic avoids it, but at -40 C uic leaves pg at -1.3 V and vtemp at -0.4 V in the first step with nothing powered, which the row would read as an excursion below vss, so the bench keeps the zero-supply operating point and the 1.25 mV band holds the gap.
+
+**Off state of the wake deck.** The wake deck applies the supply as a step at time 0 (uic). At slow_cold that step leaves va at -0.57 V, held by the npn's collector-substrate junction, and vb at 0.40 V, because the error amplifier's tail starts near the supply and pulls both inputs down through the pair's gate capacitance as it falls, and at -40 C no leakage restores them before en at 10 us. About 12 us of the 40.7 us wake without an assist was va's climb from there. A scratch copy of the deck that ramps the supply in 1 us left va at +0.43 V and vb at -0.15 V instead, and woke in 19.9 us without an assist. Neither is the settled off state. The deck keeps the step, which is the slower case, and the wake assist is sized for it.
+
+**KLU on en edges.** With the wake assist's 4u discharge devices, the wake deck at fast_hot stopped with 'timestep too small' 31 ns into its en edge, and the startup deck at slow_cold 22 ns into the edge that ends the 0.5 us en pulse, both with KLU (signoff sim, schematic). The default sparse solver runs both, and the wake deck at fast_hot took 71 s instead of 90 s. The wake and startup decks use it. supply_ramp and the trim decks still use KLU.
+
+**Re-enable after a few microseconds off.** The startup deck first held en low for 5 us before raising pd during the wake assist. The transient stopped with 'timestep too small' 30 to 60 ns into that en edge at typical and fast_hot, naming the npn array's first unit, va, nb or the string top, and a release of pd after 8 us high stopped in the same way at typical (signoff sim startup, schematic). A scratch deck with only that sequence stopped at the same point at typical with main's start-up and without the assist's source, at fast_hot with either solver, and at typical with a 50 ns maximum step, a 1 us edge, itl4 at 50 and 200, gmin at 1e-11 and trapezoidal integration. With abstol at 1e-10 it passed that edge but stopped on the supply ramp at typical and slow_cold. The cause is not found. The deck now holds en low for 20 us and pd high for 1 us, which runs at every corner, as does pd held high for 20 us.
 
 ## Layout
 
