@@ -151,12 +151,12 @@ The plan was reviewed against the specification before design work, by reviewers
      - A wake assist that holds o1 at a replica level never releases, one that raises the tail while the loop closes costs margin at fast_hot, and one re-armed through a slow RC does not fire after a 200 ns en pulse.
      - high
      - A wake assist in the start-up leaf. A supply gated by en and pd (two series PMOS, like the clamps) charges a window node through 0.9 Mohm of rhigh into a 52 um square cmim, and a PMOS switched by that window feeds about 6 uA into o1 through a 0.6u/6u limiter until the window nears the supply. en low or pd high empties the window through two 4u/0.5u NMOS in under 50 ns. Nothing holds o1 at a level, no latch is used, and once the window is full the assist carries no current.
-     - WAKE_STATUS
+     - wake_up and wake_up_stretch at every corner: 13.7, 17.2 and 13.1 us at typical, slow_cold and fast_hot, with the assist stopping 6.6, 8.7 and 4.4 us after en and the core then at 1.9, 2.0 and 4.1 uA in one branch. The startup bench returns within 1.25 mV after a 0.2 us en pulse and after pd raised during the assist, and the window empties in 21.6 to 21.8 ns. core_loop_phase_margin 62.1, 66.9 and 56.9 degrees (CI run of b9e2e46, npn array and pair extracted).
    * - DR27
      - The 2.0 C stretch budget closed only at slow_cold, and the leakage balance moves fast_hot by about -1.0 C at 125 C.
      - medium
      - Not fixed yet. The balance is not in the simulated macro (DR24), so the budget at the three corners is still the one without it.
-     - error_after_trim_stretch and error_hot_3sigma at every corner: ERR_STATUS
+     - error_after_trim_stretch and error_hot_3sigma at every corner: error_after_trim_stretch missed at slow_cold (2.36 C, sample 19) and met at the other corners, error_hot_3sigma met (-0.14 to 2.55 C at slow_cold), CI run of b9e2e46.
    * - DR28
      - Wiring resistance in series with R1 and the string links is not extracted. A 200 um Metal2 route to R1 is 35 to 41 ohm, about -0.2 C at 125 C.
      - low
@@ -166,19 +166,19 @@ The plan was reviewed against the specification before design work, by reviewers
      - On a supply ramp of 1 us or faster with en tied to the supply, the macro settled in a second state with pg at 0.45 V, vtemp at 3.22 V and 484 uA, because pb followed pg down and the tail and second-stage load grew with the core current.
      - high
      - The pb chain sinks through a Widlar stage (MN2 20 times MN1 over about 172 kohm), so pb grows only with the logarithm of the core current. A DC sweep of pg forced by a source at every corner finds a single crossing, at the designed point (Design failures, "Second stable state on fast supply ramps").
-     - Rows supply_ramp_settling (ramps of 100 ns, 1 us, 10 us, 100 us and 1 ms) and supply_dip_settling at every corner, with the core check: RAMP_STATUS. The vtemp overshoot on ramps of 10 us and shorter is in the pending list (supply_ramp_vtemp_high).
+     - Rows supply_ramp_settling (ramps of 100 ns, 1 us, 10 us, 100 us and 1 ms) and supply_dip_settling at every corner, with the core check: every ramp ends in the designed state, 0.67, 0.47 and 0.95 mV from the operating point at typical, slow_cold and fast_hot (Design failures, "Transient from the zero-supply operating point"), and the dip ends within 0.004 mV (CI run of b9e2e46, schematic with the array and pair extracted). The vtemp overshoot on ramps of 10 us and shorter is in the pending list (supply_ramp_vtemp_high).
    * - DR30
      - A 0.3 V supply step with 50 ns edges moves vtemp by 0.5 to 1.2 V for 12 to 21 us, because pg does not follow vdd at high frequency.
      - medium
      - Not fixed. The Miller capacitor holds pg at about 1/gm6 to vss, so a capacitor from pg to vdd would need about 100 pF (3 and 10 pF changed nothing and cost margin). The recovery and the glitch are reported rows and datasheet figures.
-     - Rows supply_step_recovery and supply_step_glitch at every corner, with the core check: STEP_STATUS
+     - Rows supply_step_recovery and supply_step_glitch at every corner, with the core check: recovery 14.2, 16.8 and 11.5 us and glitch 1016, 683 and 1121 mV at typical, slow_cold and fast_hot (CI run of b9e2e46).
    * - DR31
      - The integrated output noise at the hold capacitor is 0.56 to 0.77 mV rms, and the trim takes one read once two reads agree within 0.05 mV, so the code carries about 0.4 C at 3 sigma.
      - medium
      - Not fixed yet in the trim. The datasheet gives the noise at the hold capacitor so that a host can choose how many samples to average.
-     - NOISE_STATUS
+     - Rows output_noise and output_noise_temperature: 663, 575 and 782 uV rms (0.133, 0.115 and 0.156 C) at typical, slow_cold and fast_hot, an estimate from .noise (CI run of b9e2e46). The trim still takes one read, and the tests with seeded noisy reads come with the averaging.
    * - DR32
      - The nominal chip computes code 24 at fast_hot and 48 at slow_cold, and mismatch spreads the code by about 10 codes sigma, against a 64-code range. The model's trim yield is 97.3% at slow_cold.
      - medium
      - Not fixed yet.
-     - model_trim_yield at every corner: YIELD_STATUS
+     - model_trim_yield at every corner: 99.92, 97.34 and 99.91% at typical, slow_cold and fast_hot (CI run of b9e2e46, model), short of 99.9% at slow_cold. make mismatch300 was not rerun.

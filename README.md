@@ -30,34 +30,40 @@ A 1:8 npn13G2 pair, 32 unit instances against 256, runs at equal currents, and a
 
 ## Results
 
-The npn array and the error amplifier's input pair with its load are drawn (see Layout below) and every row simulates them as extracted by Magic with capacitance only. Every other block is its schematic with estimated wire loads. Every figure below comes from the CI run of commit f9de04f (`bash .ci/run` on a clean clone, whose `signoff run` of the macro took 1013 s on the 8-core machine, SIGNOFF OPEN). The CI run of commit 0c8c094, with the same circuit and no model yet, gave the same figures for every row that both hold. Open items are in signoff/pending.
+The npn array and the error amplifier's input pair with its load are drawn (see Layout below) and every row simulates them as extracted by Magic with capacitance only. Every other block is its schematic with estimated wire loads. Every figure below comes from the CI run of commit b9e2e46 (`bash .ci/run` on a clean clone, whose `signoff run` of the macro took 1317 s on the shared 8-core machine, SIGNOFF OPEN). Open items are in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Error after trim, no mismatch | ≤ 3.0 °C | 0.97 | 1.65 | 0.46 |
-| Error before trim, no mismatch (reported) | | 2.34 | 6.92 | 4.25 |
-| Error after trim, worst of 20 mismatch samples | ≤ 3.0 °C | 1.63 | 2.36 | 0.88 |
-| Signed error at 125 °C, mean ± 3σ of the 20 samples | within ±3.0 °C | −0.04 to 2.12 | 0.34 to 2.96 | −0.73 to 1.36 |
-| Error after trim, heads ×0.9 / ×1.1, no mismatch | ≤ 3.0 °C | 1.47 / 0.53 | 2.00 / 1.15 | 0.82 / 0.60 |
+| Error after trim, no mismatch | ≤ 3.0 °C | 0.97 | 1.64 | 0.46 |
+| Error before trim, no mismatch (reported) |  | 2.32 | 6.90 | 4.25 |
+| Error after trim, worst of 20 mismatch samples | ≤ 3.0 °C | 1.56 | 2.36 | 0.62 |
+| Signed error at 125 °C, mean ± 3σ of the 20 samples | within ±3.0 °C | 0.23 to 1.88 | 0.85 to 2.55 | −0.14 to 0.81 |
+| Error after trim, heads ×0.9 / ×1.1, no mismatch | ≤ 3.0 °C | 1.46 / 0.51 | 1.99 / 1.14 | 0.82 / 0.59 |
 | Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 0 to 63 | 37 / 49 / 25 | 48 / 59 / 37 | 24 / 37 / 12 |
-| Codes computed by the 20 mismatch samples | 0 to 63 | 19 to 48 | 29 to 59 | 6 to 35 |
-| Power-up against DC point, nominal chip | ≤ 0.05 mV | 0.000015 | 0.000031 | 0.000047 |
-| Wake-up | ≤ 50 µs | 33.9 | 48.4 | 24.0 |
-| Settling after a 10 µs supply ramp | ≤ 50 µs | 9.5 | 12.7 | 11.1 |
-| Largest npn VCE | ≤ 1.2 V | 0.64 | 0.75 | 0.49 |
+| Codes computed by the 20 mismatch samples | 0 to 63 | 19 to 48 | 30 to 58 | 7 to 35 |
+| Power-up against DC point, nominal chip | ≤ 0.05 mV | 0.000170 | 0.000178 | 0.000238 |
+| Wake-up | ≤ 50 µs, stretch ≤ 20 µs | 13.7 | 17.2 | 13.1 |
+| Settling after a 10 µs supply ramp | ≤ 50 µs | 10.1 | 9.7 | 9.2 |
+| Largest npn VCE | ≤ 1.2 V | 0.66 | 0.76 | 0.50 |
 | Error amplifier open-loop gain | ≥ 75 dB | 115.7 | 114.2 | 116.7 |
 | Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.1 / 119.0 | 107.6 / 117.4 | 108.8 / 116.9 |
-| Core loop phase margin | ≥ 55° | 60.6 | 65.8 | 55.7 |
+| Core loop phase margin | ≥ 55° | 62.1 | 66.9 | 56.9 |
 | Buffer phase margin, ADC load | ≥ 55° | 69.5 | 70.3 | 66.9 |
-| Enabled supply current | ≤ 40 µA | 34.4 | | |
-| Power-down current | ≤ 200 nA | | | 164.2 |
-| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.088 | 0.103 | 0.095 |
+| Enabled supply current | ≤ 40 µA | 34.4 |  |  |
+| Power-down current | ≤ 200 nA |  |  | 165.9 |
+| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.082 | 0.099 | 0.102 |
 | Trim code 0 / 63 against 32 | ≤ −3.95% / ≥ 3.83% | −4.00 / +3.88 | −4.00 / +3.87 | −4.00 / +3.88 |
 | Trim step, largest and smallest | 0.115 to 0.135% | 0.1251, 0.1250 | 0.1251, 0.1250 | 0.1252, 0.1247 |
-| dVBE/T of the npn array (reported) | | 183.41 µV/K | 181.39 µV/K | 186.87 µV/K |
-| Error amplifier offset sigma, 20 samples | ≤ 0.12 mV | 0.130, missed | | |
+| dVBE/T of the npn array (reported) |  | 183.41 µV/K | 181.39 µV/K | 186.87 µV/K |
+| Error amplifier offset sigma, 20 samples | ≤ 0.12 mV | 0.109 |  |  |
+| Supply ramps 100 ns to 1 ms, error 40 µs after the ramp | ≤ 1.25 mV | 0.67 | 0.47 | 0.95 |
+| Highest vtemp during those ramps | ≤ 2.2 V | 3.29, missed | 2.98, missed | 3.59, missed |
+| Supply dip to 1.5 V, error 60 µs after the dip | ≤ 1.25 mV | 0.0008 | 0.0032 | 0.0014 |
+| Supply step of 0.3 V, recovery to 1.25 mV (reported) |  | 14.2 µs | 16.8 µs | 11.5 µs |
+| Output noise at the hold capacitor, .noise estimate (reported) |  | 663 µV | 575 µV | 782 µV |
 
-The offset row misses with the extracted pair. The same circuit gave 0.103 mV on the schematic, and a 60-sample run of the extracted netlist gave 0.119 mV (signoff sim offset at typical), so the amplifier sits at the limit, and its 20-draw figure moves by about 16% with the draw. In runs with mismatch on one group at a time over the same 20 draws, the pair's long devices gave 0.071 mV, the NMOS load 0.067 mV, the load resistors 0.021 mV and the pair's short upper devices 0.004 mV (scratch reruns of the CI decks, extracted). Two attempts on the drawn pair failed (Design failures): twice the pair area took the core loop to 27.8° at fast_hot, and 800u/5u devices at the same area met the offset (0.063 mV) but raised the error at 125 °C past the hot 3σ row (3.02 °C at slow_cold, CI run of 8739435). The row is pending. The stretch rows miss as well: the worst error after trim is 2.36 °C at slow_cold against 2.0 °C, and wake-up is 48.4 µs against 20 µs.
+
+The pb bias chain sinks through a Widlar stage, so the designed operating point is the only stable one on any supply ramp, and a wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en (Design failures). The one row that fails is the highest vtemp during supply ramps of 10 µs and shorter, which overshoots for about 5 µs after the supply arrives, and it is pending. The stretch row on the error after trim misses at slow_cold (2.36 °C against 2.0 °C), and the wake-up stretch row (20 µs) is met at every corner. A 0.3 V supply step with 50 ns edges disturbs vtemp by up to 1.12 V and for up to 16.8 µs (reported rows, datasheet).
 
 The two drawn cells pass DRC and LVS and meet their own rows in their own configurations (same CI run, extracted, SIGNOFF PASS for each):
 
@@ -70,13 +76,13 @@ The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes i
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Model against transistors, as temperature | ≤ 0.3 °C | 0.027 | 0.025 | 0.018 |
-| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample (model, reported) | | 1.35 µA | 1.31 µA | 1.52 µA |
+| Model against transistors, as temperature | ≤ 0.3 °C | 0.016 | 0.025 | 0.019 |
+| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample (model, reported) | | 0.66 µA | 0.55 µA | 0.97 µA |
 | Share of 10,000 parameter draws within ±3.0 °C after trim (model, reported) | | 99.92% | 97.34% | 99.91% |
 
-Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, the offset row's sigma, a string-ratio spread of 0.39% from the offset bench's samples and a buffer offset of 1 mV sigma, the error budget's allowance, because no run has measured the buffer's mismatch.
+Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.130 mV (the offset row's figure before the Widlar bias chain), a string-ratio spread of 0.39% from the offset bench's samples and a buffer offset of 1 mV sigma, the error budget's allowance, because no run has measured the buffer's mismatch.
 
-The whole of `.ci/run` in that run took 107.6 core-minutes of user and system time (6416 s user and 39 s system, 19.4 minutes on 8 cores), within the plan's 150 core-minutes for `signoff run` alone. The model bench takes about 2 minutes a corner of it. The largest open items are the offset row, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and four benches that find no operating point at the ss, 3.0 V, 125 °C crossing (doc/crossings.md).
+The whole of `.ci/run` in that run took 160.8 core-minutes of user and system time (9597 s user and 53 s system, 25.3 minutes on the shared 8 cores), over the plan's 150 core-minutes for `signoff run` alone, which was not timed apart from the build and tests. The 15 supply-ramp runs are the largest addition since the run of f9de04f (107.6 core-minutes), and the overrun is in signoff/pending. The largest open items are the vtemp overshoot on fast supply ramps, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and the trim range at two ss crossings (doc/crossings.md).
 
 ## Using it
 

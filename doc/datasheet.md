@@ -57,40 +57,44 @@ Every figure below comes from one of these runs:
 
 | Run | What was run |
 |---|---|
-| CI | The CI run of commit 0c8c094, `signoff run signoff/derating_thermometer.toml` (its spec/table.md and spec/values.csv) |
-| CI cell | The same CI run, `signoff run signoff/ptat_npn_array.toml` and `signoff run signoff/error_amp_pair.toml` |
-| DS | `make datasheet` on the circuit of commit 0c8c094, which gave the same figures as CI for every row that both runs hold |
-| CI model | The CI run of commit f9de04f, with the same circuit and the Verilog-A model, whose transistor rows equal those of CI |
-| SIM | `signoff sim signoff/derating_thermometer.toml noise --corner CORNER` and the same for acquisition, at typical, slow_cold and fast_hot, on the circuit of commit 0c8c094. The last line of each run lists the six leaves simulated from their schematics, so the npn array and the pair are extracted |
+| CI | The CI run of commit b9e2e46, `signoff run signoff/derating_thermometer.toml` (its spec/table.md and spec/values.csv), with the Widlar bias chain and the wake assist |
+| CI old | The CI run of commit 0c8c094, on the circuit before the Widlar bias chain and the wake assist |
+| CI cell | The CI run of commit b9e2e46, `signoff run signoff/ptat_npn_array.toml` and `signoff run signoff/error_amp_pair.toml` |
+| DS | `make datasheet` on the circuit of commit 0c8c094, before the Widlar bias chain and the wake assist, which gave the same figures as CI old for every row that both runs hold |
 
 The source column says which netlist made the figure. "Cells extracted" is the macro with the npn array and the error-amplifier pair simulated from their extracted layouts (capacitance only) and the other six leaves from their schematics with estimated wire loads. The CI run's own table calls these rows schematic, and its netlists folder holds the two extracted netlists. "Extracted layout" is a drawn cell simulated alone from its extraction.
 
 | Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Error after trim, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 0.97 | 1.65 | 0.46 | °C | met | cells extracted | CI, DS |
-| Error after trim, worst of 20 mismatch samples | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0, stretch ≤ 2.0 | 1.63 | 2.36 | 0.88 | °C | met, stretch missed at slow_cold | cells extracted | CI, DS |
-| Signed error after trim, mean ± 3σ of the 20 samples | 125 °C, 3.3 V | −3.0 to 3.0 | −0.04 to 2.12 | 0.34 to 2.96 | −0.73 to 1.36 | °C | met | cells extracted | CI, DS |
-| Error after trim, rppd heads ×0.9 / ×1.1, nominal devices | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 1.47 / 0.53 | 2.00 / 1.15 | 0.82 / 0.60 | °C | met | cells extracted | CI, DS |
-| Error before trim, code 32, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | reported | 2.34 | 6.92 | 4.25 | °C | reported | cells extracted | CI, DS |
-| Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 27 °C, 3.3 V | 0 to 63 | 37 / 49 / 25 | 48 / 59 / 37 | 24 / 37 / 12 | code | met | cells extracted | CI, DS |
-| Codes computed by the 20 mismatch samples | 27 °C, 3.3 V | 0 to 63 | 19 to 48 | 29 to 59 | 6 to 35 | code | met | cells extracted | CI, DS |
-| Settled power-up against the DC point, code 32 | 27 °C, 3.3 V | ≤ 0.05 | 0.000015 | 0.000031 | 0.000047 | mV | met | cells extracted | CI, DS |
-| Wake-up, en to within 1.25 mV of final | code 32 | ≤ 50, stretch ≤ 20 | 33.9 | 48.4 | 24.0 | µs | met, stretch missed | cells extracted | CI, DS |
-| Settling after a 10 µs supply ramp, to 1.25 mV | code 32 | ≤ 50 | 9.5 | 12.7 | 11.1 | µs | met | cells extracted | CI, DS |
-| Largest npn VCE, supply ramp and en and pd steps included | | ≤ 1.2 | 0.64 | 0.75 | 0.49 | V | met | cells extracted | CI, DS |
-| VTEMP in power-down, en low or pd high | startup testbench | < 10 | 0.0002 | 0.0001 | 0.0025 | mV | met | cells extracted | CI, DS |
+| Error after trim, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 0.97 | 1.64 | 0.46 | °C | met | cells extracted | CI |
+| Error after trim, worst of 20 mismatch samples | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0, stretch ≤ 2.0 | 1.56 | 2.36 | 0.62 | °C | met, stretch missed at slow_cold | cells extracted | CI |
+| Signed error after trim, mean ± 3σ of the 20 samples | 125 °C, 3.3 V | −3.0 to 3.0 | 0.23 to 1.88 | 0.85 to 2.55 | −0.14 to 0.81 | °C | met | cells extracted | CI |
+| Error after trim, rppd heads ×0.9 / ×1.1, nominal devices | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 1.46 / 0.51 | 1.99 / 1.14 | 0.82 / 0.59 | °C | met | cells extracted | CI |
+| Error before trim, code 32, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | reported | 2.32 | 6.90 | 4.25 | °C | reported | cells extracted | CI |
+| Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 27 °C, 3.3 V | 0 to 63 | 37 / 49 / 25 | 48 / 59 / 37 | 24 / 37 / 12 | code | met | cells extracted | CI |
+| Codes computed by the 20 mismatch samples | 27 °C, 3.3 V | 0 to 63 | 19 to 48 | 30 to 58 | 7 to 35 | code | met | cells extracted | CI |
+| Settled power-up against the DC point, code 32 | 27 °C, 3.3 V | ≤ 0.05 | 0.000170 | 0.000178 | 0.000238 | mV | met | cells extracted | CI |
+| Wake-up, en to within 1.25 mV of final | code 32 | ≤ 50, stretch ≤ 20 | 13.7 | 17.2 | 13.1 | µs | met, stretch met | cells extracted | CI |
+| Settling after a 10 µs supply ramp, to 1.25 mV | code 32 | ≤ 50 | 10.1 | 9.7 | 9.2 | µs | met | cells extracted | CI |
+| Largest npn VCE, supply ramp and en and pd steps included | | ≤ 1.2 | 0.66 | 0.76 | 0.50 | V | met | cells extracted | CI |
+| VTEMP in power-down, en low or pd high | startup testbench | < 10 | 0.0050 | 0.0025 | 0.0025 | mV | met | cells extracted | CI |
 | Error amplifier open-loop gain | | ≥ 75 | 115.7 | 114.2 | 116.7 | dB | met | cells extracted | CI |
 | Buffer open-loop gain, input at 1.12 / 2.07 V | | ≥ 75 | 111.1 / 119.0 | 107.6 / 117.4 | 108.8 / 116.9 | dB | met | cells extracted | CI |
-| Core loop phase margin | loop cut at pg | ≥ 55 | 60.6 | 65.8 | 55.7 | ° | met | cells extracted | CI, DS |
+| Core loop phase margin | loop cut at pg | ≥ 55 | 62.1 | 66.9 | 56.9 | ° | met | cells extracted | CI |
 | Core loop crossover | loop cut at pg | reported | 155 | 140 | 163 | kHz | reported | cells extracted | DS |
-| Buffer phase margin | ADC load, switch closed | ≥ 55 | 69.5 | 70.3 | 66.9 | ° | met | cells extracted | CI, DS |
+| Buffer phase margin | ADC load, switch closed | ≥ 55 | 69.5 | 70.3 | 66.9 | ° | met | cells extracted | CI |
 | Buffer loop crossover | ADC load, switch closed | reported | 847 | 655 | 1029 | kHz | reported | cells extracted | DS |
-| Enabled supply current | code 32 | ≤ 40 at typical | 34.4 | | | µA | met | cells extracted | CI |
-| Power-down current, worse of en low and pd high | | ≤ 200 at fast_hot | | | 164.2 | nA | met | cells extracted | CI |
-| VTEMP shift, supply 3.0 to 3.6 V | code 32 | ≤ 2.5 | 0.088 | 0.103 | 0.095 | mV | met | cells extracted | CI |
+| Enabled supply current | code 32 | ≤ 40 at typical | 34.4 |   |   | µA | met | cells extracted | CI |
+| Power-down current, worse of en low and pd high | | ≤ 200 at fast_hot |   |   | 165.9 | nA | met | cells extracted | CI |
+| VTEMP shift, supply 3.0 to 3.6 V | code 32 | ≤ 2.5 | 0.082 | 0.099 | 0.102 | mV | met | cells extracted | CI |
+| Error after supply ramps of 100 ns to 1 ms, en tied to vdd | 40 µs after the ramp, against the DC point | ≤ 1.25 | 0.67 | 0.47 | 0.95 | mV | met | cells extracted | CI |
+| Highest vtemp during those ramps | 100 ns to 10 µs / 100 µs and 1 ms | ≤ 2.2 | 3.29 / 1.66 | 2.98 / 1.42 | 3.59 / 2.04 | V | missed, pending | cells extracted | CI |
+| Error after a dip to 1.5 V for 10 µs while enabled | 60 µs after the dip, against the DC point | ≤ 1.25 | 0.0008 | 0.0032 | 0.0014 | mV | met | cells extracted | CI |
+| Recovery after a 0.3 V supply step, 50 ns edges | to within 1.25 mV | reported | 14.2 | 16.8 | 11.5 | µs | reported | cells extracted | CI |
+| Largest vtemp excursion of that step | | reported | 1016 | 683 | 1121 | mV | reported | cells extracted | CI |
 | Gain at code 0 / 63 against code 32 | | ≤ −3.95 / ≥ 3.83 | −4.00 / +3.88 | −4.00 / +3.87 | −4.00 / +3.88 | % | met | cells extracted | CI |
 | Gain step between adjacent codes, largest / smallest | | ≤ 0.135 / ≥ 0.115 | 0.1251 / 0.1250 | 0.1251 / 0.1250 | 0.1252 / 0.1247 | % | met | cells extracted | CI |
-| Error amplifier input offset, sigma of 20 samples | in the macro | ≤ 0.12 | 0.130 | | | mV | missed | cells extracted | CI |
+| Error amplifier input offset, sigma of 20 samples | in the macro | ≤ 0.12 | 0.109 |   |   | mV | met | cells extracted | CI |
 | Pair input offset, sigma of 20 samples | pair and load alone | ≤ 0.12 | 0.093 | 0.089 | 0.101 | mV | met | extracted layout | CI cell |
 | ΔVBE/T of the npn array in the macro | corner temperature | reported | 183.41 | 181.39 | 186.87 | µV/K | reported | cells extracted | CI |
 | ΔVBE/T of the npn array alone, 3.3 µA into each diode | 125 °C | 185.0 to 188.8 | 186.92 | 186.94 | 186.91 | µV/K | met | extracted layout | CI cell |
@@ -99,11 +103,11 @@ The Verilog-A model (model/derating_thermometer.va) takes its parameters at each
 
 | Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply | ≤ 0.3 | 0.027 | 0.025 | 0.018 | °C | met | model against cells extracted | CI model |
-| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample | | reported | 1.35 | 1.31 | 1.52 | µA | reported | model | CI model |
-| Share of 10,000 parameter draws within ±3.0 °C after the production trim | 3.0, 3.3 and 3.6 V | reported | 99.92 | 97.34 | 99.91 | % | reported | model | CI model |
+| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply | ≤ 0.3 | 0.016 | 0.025 | 0.019 | °C | met | model against cells extracted | CI |
+| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample | | reported | 0.66 | 0.55 | 0.97 | µA | reported | model | CI |
+| Share of 10,000 parameter draws within ±3.0 °C after the production trim | 3.0, 3.3 and 3.6 V | reported | 99.92 | 97.34 | 99.91 | % | reported | model | CI |
 
-Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), the macro's offset sigma of 0.130 mV, a string-ratio spread of 0.39% from the offset bench's samples, and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure.
+Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.130 mV (the offset row's figure before the Widlar bias chain, above the 0.109 mV that it now reads), a string-ratio spread of 0.39% from the offset bench's samples, and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure.
 
 When a later run refreshes the figures, take the macro rows from its spec/values.csv, the cell rows from the cells' own runs and the curves from `make datasheet`, and change the Run column and the table of runs with them.
 
@@ -163,9 +167,15 @@ The trim pins must not change while en is high, except during the trim. Keep the
 | low | low | off | pulled to vss |
 | low or high | high | off | pulled to vss |
 
-In both off states every bias is clamped and the start-up is held off. A reading near 0 V lies outside the valid range of about 1.1 to 2.1 V, so the host can tell a sensor that is off from a temperature. The supply current in power-down is at most 164.2 nA at fast_hot against the 200 nA limit, and 34.4 µA when enabled at typical (CI run, cells extracted).
+In both off states every bias is clamped and the start-up is held off. A reading near 0 V lies outside the valid range of about 1.1 to 2.1 V, so the host can tell a sensor that is off from a temperature. The supply current in power-down is at most 165.9 nA at fast_hot against the 200 nA limit, and 34.4 µA when enabled at typical (CI, cells extracted).
 
-To duty-cycle the sensor, assert en (with pd low), wait 50 µs, sample vtemp and release en. The model gives an average supply current of 1.31 to 1.52 µA over the corners for en pulsed at 1 kHz for the wake time plus a 5 µs sample (CI model); with en low the macro draws 59 nA at fast_hot (the model bench's power-down transient at 125 °C, CI model), below the 164 nA of the worse off state. The slowest wake-up is 48.4 µs at slow_cold, and the first reading after that time is within 1.25 mV (0.25 °C) of the settled value. The start-up acts on every enable, and after a 0.5 µs low pulse on en the reading returns within 1.25 mV (startup testbench, CI and DS).
+To duty-cycle the sensor, assert en (with pd low), wait 20 µs, sample vtemp and release en. The slowest wake-up is 17.2 µs at slow_cold (13.7 µs at typical, 13.1 µs at fast_hot), and the first reading after that time is within 1.25 mV (0.25 °C) of the settled value (CI). A wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en rises and then stops: 6.6, 8.7 and 4.4 µs after en at typical, slow_cold and fast_hot (wake testbench, CI). It draws nothing once settled and nothing in either off state, and en low or pd high re-arms it within about 22 ns, so a 0.2 µs en pulse or pd raised during the assist returns within 1.25 mV (startup testbench, CI). The model gives an average supply current of 0.55 to 0.97 µA over the corners for en pulsed at 1 kHz for the wake time plus a 5 µs sample (CI, model).
+
+## Supply disturbances
+
+The macro starts on any supply ramp with en tied to vdd. Ramps of 100 ns, 1 µs, 10 µs, 100 µs and 1 ms end in the designed state at every corner, within 0.95 mV of the operating point 40 µs after the supply arrives, and a dip to 1.5 V for 10 µs while enabled recovers to within 0.004 mV (supply_ramp and supply_dip testbenches, CI). On ramps of 10 µs and shorter vtemp overshoots for about 5 µs after the supply arrives, to 3.29 V at typical, 2.98 V at slow_cold and 3.59 V at fast_hot, and ramps of 100 µs and longer stay within 2.04 V, so a host should ignore readings in the first 25 µs after a fast power-up. No ramp takes vtemp below vss.
+
+A supply step of 0.3 V with 50 ns edges while enabled (up from 3.0 and 3.3 V, down from 3.6 V, and back) moves vtemp by up to 1016, 683 and 1121 mV at typical, slow_cold and fast_hot, and vtemp returns within 1.25 mV after 14.2, 16.8 and 11.5 µs (supply_step testbench, CI). Sample at least 17 µs after a gate-drive event that moves the supply by this much.
 
 ## Sampling with the host ADC
 
@@ -173,20 +183,20 @@ Your ADC's input is taken as an sg13_hv NMOS sampling switch (2 µm / 0.45 µm) 
 
 The acquisition time runs from the switch's gate edge (1 ns, driven through 1 kΩ) until the hold capacitor is within 1.25 mV (0.25 °C) of the buffer's level. The buffer is enabled and settled with the switch open, and the capacitor starts at 0 V in one run and at vdd in the other. From vdd the buffer's output stage must sink the capacitor's charge, which is slowest at slow_cold. Keep the switch closed for at least 3.5 µs before you open it. The 5 µs sample that the model's duty-cycled current assumes covers this.
 
-The output noise is integrated at the hold capacitor from 1 Hz to 1 GHz, with the macro enabled at code 32 and the switch closed. It is an estimate from ngspice's .noise analysis, because ngspice's devices make no noise in a transient, so the sampling itself is not simulated. One sample carries up to 0.46 °C at 3σ (fast_hot). At typical 95% of the noise power lies between 1 kHz and 1 MHz, where the core loop and the buffer set the spectrum, so you can average N reads taken at least 10 µs apart to divide the noise by about √N, down to the 55 µV (0.011 °C) that lies below 1 kHz, mostly flicker noise. The sampling switch adds 23 µV in quadrature, and its noise is positive at every frequency, which the testbench checks before it prints a figure. The split by frequency and by device comes from a scratch rerun of the SIM deck at typical that kept each device's spectrum.
+The output noise is integrated at the hold capacitor from 1 Hz to 1 GHz, with the macro enabled at code 32 and the switch closed. It is an estimate from ngspice's .noise analysis, because ngspice's devices make no noise in a transient, so the sampling itself is not simulated. One sample carries up to 0.47 °C at 3σ (fast_hot). At typical 95% of the noise power lies between 1 kHz and 1 MHz, where the core loop and the buffer set the spectrum, so you can average N reads taken at least 10 µs apart to divide the noise by about √N, down to the 55 µV (0.011 °C) that lies below 1 kHz, mostly flicker noise. The sampling switch adds 23 µV in quadrature, and its noise is positive at every frequency, which the testbench checks before it prints a figure. The split by frequency and by device comes from a scratch rerun of the noise testbench at typical, on the circuit before the Widlar bias chain, that kept each device's spectrum.
 
 These rows are simulated from the schematic, with the drawn npn array and error-amplifier pair extracted:
 
 | Parameter | Conditions | typical | slow_cold | fast_hot | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Acquisition, capacitor held at 0 V | to within 1.25 mV of the buffer's level, code 32 | 0.59 | 0.73 | 0.49 | µs | cells extracted | SIM |
-| Acquisition, capacitor held at vdd | to within 1.25 mV of the buffer's level, code 32 | 1.89 | 3.44 | 1.71 | µs | cells extracted | SIM |
-| Output noise at the hold capacitor, estimate from .noise | 1 Hz to 1 GHz, switch closed, code 32 | 654 | 564 | 772 | µV rms | cells extracted | SIM |
-| Output noise as temperature, estimate from .noise | 5 mV/K | 0.131 | 0.113 | 0.154 | °C rms | cells extracted | SIM |
+| Acquisition, capacitor held at 0 V | to within 1.25 mV of the buffer's level, code 32 | 0.59 | 0.73 | 0.49 | µs | cells extracted | CI |
+| Acquisition, capacitor held at vdd | to within 1.25 mV of the buffer's level, code 32 | 1.89 | 3.44 | 1.71 | µs | cells extracted | CI |
+| Output noise at the hold capacitor, estimate from .noise | 1 Hz to 1 GHz, switch closed, code 32 | 663 | 575 | 782 | µV rms | cells extracted | CI |
+| Output noise as temperature, estimate from .noise | 5 mV/K | 0.133 | 0.115 | 0.156 | °C rms | cells extracted | CI |
 
 ## Head-resistance tolerance
 
-The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run (cells extracted) every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 2.00 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
+The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run (cells extracted) every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 1.99 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
 
 With nominal devices the trim range therefore holds heads from about 13% low (slow_cold, code 48 with 15 codes to spare) to about 20% high (fast_hot, code 24 with 24 codes to spare). The mismatch samples use part of that room. The highest sample at slow_cold computes code 59 and the lowest at fast_hot code 6 (same run), so such chips clamp once the heads are more than about 3% low or 5% high. A chip whose heads are 10% off and whose npn draw is 2σ can therefore clamp, which the ±4% trim range of the specification cannot hold. You must screen the trim for saturated chips.
 
@@ -209,14 +219,14 @@ The error-amplifier pair is one row of 100 µm fingers between n-well taps, with
 
 ## Known limits
 
-- The error-amplifier offset row misses. In the macro its sigma over the 20 samples is 0.130 mV against 0.12 mV, while the drawn pair alone gives 0.093 mV at typical (CI and CI cell). The error rows above include this offset and still hold.
-- The error after trim reaches 2.36 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.96 °C, close to the 3.0 °C limit.
-- Wake-up takes 48.4 µs at slow_cold, within the 50 µs limit but far from the 20 µs stretch goal.
-- The core loop's phase margin is 55.7° at fast_hot, close to its 55° limit.
+- The error after trim reaches 2.36 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.55 °C.
+- The core loop's phase margin is 56.9° at fast_hot, close to its 55° limit.
+- vtemp overshoots to as much as 3.59 V for about 5 µs after a supply ramp of 10 µs or shorter (Supply disturbances), and a 0.3 V supply step disturbs it for up to 16.8 µs.
 - The leakage-balance units are left out of the array, because ngspice finds no operating point with them at 125 °C. The unbalanced substrate leakage of the npn units adds about 1 °C at 125 °C after trim, and the error figures above include it.
-- At ss, 3.0 V and 125 °C the error-amplifier gain, both loop margins and the trim range have no figure, because those testbenches find no operating point there. The trim range has none at ss, 3.6 V and −40 °C either, and the buffer gain at a 1.12 V input has none at ss, 3.3 V and 27 °C with bcs passives. The testbenches that hold the core at a plain operating point show the blocks working at those crossings (doc/crossings.md, schematic).
+- The trim range has no figure at ss, 3.0 V, 125 °C and at ss, 3.6 V, −40 °C, because its per-code testbench needs source stepping or the transient at almost every code there and stops at its 30 minutes. Every other testbench of the crossings has a figure (doc/crossings.md, schematic).
 - The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
-- The noise and acquisition figures come from single-testbench runs (SIM), not yet from a CI run, and the noise is an estimate from .noise.
+- The noise is an estimate from .noise.
+- The two loop-crossover rows (DS) and the curves come from the circuit before the Widlar bias chain and the wake assist, so the wake and start-up curves show the slower wake-up of that circuit.
 - Only the npn array and the error-amplifier pair are drawn. Every other block is simulated from its schematic with estimated wire loads.
 - The model's trim yield assumes a buffer offset of 1 mV sigma, because no run has measured the buffer's mismatch, and its duty-cycled current assumes a 5 µs ADC sample.
 

@@ -127,6 +127,8 @@ The fix bounds pb. MN2 is now a Widlar sink, 20 times MN1 (which runs in weak in
 
 **Re-enable after a few microseconds off.** The startup deck first held en low for 5 us before raising pd during the wake assist. The transient stopped with 'timestep too small' 30 to 60 ns into that en edge at typical and fast_hot, naming the npn array's first unit, va, nb or the string top, and a release of pd after 8 us high stopped in the same way at typical (signoff sim startup, schematic). A scratch deck with only that sequence stopped at the same point at typical with main's start-up and without the assist's source, at fast_hot with either solver, and at typical with a 50 ns maximum step, a 1 us edge, itl4 at 50 and 200, gmin at 1e-11 and trapezoidal integration. With abstol at 1e-10 it passed that edge but stopped on the supply ramp at typical and slow_cold. The cause is not found. The deck now holds en low for 20 us and pd high for 1 us, which runs at every corner, as does pd held high for 20 us.
 
+**npn timestep stops after the wake assist.** The first CI run with the wake assist (commit 660f3cb) stopped the trim's power-up transient at typical 1 us into the run, and the 10 us supply ramp at slow_cold 3.5 us into the run, both with 'timestep too small' on the npn array's first unit and KLU. Every other run passed. With the trim's step cut from 0.2 us to 50 ns, and with the supply ramp's largest step cut from 50 ns to 20 ns on ramps of 10 us and shorter, both decks ran through with KLU (scratch copies of the two CI decks). The sparse solver alone ran the power-up but not the ramp. To pay for the finer steps, the ramp bench settles over 40 us after the supply arrives instead of 60 us, since every ramp settled within 22 us.
+
 ## Layout
 
 **Dummy ring in the npn array's netlist.** The drawn array has a ring of 72 dummy units with every pin on vss, and they were first added to the schematic as well. In the macro, npn_dvbe then took 213 s at typical (Newton and source stepping failed, and the transient fallback found the point) and 111 s at fast_hot (source stepping), against 8 s without them, for the same dVBE/T (signoff sim npn_dvbe on the schematic). A single npn13G2 with its junctions below about 0.3 V fails Newton in ngspice at 27 C and at 125 C, whatever the tolerances, iteration limit or gmin (scratch single-unit decks), because the VBIC model starts every junction at its critical voltage. LVS drops shorted dummies, so the schematic has no dummies, and the netlist that the macro simulates leaves them out (scripts/npn_array_netlist.py on Magic's extraction). The array's own configuration simulates Magic's netlist with the dummies, which converges with current sources on both diodes.
