@@ -82,7 +82,7 @@ The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes i
 
 Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.130 mV (the offset row's figure before the Widlar bias chain), a string-ratio spread of 0.39% from the offset bench's samples and a buffer offset of 1 mV sigma, the error budget's allowance, because no run has measured the buffer's mismatch.
 
-The whole of `.ci/run` in that run took 160.8 core-minutes of user and system time (9597 s user and 53 s system, 25.3 minutes on the shared 8 cores), over the plan's 150 core-minutes for `signoff run` alone, which was not timed apart from the build and tests. The 15 supply-ramp runs are the largest addition since the run of f9de04f (107.6 core-minutes), and the overrun is in signoff/pending. The largest open items are the vtemp overshoot on fast supply ramps, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and the trim range at two ss crossings (doc/crossings.md).
+The whole of `.ci/run` in that run took 160.8 core-minutes of user and system time (9597 s user and 53 s system, 25.3 minutes on the shared 8 cores), against the plan's 150 core-minutes for `signoff run` alone. The sign-off was not timed apart from the build and tests; taking off the 17.6 core-minutes that `make all` took on this machine leaves about 143, too close to the budget to count as met without a measurement, so the item is in signoff/pending. The 15 supply-ramp runs are the largest addition since the run of f9de04f (107.6 core-minutes). The largest open items are the vtemp overshoot on fast supply ramps, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and the trim range at two ss crossings (doc/crossings.md).
 
 ## Using it
 
