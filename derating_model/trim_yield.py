@@ -26,7 +26,9 @@ BUFFER_OFFSET_SIGMA_V = 1.0e-3
 
 
 class ModelChip(Chip):
-    """A sensor that reads its settled vtemp from the model's equations."""
+    """A sensor that reads its settled vtemp from the model's equations, without noise."""
+
+    noiseless = True
 
     def __init__(self, p):
         self.p, self.code = p, settings.CODE_MID

@@ -183,6 +183,9 @@ class SpiceChip(Chip):
     operating point, which the transient must match on the nominal chip.
     """
 
+    # ngspice's devices are silent outside .noise
+    noiseless = True
+
     def __init__(self, root, header, netlist, workdir, nodeset=s.NODESETS["tt"], command=("ngspice", "-b"),
                  report=lambda text: None, transient_wake=True, head_scale=s.HEAD_SCALE_NOMINAL):
         self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)

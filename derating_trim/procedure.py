@@ -10,8 +10,18 @@ class NotSettledError(RuntimeError):
     pass
 
 
+class NoisyReadError(NotSettledError):
+    pass
+
+
 class Chip:
-    """A sensor under trim, behind a tester or a simulator."""
+    """A sensor under trim, behind a tester or a simulator.
+
+    Reads are averaged in blocks unless the chip sets noiseless, as a simulated operating point can. A
+    noiseless chip is read until two successive reads agree.
+    """
+
+    noiseless = False
 
     def set_code(self, code):
         raise NotImplementedError
@@ -87,7 +97,58 @@ def code_for(v_read):
     return math.floor(exact + 0.5)
 
 
+def mean(values):
+    if not values:
+        raise ValueError("no reads to average")
+    return math.fsum(values) / len(values)
+
+
+def read_noise_v(reads):
+    """The rms noise of a run of reads from their successive differences, which a slow drift hardly moves."""
+    if len(reads) < 2:
+        raise ValueError(f"{len(reads)} read(s) give no noise figure")
+    return math.sqrt(math.fsum((later - earlier) ** 2 for earlier, later in zip(reads, reads[1:]))
+                     / (2 * (len(reads) - 1)))
+
+
+def verify_window_v(chip):
+    return s.VERIFY_WINDOW_V if chip.noiseless else s.AVERAGED_VERIFY_WINDOW_V
+
+
 def settled_read(chip, temp_c, vdd_v, report=lambda text: None):
+    if chip.noiseless:
+        return single_read(chip, temp_c, vdd_v, report)
+    return averaged_read(chip, temp_c, vdd_v, report)
+
+
+def averaged_read(chip, temp_c, vdd_v, report=lambda text: None):
+    """The mean of the first two successive blocks of reads whose means agree."""
+    reads = [chip.read(temp_c, vdd_v) for _ in range(s.READ_BLOCK)]
+    settled = False
+    while not settled and len(reads) < s.AVERAGED_READS_MAX:
+        reads += [chip.read(temp_c, vdd_v) for _ in range(s.READ_BLOCK)]
+        pair = reads[-2 * s.READ_BLOCK:]
+        earlier, later = mean(pair[:s.READ_BLOCK]), mean(pair[s.READ_BLOCK:])
+        settled = abs(later - earlier) <= s.AVERAGED_SETTLE_TOLERANCE_V
+
+    # Fail a chip whose noise the averaging cannot hold within the budget, settled or not
+    where = f"at {temp_c:g} C and {vdd_v:g} V"
+    noise = read_noise_v(pair)
+    if noise > s.READ_NOISE_MAX_V:
+        raise NoisyReadError(
+            f"vtemp reads carry {noise * 1e3:.3f} mV rms {where}, above the {s.READ_NOISE_MAX_V * 1e3:g} mV rms"
+            f" that {2 * s.READ_BLOCK} averaged reads hold ({len(reads)} reads)")
+    if not settled:
+        raise NotSettledError(
+            f"vtemp did not settle to {s.AVERAGED_SETTLE_TOLERANCE_V * 1e3:g} mV between blocks of {s.READ_BLOCK}"
+            f" reads in {s.AVERAGED_READS_MAX} reads {where} (last blocks {earlier:.6f} and {later:.6f} V)")
+
+    value = mean(pair)
+    report(f"settled at {value:.6f} V after {len(reads)} reads, {noise * 1e3:.3f} mV rms a read")
+    return value
+
+
+def single_read(chip, temp_c, vdd_v, report=lambda text: None):
     previous = chip.read(temp_c, vdd_v)
     for count in range(2, s.SETTLE_READS_MAX + 1):
         reading = chip.read(temp_c, vdd_v)
@@ -122,10 +183,11 @@ def trim(chip, report=lambda text: None, sweep_before=True):
     report(f"read {v_read:.6f} V, code {code_computed}" + (f" clamped to {code}" if saturated else ""))
 
     # Apply and verify
+    window = verify_window_v(chip)
     chip.set_code(code)
     v_verify = settled_read(chip, temp, vdd, report)
     stepped = False
-    if abs(v_verify - s.V_TARGET) > s.VERIFY_WINDOW_V:
+    if abs(v_verify - s.V_TARGET) > window:
         step = 1 if v_verify < s.V_TARGET else -1
         report(f"code {code} misses by {(v_verify - s.V_TARGET) * 1e3:+.3f} mV")
 
@@ -137,7 +199,7 @@ def trim(chip, report=lambda text: None, sweep_before=True):
             v_verify = settled_read(chip, temp, vdd, report)
         else:
             saturated = True
-    unverified = abs(v_verify - s.V_TARGET) > s.VERIFY_WINDOW_V
+    unverified = abs(v_verify - s.V_TARGET) > window
     report(f"final code {code}, {(v_verify - s.V_TARGET) * 1e3:+.3f} mV from target"
            + ", saturated" * saturated + ", unverified" * unverified)
 

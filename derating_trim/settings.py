@@ -1,5 +1,7 @@
 """Trim and bench numbers."""
 
+import math
+
 KELVIN = 273.15
 
 # Output gain and trim string
@@ -16,11 +18,33 @@ TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 3.3
 V_TARGET = GAIN_V_PER_K * (TRIM_TEMP_C + KELVIN)
 
-# Reading and verification
+# Reading and verification of a noiseless chip
 SETTLE_TOLERANCE_V = 0.05e-3
 READ_TOLERANCE_V = SETTLE_TOLERANCE_V
 SETTLE_READS_MAX = 200
-VERIFY_WINDOW_V = 0.5 * V_TARGET / TAP_MID_UNITS + READ_TOLERANCE_V
+HALF_STEP_V = 0.5 * V_TARGET / TAP_MID_UNITS
+VERIFY_WINDOW_V = HALF_STEP_V + READ_TOLERANCE_V
+
+# Averaged reads of a noisy chip
+# The output noise of one read, 0.78 mV rms at fast_hot (the datasheet's Sampling with the host ADC), is
+# 0.156 C at 27 C and 0.207 C at 125 C, where a gain error scales by 398.15 / 300.15. Two blocks of 128 reads
+# take 3 sigma at 125 C to 3 x 0.207 / sqrt(256) = 0.039 C, and a chip keeps within 0.05 C up to 1.0 mV rms.
+READ_NOISE_V = 0.78e-3
+READ_NOISE_MAX_V = 1.0e-3
+READ_BLOCK = 128
+
+# Block means that agree within four standard errors of their difference
+SETTLE_SIGMAS = 4
+AVERAGED_SETTLE_TOLERANCE_V = SETTLE_TOLERANCE_V + SETTLE_SIGMAS * READ_NOISE_V * math.sqrt(2 / READ_BLOCK)
+
+# Widen the verify window by 3 sigma of the averaged read. With the noiseless 0.05 mV, noise alone steps a
+# chip near the edge of the window and can then leave it unverified.
+AVERAGED_READ_TOLERANCE_V = 3 * READ_NOISE_V / math.sqrt(2 * READ_BLOCK)
+AVERAGED_VERIFY_WINDOW_V = HALF_STEP_V + AVERAGED_READ_TOLERANCE_V
+
+# Stop after eight blocks, which take about 10 ms at the 10 us spacing that the averaging needs and leave six
+# blocks for settling
+AVERAGED_READS_MAX = 8 * READ_BLOCK
 
 # Error grid after trim, swept out from the trim point in each direction
 SWEEP_RANGES_C = ((27.0, 125.0, 14.0), (27.0, -40.0, -13.4))

@@ -175,8 +175,8 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR31
      - The integrated output noise at the hold capacitor is 0.56 to 0.77 mV rms, and the trim takes one read once two reads agree within 0.05 mV, so the code carries about 0.4 C at 3 sigma.
      - medium
-     - Not fixed yet in the trim. The datasheet gives the noise at the hold capacitor so that a host can choose how many samples to average.
-     - Rows output_noise and output_noise_temperature: 663, 575 and 782 uV rms (0.133, 0.115 and 0.156 C) at typical, slow_cold and fast_hot, an estimate from .noise (CI run of b9e2e46). The trim still takes one read, and the tests with seeded noisy reads come with the averaging.
+     - The trim reads in blocks of 128 until the means of two successive blocks agree within 0.44 mV (0.05 mV plus four standard errors of their difference), takes the mean of those 256 reads, and fails a chip whose reads scatter by more than 1 mV rms. At the worst corner's 0.78 mV this leaves 0.039 C at 3 sigma at 125 C. A simulated chip, which has no noise, is read as before.
+     - Rows output_noise and output_noise_temperature: 663, 575 and 782 uV rms (0.133, 0.115 and 0.156 C) at typical, slow_cold and fast_hot, an estimate from .noise (CI run of b9e2e46). The procedure's tests trim 200 chips with seeded noisy reads of 0.78 mV rms and fail a chip with ten times that noise. The noise below 1 kHz does not average over the reads (Known limits in the datasheet).
    * - DR32
      - The nominal chip computes code 24 at fast_hot and 48 at slow_cold, and mismatch spreads the code by about 10 codes sigma, against a 64-code range. The model's trim yield is 97.3% at slow_cold.
      - medium

@@ -270,6 +270,7 @@ def test_draws_are_repeatable_and_spread_as_named():
 
 
 def test_production_trim_brings_the_nominal_model_to_target():
+    assert trim_yield.ModelChip(known_parameters()).noiseless
     trimmed = trim_yield.trimmed(known_parameters())
     reading = model.vtemp(known_parameters(), 27.0, 3.3, trimmed.code)
     assert trimmed.trim_good

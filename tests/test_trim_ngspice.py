@@ -14,7 +14,7 @@ from derating_trim import settings as s  # noqa: E402
 from derating_trim.ngspice import (CoreOffError, SpiceChip, SpiceError, check_log, code_bits,  # noqa: E402
                                    core_nodeset, grid_readings, nodeset_entries, parse_core, parse_sweep,
                                    parse_wave, power_up_gap_mv, settle_index)
-from derating_trim.procedure import NotSettledError  # noqa: E402
+from derating_trim.procedure import NotSettledError, settled_read, verify_window_v  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -261,6 +261,16 @@ def test_wake_from_the_operating_point(tmp_path):
     assert "\nop\n" in deck and "en_level=1" in deck and "tran" not in deck
     assert chip.read(27.0, 3.3) == pytest.approx(1.5023, abs=1e-12)
     assert chip.power_up_v is None
+
+
+def test_simulated_reads_are_taken_without_averaging(tmp_path):
+    chip = SpiceChip(ROOT, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run",
+                     command=fake_ngspice_op(tmp_path, OP_LOG), transient_wake=False)
+    chip.power_up(27.0, 3.3)
+
+    assert chip.noiseless and verify_window_v(chip) == s.VERIFY_WINDOW_V
+    assert settled_read(chip, 27.0, 3.3, print) == pytest.approx(1.5023, abs=1e-12)
+    assert chip.runs == 1
 
 
 def test_operating_point_with_the_core_off_fails(tmp_path):

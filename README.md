@@ -119,7 +119,7 @@ The error amplifier pair is 226.3 × 184.1 µm. The PMOS pair sits in its own n-
 
 ## Production trim bench
 
-The trim bench runs the production trim of the specification on the macro, once for each corner, mismatch sample and head scale. Every run reads VTEMP at 27 °C and 3.3 V with code 32, computes and applies the code, verifies it at the trim point, steps once on a miss, and sweeps VTEMP over the 13 temperatures of the error grid at 3.0, 3.3 and 3.6 V. Each sweep is one ngspice run of eight DC analyses, which start at the nodeset's own point and step outwards by the grid spacing.
+The trim bench runs the production trim of the specification on the macro, once for each corner, mismatch sample and head scale. Every run reads VTEMP at 27 °C and 3.3 V with code 32, computes and applies the code, verifies it at the trim point, steps once on a miss, and sweeps VTEMP over the 13 temperatures of the error grid at 3.0, 3.3 and 3.6 V. Each sweep is one ngspice run of eight DC analyses, which start at the nodeset's own point and step outwards by the grid spacing. The simulated chip has no read noise and sets noiseless, so the trim takes each reading from two reads of one ngspice result instead of averaging blocks of reads (Production trim in the datasheet). A nominal run at typical takes three ngspice runs, the power-up and two sweeps, and each head run two, the operating point and one sweep (signoff sim of the trim at typical with no samples, schematic).
 
 The runs differ in how the chip wakes and in what they sweep, because no row reads the power-up or the error before trim of a mismatch sample or a head run:
 

@@ -135,27 +135,42 @@ Loop gain and phase of the core loop and of the buffer with the ADC load. The ph
 
 ## Production trim
 
-The trim sets the gain once, at 27 °C and 3.3 V, from a single reading. It uses these constants:
+The trim sets the gain once, at 27 °C and 3.3 V, from the mean of many reads. It uses these constants:
 
 | Name | Value |
 |---|---|
 | Target at 27 °C (5 mV/K × 300.15 K) | 1.50075 V |
 | Tap of code c | 768 + c units, code 32 at 800 |
-| Settling tolerance of a reading | 0.05 mV between two reads |
-| Verify window, half a step plus the read tolerance | ±0.988 mV |
+| Block of reads | 128 reads, at least 10 µs apart |
+| Settling tolerance between the means of two successive blocks | 0.44 mV |
+| Largest read noise, from successive differences | 1.0 mV rms |
+| Largest number of reads for one reading | 1024 |
+| Verify window, half a step plus 3σ of the averaged read | ±1.084 mV |
+
+The settling tolerance is 0.05 mV plus four standard errors of the difference between two block means at 0.78 mV rms. The verify window is wider than half a step because a chip whose code sits near the edge would otherwise be stepped, and then left unverified, by the noise of the averaged read alone.
 
 The steps are:
 
 1. Power the chip at 27 °C and 3.3 V with code 32 (trim5 high, the rest low), en high and pd low.
-2. Read VTEMP until two successive reads agree within 0.05 mV, and take the last read as V_read.
+2. Read VTEMP in blocks of 128 until the means of two successive blocks agree within 0.44 mV, and take the mean of those 256 reads as V_read. The chip fails the trim if the reads of those blocks carry more than 1.0 mV rms, or if no two blocks agree within 1024 reads.
 3. Compute code = round(800 × 1.50075 V / V_read − 768) and clamp it to 0 to 63. A clamped code marks the chip as saturated.
 4. Apply the code and read again as in step 2.
-5. If the reading is more than 0.988 mV from 1.50075 V, step the code once, up if the reading is low and down if it is high, and read again. A step that would leave 0 to 63 marks the chip as saturated.
+5. If the reading is more than 1.084 mV from 1.50075 V, step the code once, up if the reading is low and down if it is high, and read again. A step that would leave 0 to 63 marks the chip as saturated.
 6. If the reading is still outside the window, mark the chip as unverified. A saturated or unverified chip fails the trim.
 
 For example, the nominal chip at typical reads 1.4914 V at code 32, which gives code 37 (CI run, cells extracted).
 
-The procedure is in derating_trim/procedure.py. A tester wraps its instruments in a subclass of `Chip` with `set_code(code)`, `power_up(temp_c, vdd_v)` and `read(temp_c, vdd_v)`. `code_for(v_read)` gives the code before clamping, and `settled_read(chip, temp_c, vdd_v)` repeats reads until they settle and raises `NotSettledError` after 200 reads. `trim(chip)` runs every step above and returns the read, the computed and final code and the saturated and unverified flags, but it then also reads the chip over the 13 temperatures and three supplies of the error grid through `read_grid`. That sweep is a characterisation step for the simulator, so a tester at one temperature must run steps 1 to 6 through `code_for` and `settled_read` itself.
+The read noise left in the trimmed gain is the output noise of one read divided by √256, and it grows by 398.15 / 300.15 from 27 °C to 125 °C, as any gain error does. The 1.0 mV limit of step 2 is the noise at which 3σ at 125 °C reaches 0.05 °C.
+
+| Line of the error budget | typical | slow_cold | fast_hot | Unit | Source | Run |
+|---|---|---|---|---|---|---|
+| Output noise of one read, estimate from .noise | 663 | 575 | 782 | µV rms | cells extracted | CI |
+| Read noise after trim, 3σ at 27 °C (3 × noise / √256 / 5 mV/K) | 0.025 | 0.022 | 0.029 | °C | cells extracted | CI |
+| Read noise after trim, 3σ at 125 °C (the line above × 398.15 / 300.15) | 0.033 | 0.029 | 0.039 | °C | cells extracted | CI |
+
+The procedure is in derating_trim/procedure.py. A tester wraps its instruments in a subclass of `Chip` with `set_code(code)`, `power_up(temp_c, vdd_v)` and `read(temp_c, vdd_v)`. `code_for(v_read)` gives the code before clamping, `settled_read(chip, temp_c, vdd_v)` averages reads as in step 2 and raises `NotSettledError`, or `NoisyReadError` for a chip over the noise limit, and `verify_window_v(chip)` gives the window of step 5. `trim(chip)` runs every step above and returns the read, the computed and final code and the saturated and unverified flags, but it then also reads the chip over the 13 temperatures and three supplies of the error grid through `read_grid`. That sweep is a characterisation step for the simulator, so a tester at one temperature must run steps 1 to 6 through `code_for`, `settled_read` and `verify_window_v` itself.
+
+A simulated chip has no read noise, so the trim bench and the model's trim yield set `noiseless` on their chips. A noiseless chip is read until two successive reads agree within 0.05 mV, with at most 200 reads, and verified within ±0.988 mV, half a step plus that tolerance.
 
 The trim pins must not change while en is high, except during the trim. Keep the code in the host's storage and apply it before you assert en.
 
@@ -226,6 +241,7 @@ The error-amplifier pair is one row of 100 µm fingers between n-well taps, with
 - The trim range has no figure at ss, 3.0 V, 125 °C and at ss, 3.6 V, −40 °C, because its per-code testbench needs source stepping or the transient at almost every code there and stops at its 30 minutes. Every other testbench of the crossings has a figure (doc/crossings.md, schematic).
 - The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
 - The noise is an estimate from .noise.
+- The trim's averaging divides only the noise above about 1 kHz by √256. The 55 µV below 1 kHz (typical, from the scratch rerun in Sampling with the host ADC) stays in the mean of the reads, which at typical takes the read noise after trim to about 0.055 °C at 3σ at 125 °C, over the 0.05 °C of the error budget.
 - The two loop-crossover rows (DS) and the curves come from the circuit before the Widlar bias chain and the wake assist, so the wake and start-up curves show the slower wake-up of that circuit.
 - Only the npn array and the error-amplifier pair are drawn. Every other block is simulated from its schematic with estimated wire loads.
 - The model's trim yield assumes a buffer offset of 1 mV sigma, because no run has measured the buffer's mismatch, and its duty-cycled current assumes a 5 µs ADC sample.
