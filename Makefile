@@ -42,7 +42,7 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 	@test -s $@ || { echo "no extraction of $*"; exit 1; }
 
-# npn array as simulated, without its shorted dummies
+# npn array as simulated, without its shorted dummies and balance units
 build/pex/ptat_npn_array.spice: build/extracted/ptat_npn_array.spice scripts/npn_array_netlist.py
 	$(PYTHON) scripts/npn_array_netlist.py $< $@
 

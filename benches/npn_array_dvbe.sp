@@ -9,6 +9,10 @@ iq2 0 vq2 dc 3.3u
 * Read the simulator temperature as a voltage
 btemp temp_c 0 v = temper
 
+* Keep dynamic gmin stepping on (ngspice's default), because direct Newton does not reach the
+* array's operating point at 125 C, with or without the balance units, which carry no current.
+.option gminsteps=1
+
 .control
 set num_threads=1
 op

@@ -5,12 +5,13 @@ gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load ptat_npn_array
 
-# Grid of units, a ring of dummies around 18 x 16 active units
+# Grid of units, three rings of dummies around 18 x 16 active units
 # The pitch is the kit cell's substrate ring, so that the rings of neighbours merge.
 set pitch_x 6.3
 set pitch_y 6.71
-set columns 20
-set rows 18
+set columns 24
+set rows 22
+set ring 3
 set origin_x 9.15
 set origin_y 3.4
 
@@ -39,20 +40,35 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Q1 sits where (column + 3 row) mod 9 is 4, counted inside the ring, two a row, point-symmetric about the centre
+# Ring rows hold no Q2 unit, so they carry no vq2 strap
+proc ring_row {row} {
+    global rows ring
+    return [expr {$row < $ring || $row >= $rows - $ring}]
+}
+
+# The rings hold the balance units, with every-pin-on-vss dummies in the 2 x 2 corners
+# Q1 sits where (column + 3 row) mod 9 is 4, counted inside the rings, two a row, point-symmetric about the centre
 proc unit_net {column row} {
-    global columns rows
-    if {$column == 0 || $row == 0 || $column == $columns - 1 || $row == $rows - 1} {
-        return vss
+    global columns rows ring
+    if {$column < $ring || [ring_row $row] || $column >= $columns - $ring} {
+        set edge_x [expr {min($column, $columns - 1 - $column)}]
+        set edge_y [expr {min($row, $rows - 1 - $row)}]
+        if {$edge_x < 2 && $edge_y < 2} {
+            return vss
+        }
+        return balance
     }
-    if {(($column - 1) + 3 * ($row - 1)) % 9 == 4} {
+    if {(($column - $ring) + 3 * ($row - $ring)) % 9 == 4} {
         return va
     }
     return vq2
 }
 
 # Wire one unit
+# A balance unit has its emitter joined to the collector and base bar, and its bar on the va strap.
 proc wire_unit {x y row net} {
+    set strap [expr {$net eq "balance" ? "va" : $net}]
+
     # Join collector and base on a side bar up to its strap
     rect metal1 [expr {$x + 0.9}] [expr {$y + 1.01}] [expr {$x + 1.5}] [expr {$y + 1.25}]
     rect metal1 [expr {$x + 0.9}] [expr {$y - 1.26}] [expr {$x + 1.5}] [expr {$y - 1.02}]
@@ -61,12 +77,16 @@ proc wire_unit {x y row net} {
     foreach dy {-0.45 0.45} {
         rect via1 [expr {$x + 1.25}] [expr {$y + $dy - 0.1}] [expr {$x + 1.45}] [expr {$y + $dy + 0.1}]
     }
-    set level [expr {$y + [strap_offset $net $row]}]
+    set level [expr {$y + [strap_offset $strap $row]}]
     rect via2 [expr {$x + 1.25}] [expr {$level - 0.1}] [expr {$x + 1.45}] [expr {$level + 0.1}]
 
-    # Drop the emitter to the vss strap
-    foreach dx {-0.25 0.25} {
-        rect via2 [expr {$x + $dx - 0.1}] [expr {$y - 0.1}] [expr {$x + $dx + 0.1}] [expr {$y + 0.1}]
+    # Drop the emitter to the vss strap, or join it to the bar
+    if {$net eq "balance"} {
+        rect metal2 [expr {$x + 0.9}] [expr {$y - 0.785}] [expr {$x + 1.25}] [expr {$y + 0.77}]
+    } else {
+        foreach dx {-0.25 0.25} {
+            rect via2 [expr {$x + $dx - 0.1}] [expr {$y - 0.1}] [expr {$x + $dx + 0.1}] [expr {$y + 0.1}]
+        }
     }
 
     # Tie the ring to vss at its right side
@@ -91,17 +111,19 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 puts "ptat_npn_array: placed [expr {$columns * $rows}] units"
 
-# Run the straps along each row, vss alone in the dummy rows
+# Run the straps along each row
+# A ring row's va strap stops at the grid's edge, so that it does not pass under the vq2 spine.
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$origin_y + $row * $pitch_y}]
     set nets {va vss vq2}
-    if {$row == 0 || $row == $rows - 1} {
-        set nets {vss}
+    if {[ring_row $row]} {
+        set nets {va vss}
     }
     foreach net $nets {
         set level [expr {$y + [strap_offset $net $row]}]
         set half [dict get $strap_half $net]
-        rect metal3 $strap_left [expr {$level - $half}] $strap_right [expr {$level + $half}]
+        set right [expr {[ring_row $row] && $net eq "va" ? $ring_right : $strap_right}]
+        rect metal3 $strap_left [expr {$level - $half}] $right [expr {$level + $half}]
         set spines [expr {$net eq "vss" ? {vss_left vss_right} : [list $net]}]
         foreach spine $spines {
             set left [dict get $spine_x $spine]

@@ -26,9 +26,31 @@ def test_committed_file_matches_its_generator(script, output):
 def test_npn_array_has_every_unit_once():
     text = (ROOT / "xschem/ptat_npn_array.sch").read_text()
     names = [line.split("name=")[1].split()[0] for line in text.splitlines() if "npn_unit.sym" in line]
-    assert len(names) == len(set(names)) == 288
+    assert len(names) == len(set(names)) == 512
     assert sum(name.startswith("Q1_") for name in names) == 32
     assert sum(name.startswith("Q2_") for name in names) == 256
+    assert sum(name.startswith("QB_") for name in names) == 224
+
+
+def test_npn_array_pins_by_group():
+    text = (ROOT / "xschem/ptat_npn_array.sch").read_text()
+    labels = {}
+    for line in text.splitlines():
+        if line.startswith("C {lab_pin.sym}"):
+            words = line.split()
+            labels[(int(words[2]), int(words[3]))] = line.split("lab=")[1].rstrip("}")
+    pins = {"Q1_": ("va", "va", "vss", "vss"), "Q2_": ("vq2", "vq2", "vss", "vss"), "QB_": ("va", "va", "va", "vss")}
+    counted = dict.fromkeys(pins, 0)
+    for line in text.splitlines():
+        if "npn_unit.sym" in line:
+            words = line.split()
+            x, y, name = int(words[2]), int(words[3]), line.split("name=")[1].split()[0]
+            collector, base, emitter, substrate = (labels[(x + 20, y - 30)], labels[(x - 20, y)],
+                                                   labels[(x + 20, y + 30)], labels[(x + 20, y)])
+            assert (collector, base, emitter, substrate) == pins[name[:3]], name
+            counted[name[:3]] += 1
+    print(f"pins checked on {counted}")
+    assert counted == {"Q1_": 32, "Q2_": 256, "QB_": 224}
 
 
 def test_loop_probes_follow_the_levels():

@@ -109,9 +109,25 @@ Two cells are drawn by short Magic Tcl scripts in layout/, each with its own con
 
 ![npn array](doc/ptat_npn_array.png)
 
-The npn array is a 20 × 18 grid of the kit's npn13G2 cell at a 6.3 × 6.71 µm pitch, 138.0 × 121.3 µm. The 288 active units fill the inner 18 × 16, and Q1's 32 units sit where (column + 3·row) mod 9 = 4, two a row, point-symmetric about the centre, so Q1 and Q2 share one centroid. A ring of 72 dummy units surrounds them with every pin on vss. Each unit is wired alike: collector and base through a Metal1 and Metal2 bar, one via2 to its Metal3 strap, the emitter through two via2 to the vss strap, and a substrate tie on its right side. Odd rows swap the va and vq2 straps, which keeps facing straps on one net and holds va to vq2 at 29 fF. Magic's netlist holds 32 units on va, 256 on vq2 and the 72 dummies, 360 devices and nothing else, with 176 fF on va, 472 fF on vq2 and 29 fF between them, about 1.3 fF of wiring a unit plus each net's straps and spine (signoff extract, devices counted and capacitance summed net by net).
+The npn array is a 24 × 22 grid of the kit's npn13G2 cell at a 6.3 × 6.71 µm pitch, 163.2 × 148.2 µm. The 288 active units fill the inner 18 × 16, and Q1's 32 units sit where (column + 3·row) mod 9 = 4, two a row, point-symmetric about the centre, so Q1 and Q2 share one centroid. Three rings of 240 units surround them. 224 of these are leakage-balance units with collector, base and emitter on va, which give va the same 256 collector-substrate junctions as vq2, so both diodes lose the same substrate leakage at 125 °C. The other 16 fill the 2 × 2 corners with every pin on vss. Each unit is wired alike: collector and base through a Metal1 and Metal2 bar, one via2 to its Metal3 strap, the emitter through two via2 to the vss strap, and a substrate tie on its right side. A balance unit's emitter joins its bar on Metal2 instead, and its bar goes to the va strap. Odd rows swap the va and vq2 straps, which keeps facing straps on one net. The three ring rows at the top and at the bottom carry only va and vss straps, and their va straps stop at the grid's edge so that they do not pass under the vq2 spine.
 
-LVS drops shorted dummies, so the schematic has none. The netlist that the macro simulates is Magic's, with the 72 dummies left out and selft=0 restored on every unit (scripts/npn_array_netlist.py), because ngspice finds no Newton operating point with an npn13G2 that carries no current, nor at 125 °C with the units' thermal nodes (Design failures). The array's own configuration simulates Magic's netlist as it is.
+Magic's netlist holds the following, from `signoff extract signoff/ptat_npn_array.toml ptat_npn_array` on the extracted layout, with devices counted and capacitance summed net by net:
+
+| Item | Extracted |
+|---|---|
+| Units on va (Q1) | 32 |
+| Units on vq2 (Q2) | 256 |
+| Balance units, collector, base and emitter on va | 224 |
+| Dummies with every pin on vss | 16 |
+| va to vss | 484 fF |
+| vq2 to vss | 489 fF |
+| va to vq2 | 39 fF |
+
+The balance units' wiring adds about 308 fF to va, so va and vq2 now carry nearly the same wiring load. The 20 × 18 array of commit f09e248 read 176 fF on va and 472 fF on vq2 to vss, and 29 fF between them, by the same extraction.
+
+The schematic holds the 512 units without the vss dummies (scripts/gen_npn_array.py). The netlists that the sign-off's LVS hands to netgen hold only the Q1 and Q2 units, because it drops the balance units as shorted dummies, as it drops the vss dummies, although its report counts 512 devices. The balance units are therefore checked outside LVS. The netlist filter below fails unless Magic's netlist holds exactly 32 units on va, 256 on vq2 and 224 balance units, and a test reads every pin of the generated schematic.
+
+The netlist that the macro simulates is Magic's, with the vss dummies and the balance units left out and selft=0 restored on every unit (scripts/npn_array_netlist.py, which keeps the balance units with `--keep-balance`). ngspice finds no Newton operating point with an npn13G2 that carries no current, nor at 125 °C with the units' thermal nodes, and the macro reaches its operating point with the balance units at fast_hot only through a transient of minutes a solve, which its CPU budget does not allow (Design failures). The macro's rows therefore carry the unbalanced substrate leakage. The array's own configuration simulates Magic's netlist as it is, with ngspice's dynamic gmin stepping on, and shows the balance at 125 °C in a reported row. With the balance units dVBE/T reads 186.39 µV/K at fast_hot, and without them 186.91 µV/K, so they lower it by 0.52 µV/K (0.28%) at every corner (`signoff run signoff/ptat_npn_array.toml`, extracted, rows npn_array_dvbe_per_k and npn_array_balance_correction). By hand that is about 1.1 °C at 125 °C after a trim at 27 °C.
 
 ![error amplifier pair](doc/error_amp_pair.png)
 
