@@ -8,7 +8,7 @@ from derating_model import model
 
 # Unit lengths of scripts/gen_gain_string.py at one width: the string's short unit and R1's long one
 STRING_UNIT_LENGTH_UM = 1.33
-R1_UNIT_LENGTH_UM = 11.57
+R1_UNIT_LENGTH_UM = 11.50
 
 # Wake-up band of benches/wake.sp, and the middle of its 100 ns enable edge after 10 us, where the model switches
 WAKE_BAND_V = 1.25e-3

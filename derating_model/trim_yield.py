@@ -17,11 +17,12 @@ LIMIT_C = 3.0
 # units, 0.1 * sqrt(1/32 + 1/256) / ln 8. The offset run below gives 0.98% on the voltage across R1, which
 # holds the offset too.
 DVBE_SPREAD = 0.0090
-# Error amplifier offset and tap over R1 (core_gain): the offset bench at typical with 20 samples, commit
-# 0c8c094, pair and npn array extracted, the other leaves schematic (signoff sim ... offset --samples 20)
-ERROR_AMP_OFFSET_SIGMA_V = 0.130e-3
+# Error amplifier offset: the offset row with 20 samples at typical in the CI run of b9e2e46, pair and npn
+# array extracted. Tap over R1 (core_gain): the offset bench at typical with 20 samples, commit 0c8c094
+ERROR_AMP_OFFSET_SIGMA_V = 0.109e-3
 RATIO_SPREAD = 0.107 / 27.35
-# Buffer offset: the error budget's allowance of 3 mV at 3 sigma, which no run has measured yet
+# Buffer offset: the error budget's allowance of 3 mV at 3 sigma. The group split at slow_cold (Design
+# failures, hot-end error split by mismatch group) moved the code by 0.39 codes sigma, about 0.73 mV.
 BUFFER_OFFSET_SIGMA_V = 1.0e-3
 
 

@@ -7,10 +7,10 @@ from pathlib import Path
 # String unit, short so its heads carry 17% of it (749 ohm)
 UNIT_W, UNIT_L = "0.545u", "1.33u"
 # R1 unit, long so its heads carry 2.4%, with the string width so width bias cancels
-R1_W, R1_L = "0.545u", "11.57u"
-# R1 units in series, about 29.5 string units in all. The typical chip computes code 37, so that the
-# mismatch samples, which the kit's rppd model moves about 4.5 codes down on average, and the head
-# runs keep about 3 codes from either end at every corner.
+R1_W, R1_L = "0.545u", "11.50u"
+# R1 units in series, about 29.3 string units in all. The nominal chip computes code 43 at slow_cold and
+# 19 at fast_hot, centred in the range. The kit's rppd mismatch model moves its samples about 4.5 codes
+# down on average, which the 20 fixed samples at fast_hot still hold.
 R1_UNITS = 4
 # Code 0 tap height in units, 64 taps above it
 BASE, TAPS = 768, 64

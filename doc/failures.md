@@ -52,6 +52,20 @@ The 60 samples have a mean offset of 0.041 mV. The pair cell passes DRC and LVS 
 
 The CI run of commit 8739435, with this pair, then failed error_hot_3sigma: the signed error at 125 C at slow_cold reached 3.02 C at mean plus 3 sigma against 3.0 C (2.96 C with the 400u/10u pair in the CI run of 0c8c094). The short pair moved the whole error, not only its spread. The nominal error after trim rose from 0.97 to 1.21 C at typical and from 1.65 to 1.93 C at slow_cold, the worst sample after trim from 2.36 to 2.93 C, the supply shift from 0.088 to 0.166 mV at typical, and the power-down current at fast_hot from 164 to 199 nA against 200 nA, because the 800 um pair devices leak twice as much when off (same CI run, npn array and pair extracted). A 5 um channel also drifts more in systematic offset over temperature than the 10 um one. The pair, the Miller capacitor and the nulling resistor are back at 400u/10u, 10.9 pF and 94 kohm, and the offset row is open with 0.130 mV.
 
+**Hot-end error split by mismatch group.** The signed error at 125 C after trim missed the 2.0 C stretch row at slow_cold, so its spread was split by group over the row's 20 draws. Each rerun turns one group's mismatch off and keeps every other instance's draw, in a scratch copy of the kit's model files whose mismatch sigma of an instance with mm_ok=0 is 1e30 instead of 0, so that the instance still takes its random number (with the kit's own mm_ok=0 every later instance takes the next one's draw). One 27 to 125 C sweep at code 32 and 3.3 V per draw gives the code and the error at 125 C, with the tap scaled to the code (scratch runs at slow_cold on the current circuit, npn array and pair extracted, the other leaves schematic). With every group on, the draws give 1.72 C mean and 0.80 C at 3 sigma (0.71 C without the rounding of the code), close to the CI run of b9e2e46 (1.70 and 0.85 C). Each group's line is the 3 sigma of the change that turning it off makes, draw by draw:
+
+| Group | Error at 125 C, 3 sigma | Code, sigma |
+|---|---|---|
+| Input pair (error amplifier) | 0.67 C | 1.5 |
+| NMOS load and its resistors (error amplifier) | 0.45 C | 1.2 |
+| PTAT mirror | 0.33 C | 1.0 |
+| Output buffer | 0.16 C | 0.4 |
+| npn array | 0.06 C | 8.4 |
+| R1 and the string | 0.02 C | 3.0 |
+| Second stage, start-up and mux | 0.00 C | 0.0 |
+
+The npn array and the string set the code but hardly the error at 125 C, because their mismatch is a gain error, which the trim removes. The error amplifier's offset is the largest line (0.81 C for pair and load together), and the random lines other than the offset already come to 0.37 C, below the 0.8 to 1.0 C that the budget allowed them. The code's rounding adds up to 0.25 C at 125 C. The mean is the larger term: 1.72 C, of which the unbalanced substrate leakage is about 1.1 C (see the balance units under Layout), so the stretch row needs the balance, not a smaller spread. The code spread is the opposite case: the npn array gives 8.4 codes sigma of the 7.9 of all groups together (the two are correlated over 20 draws), which is what limits the trim yield.
+
 **Second stable state on fast supply ramps.** On a 1 us ramp with en tied to the supply, the macro settled at typical with pg at 0.45 V, vtemp at 3.22 V and 484 uA from the supply, and the core check read it as off. The pb chain copied pg through two simple mirrors, so with pg low the error amplifier's tail and second-stage load (both biased from pb) grew with the core current. The degenerated first-stage load could not sink that tail, o1 rose to 2.3 V, MN6 held pg low, and the start-up saw full current and stayed off. With pg forced by a source and swept from 0 V to the supply (DC sweep of the macro fixture, schematic, circuit before the fix), the current that the circuit pushes into pg was positive only down to pg = 1.23 V (core at about 7.5 times its current, tail near 45 uA), negative below that, and zero again near 0.45 V, the false state.
 The fix bounds pb. MN2 is now a Widlar sink, 20 times MN1 (which runs in weak inversion) over about 172 kohm of rppd, so the pb current grows only with the logarithm of the core current. The same forced-pg sweep on the fixed circuit finds one crossing at every corner, at the designed point: below it the circuit pushes 6.9 to 19.7 uA into pg at slow_cold, 13.8 to 32.5 uA at fast_hot, and o1 stays below 0.15 V (slow_cold) and 0.29 V (fast_hot), with pb held within 1.56 to 1.83 V and 1.99 to 2.39 V. Every bias in the loop around pg is then bounded when pg is low, so no second crossing can form. Every ramp of the supply_ramp bench (100 ns to 1 ms) ends in the designed state at every corner. The core loop's phase margin rose slightly (56.9 degrees at fast_hot, scratch core_loop run, schematic), because the Widlar lowers the pb chain's gain.
 
