@@ -18,7 +18,7 @@ all: netlists layout extracted nodesets build/nodeset/crossings.spice benches/lo
 
 netlists: $(NETLISTS)
 
-nodesets: $(NODESETS)
+nodesets: $(NODESETS) build/nodeset/npn_off.spice
 
 # netlist one leaf as a subcircuit
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/symbols/*.sym xschem/*.sym)
@@ -44,12 +44,18 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 
 # npn array as simulated, without its shorted dummies and balance units
 build/pex/ptat_npn_array.spice: build/extracted/ptat_npn_array.spice scripts/npn_array_netlist.py
-	$(PYTHON) scripts/npn_array_netlist.py $< $@
+	$(PYTHON) scripts/npn_array_netlist.py --keep-balance $< $@
 
 # operating-point guesses at each corner, from a power-up transient
 build/nodeset/%.spice: scripts/gen_nodeset.py $(NETLISTS) $(EXTRACTED) cells/ptat_core.spice cells/derating_thermometer.spice benches/macro_fixture.spice
 	@mkdir -p $(@D)
 	$(PYTHON) $< $* > $@.part
+	mv $@.part $@
+
+# zero-bias start for the npn units that carry no current, as control lines
+build/nodeset/npn_off.spice: scripts/gen_npn_off.py build/pex/ptat_npn_array.spice
+	@mkdir -p $(@D)
+	$(PYTHON) $< build/pex/ptat_npn_array.spice > $@.part
 	mv $@.part $@
 
 # crossing guesses, chosen by op_set; a placeholder until make crossings writes them

@@ -39,6 +39,8 @@ radc_gate adc_gate_src adc_gate 1k
 * check that the capacitor ends within 0.1 mV of it, far inside the 1.25 mV band.
 * A 20 ns step reads within 4 ns of a 10 ns step at typical and slow_cold, in 40% less time.
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 tran 1n 8u 0 20n
 meas tran v_open find v(vtemp) at=0.99u
 let adc_error = abs(v(adc) - v_open)
@@ -53,6 +55,7 @@ set low_ns = "$&acquire_low_ns"
 
 alterparam hold_level=1
 reset
+.include ../build/nodeset/npn_off.spice
 tran 1n 8u 0 20n
 meas tran v_open find v(vtemp) at=0.99u
 let adc_error = abs(v(adc) - v_open)

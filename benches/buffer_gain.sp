@@ -21,6 +21,8 @@ rvin vin_src vinp 100k
 .nodeset v(xdut.xbuffer.tail)={vin-1.0} v(xdut.xbuffer.plus_mid)={vin-0.9} v(xdut.xbuffer.minus_mid)={vin-0.9}
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 op
 .include core_check.spice
 let core_on = core_on & (abs(v(vtemp) - v(vinp)) lt 5m)

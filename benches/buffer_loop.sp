@@ -9,6 +9,8 @@ vpd pd_src 0 dc 0
 .param vac=1 iac=0
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 op
 .include core_check.spice
 let core_on = core_on & (abs(v(vtemp) - v(xdut.tap)) lt 5m)
@@ -21,6 +23,7 @@ let i1 = i(v.xdut.vprobe)
 alterparam vac=0
 alterparam iac=1
 reset
+.include ../build/nodeset/npn_off.spice
 ac dec 20 1m 100meg
 let v2 = v(vtemp)
 let i2 = i(v.xdut.vprobe)

@@ -10,6 +10,8 @@ vpd pd_src 0 dc 0
 
 * The probe drives pg in series, so the amplifier keeps its own load and its corner's input common mode.
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 op
 .include core_check.spice
 let core_on = core_on & (abs(v(vtemp) - v(xdut.tap)) lt 5m)

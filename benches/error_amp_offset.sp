@@ -8,6 +8,8 @@ vpd pd_src 0 dc 0
 
 * The loop holds the amplifier at balance, so vb - va is its offset referred to the input.
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 op
 .include core_check.spice
 let vos_mv = (v(xdut.vb) - v(xdut.va)) * 1e3

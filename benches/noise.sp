@@ -12,6 +12,8 @@ vpd pd_src 0 dc 0
 * and the pole of the switch and the hold capacitor (about 50 MHz). At typical 95% of the noise power lies
 * between 1 kHz and 1 MHz, so a decade more or less at either end moves the figure by under 0.1%.
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 op
 .include core_check.spice
 let core_on = core_on & (abs(v(adc) - v(xdut.tap)) lt 5m)

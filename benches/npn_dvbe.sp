@@ -10,6 +10,8 @@ vpd pd_src 0 dc 0
 btemp temp_c 0 v = temper
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 op
 .include core_check.spice
 let dvbe_per_k_uv = (v(xdut.va) - v(xdut.vq2)) / (v(temp_c) + 273.15) * 1e6

@@ -9,6 +9,8 @@ ven en_src 0 dc 0 pwl(0 0 60u 0 60.1u {vdd})
 vpd pd_src 0 dc 0 pwl(0 0 59.9u 0 60u {vdd})
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 tran 0.2u 120u uic
 let idd = -i(vsup)
 meas tran idd_en_low avg idd from=50u to=60u

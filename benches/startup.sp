@@ -30,6 +30,8 @@ rcorner corner_supply 0 1meg
 .options sparse
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 * Start from rest with uic at -40 C, where the operating point at zero supply fails, and from an operating point elsewhere, where uic fails its first step.
 * The maximum step is 100 ns. At slow_cold both 100 ns and 200 ns pass every en and pd edge and match the 20 ns run.
 if @vcorner[dc] lt 3.15

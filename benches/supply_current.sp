@@ -7,6 +7,8 @@ ven en_src 0 dc 0 pwl(0 0 10u 0 10.1u {vdd})
 vpd pd_src 0 dc 0
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 tran 0.1u 100u uic
 let idd = -i(vsup)
 meas tran idd_avg avg idd from=90u to=100u

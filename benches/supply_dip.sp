@@ -14,6 +14,8 @@ ven en_src vdd dc 0
 .options klu
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 * settled level from the designed operating point
 op
 .include core_check.spice

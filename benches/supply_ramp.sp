@@ -19,6 +19,8 @@ rramp ramp_time 0 1meg
 .options klu
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 * settled level from the designed operating point
 op
 .include core_check.spice

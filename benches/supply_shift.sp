@@ -14,6 +14,8 @@ vcorner corner_supply 0 dc {vdd}
 rcorner corner_supply 0 1meg
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 * Start from rest with uic at -40 C, where the operating point at zero supply fails, and from an operating point elsewhere, where uic fails its first step.
 if @vcorner[dc] lt 3.15
   tran 0.1u 240u 0 20n uic

@@ -15,6 +15,8 @@ ven en_src 0 dc {vdd} pwl(0 {vdd} 20u {vdd} 20.05u {vdd + vstep} 100u {vdd + vst
 .options klu
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 tran 0.1u 180u 0 50n
 
 * settled levels before the first edge and at the end of each plateau

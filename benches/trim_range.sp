@@ -15,6 +15,8 @@ btrim1 trim1_src 0 v = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 
 btrim0 trim0_src 0 v = {vdd} * (floor(v(code) + 0.01) - 2 * floor(v(code) / 2 + 0.01))
 
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 op
 .include core_check.spice
 let core_on = core_on & (abs(v(vtemp) - v(xdut.tap)) lt 5m)

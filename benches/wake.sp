@@ -19,6 +19,8 @@ vpd pd_src 0 dc 0
 * Hold the step at 50 ns, because at -40 C the npns fail the timestep control on the en edge with longer steps,
 * and the settling crossing on the slow tail moves by 0.1 us between 20 and 100 ns.
 .control
+* start the idle npn units at zero bias
+.include ../build/nodeset/npn_off.spice
 tran 0.1u 160u 0 50n uic
 meas tran vfinal find v(vtemp) at=160u
 let vtemp_error = abs(v(vtemp) - vfinal)

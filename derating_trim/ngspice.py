@@ -190,6 +190,7 @@ class SpiceChip(Chip):
                  report=lambda text: None, transient_wake=True, head_scale=s.HEAD_SCALE_NOMINAL):
         self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)
         self.nodeset = self.root / nodeset
+        self.npn_off = self.root / s.NPN_OFF
         self.workdir, self.command, self.report = Path(workdir), tuple(command), report
         self.transient_wake, self.head_scale = transient_wake, head_scale
         self.code = s.CODE_MID
@@ -221,6 +222,8 @@ class SpiceChip(Chip):
 
     def deck(self, title, vsup, en_level, control):
         bits = code_bits(self.code)
+        if not self.npn_off.is_file():
+            raise SpiceError(f"{self.npn_off} is missing; run make nodesets")
         parameters = {"vsup": vsup, **bits, "en_level": en_level, "en_delay": s.EN_DELAY_S, "en_edge": s.EN_EDGE_S,
                       "supply_ramp": s.SUPPLY_RAMP_C, "heads": self.head_scale}
         lines = [
@@ -233,7 +236,7 @@ class SpiceChip(Chip):
             f".include {self.core_nodeset()}",
             f".options {s.SOLVER}",
             ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
-            *control_block(control),
+            *control_block([f".include {self.npn_off}", *control]),
             ".end",
         ]
         return "\n".join(lines) + "\n"

@@ -95,11 +95,11 @@ def header(source, dropped, keep_balance):
              "* Dummies with every pin on one net carry no current, and ngspice finds no Newton operating point",
              "* with an npn13G2 that carries none."]
     if keep_balance:
-        lines.append("* The balance units (collector, base and emitter on va) are kept, as asked by --keep-balance.")
+        lines += ["* The balance units (collector, base and emitter on va) are kept. They carry no current either, so",
+                  "* every deck of the macro starts them at zero junction bias (scripts/gen_npn_off.py)."]
     else:
-        lines += ["* The balance units (collector, base and emitter on va) carry none either, and the macro reaches its",
-                  "* operating point with them at 125 C only by a transient of minutes, so the macro's rows carry the",
-                  "* unbalanced substrate leakage."]
+        lines += ["* The balance units (collector, base and emitter on va) are left out as well, so this netlist",
+                  "* carries the unbalanced substrate leakage."]
     lines += ["* Every unit gets selft=0 as in the schematic, because Magic's netlist drops it and the thermal",
               "* nodes stop Newton at 125 C."]
     return lines

@@ -168,4 +168,4 @@ def test_keep_balance_option(tmp_path):
     text = (tmp_path / "kept.spice").read_text()
     nodes = npn_nodes(text)
     assert len(nodes) == 512 and nodes.count("va va va vss") == 224
-    assert "* Left out: 16 npn13g2 with every pin on one net." in text and "--keep-balance" in text
+    assert "* Left out: 16 npn13g2 with every pin on one net." in text and "are kept" in text
