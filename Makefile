@@ -44,7 +44,7 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 
 # npn array as simulated, without its shorted dummies and balance units
 build/pex/ptat_npn_array.spice: build/extracted/ptat_npn_array.spice scripts/npn_array_netlist.py
-	$(PYTHON) scripts/npn_array_netlist.py --keep-balance $< $@
+	$(PYTHON) scripts/npn_array_netlist.py $< $@
 
 # operating-point guesses at each corner, from a power-up transient
 build/nodeset/%.spice: scripts/gen_nodeset.py $(NETLISTS) $(EXTRACTED) cells/ptat_core.spice cells/derating_thermometer.spice benches/macro_fixture.spice

@@ -63,9 +63,9 @@ TAP_MATCH_V = 5e-3
 # Power-up transient
 EN_DELAY_S = 1e-6
 EN_EDGE_S = 100e-9
-# 20 ns, because at typical a 0.2 us step with the wake assist, and 50 ns with the 224 balance units,
-# stopped with 'timestep too small' on an npn as en rises 1 us into the power-up
-POWER_UP_STEP_S = 0.02e-6
+# 50 ns, because with the wake assist a 0.2 us step stopped at typical with 'timestep too small' on an
+# npn 1 us into the power-up (20 ns with the 224 balance units simulated)
+POWER_UP_STEP_S = 0.05e-6
 POWER_UP_STOP_S = 100e-6
 SETTLE_WINDOW_S = 20e-6
 

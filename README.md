@@ -125,9 +125,9 @@ Magic's netlist holds the following, from `signoff extract signoff/ptat_npn_arra
 
 The balance units' wiring adds about 308 fF to va, so va and vq2 now carry nearly the same wiring load. The 20 × 18 array of commit f09e248 read 176 fF on va and 472 fF on vq2 to vss, and 29 fF between them, by the same extraction.
 
-The schematic holds the 512 units without the vss dummies (scripts/gen_npn_array.py). The netlists that the sign-off's LVS hands to netgen hold only the Q1 and Q2 units, because it drops the balance units as shorted dummies, as it drops the vss dummies, although its report counts 512 devices. The balance units are therefore checked outside LVS. The netlist filter below fails unless Magic's netlist holds exactly 32 units on va, 256 on vq2 and 224 balance units, and a test reads every pin of the generated schematic.
+The schematic holds the 512 units without the vss dummies (scripts/gen_npn_array.py). The netlists that the sign-off's LVS hands to netgen hold only the Q1 and Q2 units, although its report counts 512 devices, so the balance units are not compared by LVS (pending row balance_units_lvs) and are checked outside it. The netlist filter below fails unless Magic's netlist holds exactly 32 units on va, 256 on vq2 and 224 balance units, and a test reads every pin of the generated schematic.
 
-The netlist that the macro simulates is Magic's, with the vss dummies and the balance units left out and selft=0 restored on every unit (scripts/npn_array_netlist.py, which keeps the balance units with `--keep-balance`). ngspice finds no Newton operating point with an npn13G2 that carries no current, nor at 125 °C with the units' thermal nodes, and the macro reaches its operating point with the balance units at fast_hot only through a transient of minutes a solve, which its CPU budget does not allow (Design failures). The macro's rows therefore carry the unbalanced substrate leakage. The array's own configuration simulates Magic's netlist as it is, with ngspice's dynamic gmin stepping on, and shows the balance at 125 °C in a reported row. With the balance units dVBE/T reads 186.39 µV/K at fast_hot, and without them 186.91 µV/K, so they lower it by 0.52 µV/K (0.28%) at every corner (`signoff run signoff/ptat_npn_array.toml`, extracted, rows npn_array_dvbe_per_k and npn_array_balance_correction). By hand that is about 1.1 °C at 125 °C after a trim at 27 °C.
+The netlist that the macro simulates is Magic's, with the 16 vss dummies left out and selft=0 restored on every unit (scripts/npn_array_netlist.py with `--keep-balance`), because the units' thermal nodes stop Newton at 125 °C. It keeps the 224 balance units. An npn13G2 that carries no current gets no Newton operating point from the VBIC model's usual start at each junction's critical voltage, so every deck of the macro first marks each balance unit off (`alter @q...qnpn13g2[off]=1`, written by scripts/gen_npn_off.py into build/nodeset/npn_off.spice). Newton then starts those units at zero junction bias, which is their true point, and releases the flag once the first pass has settled, so the circuit and its solution are unchanged (Design failures). The array's own configuration simulates Magic's netlist as it is, with ngspice's dynamic gmin stepping on, and shows the balance at 125 °C in a reported row. With the balance units dVBE/T reads 186.39 µV/K at fast_hot, and without them 186.91 µV/K, so they lower it by 0.52 µV/K (0.28%) at every corner (`signoff run signoff/ptat_npn_array.toml`, extracted, rows npn_array_dvbe_per_k and npn_array_balance_correction). By hand that is about 1.1 °C at 125 °C after a trim at 27 °C.
 
 ![error amplifier pair](doc/error_amp_pair.png)
 

@@ -20,6 +20,14 @@ Each entry gives what failed, its cause and the fix. Figures are schematic simul
 
 **Trim codes clamp at fast_hot.** With R1 centred so that the typical chip computes code 30, the nominal chip computes code 41 at slow_cold and 17 at fast_hot, because the res corners move the sheet and not the heads. The 20 mismatch samples spread about 8 codes sigma (0.9% of gain), so at fast_hot two samples asked for codes -5 and -1 and were clamped at 0 (2.27 and 0.70 C after trim, still within 3 C, signoff run before the last CI run). The trim-range budget assumed a corner line of 1.15% and the measured one is about 1.6%. The kit's rppd mismatch model draws its sheet, width and length deviations as gauss(1, 1), so every sample moves each resistor by one sigma on average, and more for the short string units than for the long R1 units. Over the 20 samples at fast_hot and 27 C the string-to-R1 ratio averaged 0.63% above the nominal chip (core_gain 27.93 against 27.755) and the computed code averaged 12.5 against 17, with a sigma of 8.5 codes (1.06%), of which dVBE gave 0.93% (a scratch bench printing the exact code, `signoff sim --at temp=27 --at vdd=3.3`, fast_hot, 20 samples). Attempt 2 built the array as 64 and 512 units with the balance units as one instance of m=448. Its operating points converged at -40 and 27 C, but not at 125 C (see the balance units below), and without the balance the larger array doubles the leakage error, so the array is back at 32 and 256. The same scratch bench with heads scaled by 0.9 at slow_cold computed code 52.5, and with heads scaled by 1.1 at fast_hot code 5.5, so there is room to move R1. R1 units are now 11.57 um long instead of 11.465 um, which raises every code by about 7: the typical chip computes code 37.6, the worst sample at fast_hot should compute about 2.7 and the slow_cold chip with heads at 90% about 59.5.
 
+**Trim yield short of 99.9%.** The model's trim yield read 99.92, 97.34 and 99.91% at typical, slow_cold and fast_hot (CI run of b9e2e46), with the nominal chip at codes 37, 48 and 24. Over 20 draws at slow_cold the npn array gives 8.4 codes sigma of the code's 7.9 (hot-end error split above), so the range holds the corner span of 24 codes and about 2.4 sigma either side. Three attempts were made:
+
+1. Re-centring the gain (built). R1 units of 11.50 um instead of 11.57 um raise the gain by about 0.6%, so the nominal chip computes codes 32, 43 and 19, and the model's yield is 100, 99.39 and 99.54% (signoff sim of the model bench at the three corners, schematic with the array and pair extracted, before the balance units were simulated). The kit's rppd mismatch moves the sign-off's samples about 4.5 codes lower still, so the fast_hot samples now sit nearer code 0 (lowest of the 20 fixed draws about code 3 by the shift, against 7 before).
+2. A 0.133% step with R1 as 16 units (model draws only). Taps at 720 + c with code 32 at 752 widen the range to 8.4%, and R1 as eight pairs of the same long units halves its mismatch at the same head share. The model's draws, with the fitted corners of attempt 1, give 99.81 and 99.88% at slow_cold and fast_hot, still short, so it was not built.
+3. The array as 64 and 512 units (model draws only). It gives 99.93 and 99.95% in the same draws, and 100 and 99.95% with the step of attempt 2. It was built once before (attempt 2 of the clamp entry above) and reverted, and it now needs 448 balance units, 1024 npn units in all, which the plan's CPU budget cannot carry with the macro's rows as they are.
+
+The yield stays in the pending list with these figures.
+
 **Error amplifier offset with a longer load.** The input pair alone gives 0.121 mV sigma over the row's 20 draws at 4000 um2 a side (scratch ngspice runs of the offset deck with the load's mismatch scaled away, schematic), so cutting the load alone cannot meet the 0.12 mV row. The first attempt doubled the pair to 400u/10u parts and made each load device 80u/80u (IC 8). It read 0.094 mV, but the 25,600 um2 load put about 60 pF on d1 and pulled the mirror pole below the loop crossover, and core_loop at fast_hot had -250 degrees of phase at its 53 kHz crossover (scratch run of the core_loop deck on the edited netlist, schematic). A longer load gains offset only as the square root of the mirror pole it gives up.
 
 **Degenerated load at a 1.5 uA tail.** About 250 kohm of rppd in the load sources, with the doubled pair, took core_loop at fast_hot to 27 degrees, and 125 kohm to 49 degrees (scratch runs, schematic). Degeneration raises the impedance of d1 by 1 + gm·Rs and moves the mirror pole down with it. The first stage now runs at 6 uA, which raises the load's gm about 2.7 times, so 46 kohm (gm·Rs about 1.7) leaves the mirror pole near where it was.
@@ -94,6 +102,22 @@ The fix bounds pb. MN2 is now a Widlar sink, 20 times MN1 (which runs in weak in
 **Temperature sweep of the string.** With the default tolerance the 831-unit string showed a 300 ppm dip in a temperature sweep, worth 0.1 C. The characterisation decks use reltol 1e-6 and vntol 1e-9.
 
 **Operating points fail with the leakage-balance units.** The array was first built with 224 balance units on va (collector, base and emitter on va, substrate on vss), so that va and vq2 each carry 256 collector-substrate junctions and lose the same leakage at 125 C. ngspice's first Newton solve of an npn13G2 that carries no current never converges, because the kit's VBIC model starts every junction at its critical voltage. This holds for a single unit driven by a voltage source, with every pin on one node, with base and emitter tied, or with the emitter moved to vq2, with and without self-heating, and with a larger iteration limit, rshunt, gmin or KLU. In the macro gmin and source stepping fail as well. A transient from rest (ngspice optran, 150 us in 0.1 us steps) does reach every corner's operating point, and gave dVBE/T of 181.35, 183.39 and 186.39 uV/K at -40, 27 and 125 C with the balance units (npn_dvbe decks, schematic), so the balance works as planned. But it costs 30 to 90 s an operating point on one thread, the trim's eight sweeps a code would take minutes each, and the transient failed its first step at -45 C and at 27 C once the trim pins were driven by behavioural sources. The balance units are therefore left out of the schematic, the operating points come from Newton iteration from the corner's nodeset again, and the transient from rest is kept only as the fallback where Newton fails (at -40 C). The leakage imbalance is open: about +1.5 C at 125 C after trim by the plan's analysis, and the units must return as the drawn array's dummies together with a way to simulate them. With the 1e12 ohm node shunts of the configuration, the balance units as one npn13G2 instance of m=448 (every pin on va) let Newton converge at -40 and 27 C in 8 s, but at 125 C Newton, gmin stepping and source stepping all fail, with m=448, m=16 and m=1, and with an iteration limit of 2000. A balance unit with its collector alone on va and base and emitter on vss fails the same way.
+
+**Zero-bias start for the balance units.** A `.nodeset` cannot name a unit's internal nodes (ngspice ignores names with #), and a single balance unit at 125 C with guesses on its s1 and t nets still needed source stepping (276 iterations). The VBIC model starts a junction at its critical voltage only when the instance is not marked off. An instance marked off starts Newton at zero junction bias, which is where a unit with collector, base and emitter on one net sits, and is released once the first Newton pass has settled, so the flag changes the starting guess and not the circuit or its solution. Marked off with `alter @q.x1.qnpn13g2[off]=1` before `op`, the single unit converged by Newton in 3 to 4 iterations at -40, 27 and 125 C at the same point. scripts/gen_npn_off.py writes that line for every unit of the simulated array whose collector, base and emitter share a net apart from the substrate's (build/nodeset/npn_off.spice, made by `make nodesets`). Every macro deck includes it before its first analysis and after each `reset`, which drops it, and the trim and model decks include it at the head of their control blocks.
+
+With the balance units added to a scratch copy of the extracted array, every operating point below converged by Newton from the corner's guesses, with no gmin or source stepping and no transient fallback (signoff sim, npn array and pair extracted). The 150 us transient operating point gave 186.38 uV/K at fast_hot in 374 s of CPU against 20.5 s for the whole run with the flag.
+
+| Bench | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| npn_dvbe, dVBE/T | 183.38 uV/K | 181.34 uV/K | 186.38 uV/K |
+| core_loop, phase margin | 62.2 deg | 67.0 deg | 57.0 deg |
+| trim_range, code 0 / 63 against 32 | -4.00 / +3.88% | -4.00 / +3.87% | -4.00 / +3.87% |
+| trim, nominal chip, error after trim / at 125 C | 0.19 / -0.17 C | 0.39 / +0.39 C | 0.82 / -0.80 C |
+| trim, nominal chip, code | 37 | 48 | 24 |
+
+The flag leaves the Newton iteration counts unchanged (17 for npn_dvbe, 348 for a trim sweep deck and 1578 for trim_range at fast_hot, with and without the units), but the 224 extra VBIC instances are loaded in every iteration and time step, and each re-evaluates its temperature expressions at every swept temperature. On one thread at fast_hot the same decks took 15.2 s against 12.2 s without the units (npn_dvbe), 48 s against 33 s (core_loop), 701 s against 575 s (trim_range), 3.0 s against 2.6 s (the trim's operating point) and 74 s against 42 s (a trim sweep deck), and the wake deck at typical 112 s against 70 s.
+
+With the units the trim's power-up at typical stopped with 'timestep too small' on Q2's first unit 1.04 us into the run at a 50 ns step, with and without the flag, since a start with uic never runs the operating point. It runs at a 20 ns step (135 s against 80 s at 50 ns without the units, scratch copies of the trim's deck).
 
 **Self-heating of the npn units.** With the kit's thermal node in every unit the first Newton step of an operating point received NaN and the power-up transient that makes the nodesets stopped with 'timestep too small' at 2.5 us on the supply ramp at slow_cold. Every unit now carries selft=0 (a project symbol, xschem/symbols/npn_unit.sym, prints it). At 0.1 uA a unit the self-heating is below 1 mK. The nodeset transient also runs with a 20 ns step and keeps only its last microsecond, since five parallel runs that kept every point ran the machine out of memory.
 
