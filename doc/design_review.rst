@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from the CI run of commit 0c8c094, in which the npn array and the error amplifier pair are simulated as extracted and every other block as its schematic. The review of the drawn cells raised DR22 and DR23. The CI run of commit f9de04f, which adds the model, gave the same figures for every row of the circuit. The review of the revised plan raised DR24 to DR32, whose status comes from the CI run of commit 660f3cb.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from the CI run of commit 0c8c094, in which the npn array and the error amplifier pair are simulated as extracted and every other block as its schematic. The review of the drawn cells raised DR22 and DR23. The CI run of commit f9de04f, which adds the model, gave the same figures for every row of the circuit. The review of the revised plan raised DR24 to DR32, whose status comes from the CI run of commit 86d6ffc unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR16
      - Every diode-connected unit leaks about 85 pA into the substrate at 125 C, 0.66% of a Q2 unit's current, which adds about +1.5 C at 125 C after trim.
      - high
-     - 224 balance units on va, every terminal on va, so that va and vq2 each carry 256 substrate junctions. With them in the array, npn_dvbe gave 186.39 uV/K at 125 C against 186.85 uV/K without (fast_hot, schematic, operating point by a transient from rest), so the balance works. With the node shunts, one instance of m=224 or m=448 converges by Newton at -40 and 27 C but not at 125 C, so the units are left out of the schematic (Design failures, "Operating points fail with the leakage-balance units"). The drawn array's dummies are therefore a ring of 72 units with every pin on vss, not balance units.
-     - npn_dvbe at -40, 27 and 125 C. Open and listed in signoff/pending as leakage_balance.
+     - 224 balance units on va, every terminal on va, so that va and vq2 each carry 256 substrate junctions. With them in the array, npn_dvbe gave 186.39 uV/K at 125 C against 186.85 uV/K without (fast_hot, schematic, operating point by a transient from rest), so the balance works. The units are now in the schematic and drawn as the three rings around the Q1 and Q2 core of a 24 x 22 grid, with 16 vss dummies in its corners. The macro's decks reach its operating point with them when each unit is marked off before the first analysis (DR24), but the sign-off then costs 250 core-minutes, so the simulated macro leaves them out as it leaves out the vss dummies.
+     - npn_array_dvbe_per_k and npn_array_balance_correction in the array's own configuration (186.39 uV/K with the units against 186.91 without, at every corner, extracted), and npn_dvbe at fast_hot in the macro (186.38 uV/K with the units in the CI run of d81eb28, 186.87 without). Open and listed in signoff/pending as leakage_balance.
    * - DR17
      - The codes reach -3.73% (code 63) to +4.17% (code 0), and the res corners and the heads move the untrimmed gain, so a chip with heads 10 to 20% low at slow_cold can clamp.
      - high
@@ -130,7 +130,7 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR22
      - The drawn npn array needs dummies around it, but an npn13G2 that carries no current stops ngspice's Newton solve, so dummies in the simulated netlist turn every operating point into source stepping or a transient (213 s for npn_dvbe at typical against 8 s).
      - high
-     - The ring of 72 dummies has every pin on vss, which LVS drops. The macro simulates Magic's netlist of the array with those dummies left out and with selft=0 restored on every unit (scripts/npn_array_netlist.py and its tests), set as the cell's extracted netlist in the macro's configuration. The array's own configuration simulates Magic's netlist as it is.
+     - The first drawn array had a ring of 72 dummies with every pin on vss, which LVS drops. The array is now a 24 x 22 grid whose rings hold the 224 balance units and 16 vss dummies (DR16). The macro simulates Magic's netlist of the array with those dummies left out and with selft=0 restored on every unit (scripts/npn_array_netlist.py and its tests), set as the cell's extracted netlist in the macro's configuration. The array's own configuration simulates Magic's netlist as it is.
      - signoff run of signoff/ptat_npn_array.toml: DRC and LVS pass and npn_array_dvbe_per_k reads 186.91 to 186.94 uV/K at 125 C at the three corners (CI run of 0c8c094, extracted). npn_dvbe in the macro reads the schematic's 181.39, 183.41 and 186.87 uV/K (same run).
    * - DR23
      - Magic's extraction of the pair adds about 0.9 pF to each input and 0.49 pF to d1, of which about 0.74 pF and 0.28 pF duplicate the model's gate capacitance, and o1 carries 107 fF against the schematic's 20 fF estimate. The core loop has least margin at fast_hot.
@@ -140,8 +140,8 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR24
      - With the balance units in the macro at fast_hot, Newton, gmin and source stepping all fail, also with guesses made with the units. The transient operating point works but takes about 4 minutes a solve, and the trim and trim_range need about 280 fresh operating points at fast_hot.
      - high
-     - Not fixed yet. The units stay out of the simulated macro, as the array's vss dummies do, and the error that they would remove is carried in the pending list.
-     - Pending row leakage_balance with the figures: npn_dvbe at fast_hot reads 186.85 against 186.39 uV/K with the units (schematic).
+     - Three attempts (Design failures). Guesses on the units' internal nodes do not reach ngspice, which ignores names with #. The transient operating point takes 374 s of CPU a solve at fast_hot. Marking each unit off before the first analysis (`alter @q...[off]=1`, scripts/gen_npn_off.py) starts it at zero junction bias and converged by Newton in every bench at every corner, with the iteration counts unchanged, but the 224 extra VBIC instances took the macro's sign-off to 250 core-minutes and stopped the powerdown transient at fast_hot. The units stay out of the simulated macro, and every deck keeps the zero-bias lines, which are empty while they are out.
+     - Pending row leakage_balance with the figures of the CI run of d81eb28, in which every row ran with the units: npn_dvbe 186.38 uV/K at fast_hot, worst of 20 after trim 0.51, 0.87 and 1.16 C apart from one clamped new draw at fast_hot, and 250 core-minutes for the macro's signoff run (14961 s user, 70 s system).
    * - DR25
      - A drawn gain string has no head_scale on Magic's .subckt line, and R1 drawn as eight segments carries 16 heads instead of 8 (514 ohm, 2.3%, 18 codes).
      - high
@@ -155,8 +155,8 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR27
      - The 2.0 C stretch budget closed only at slow_cold, and the leakage balance moves fast_hot by about -1.0 C at 125 C.
      - medium
-     - Not fixed yet. The balance is not in the simulated macro (DR24), so the budget at the three corners is still the one without it.
-     - error_after_trim_stretch and error_hot_3sigma at every corner: error_after_trim_stretch missed at slow_cold (2.36 C, sample 19) and met at the other corners, error_hot_3sigma met (-0.14 to 2.55 C at slow_cold), CI run of b9e2e46.
+     - The 125 C spread at slow_cold was split by mismatch group over the row's 20 draws (Design failures, hot-end error split by mismatch group): the error amplifier's pair and load give 0.81 C of 3 sigma, the mirror 0.33 C, the buffer 0.16 C and the npn array, R1 and the string together under 0.07 C, and the code's rounding up to 0.25 C. The random lines other than the offset (0.37 C) are already below the budget's 0.8 to 1.0 C, so no group was cut. The mean carries the unbalanced leakage while the balance units are out of the simulated macro (DR24). With them (CI run of d81eb28) the nominal chip's error at 125 C was -0.17, +0.39 and -0.80 C at typical, slow_cold and fast_hot, so the 3 sigma bounds would sit near +1.23 C at slow_cold (that run) and near -1.75 C at fast_hot (its nominal -0.80 C less the 0.95 C of 3 sigma in the CI run of 86d6ffc). Raising the error at 125 C by about 0.26 C, for example with string units about 1.37 um long and R1 lengthened to keep the gain, would balance them near 1.5 C. The head share was not re-centred, because the macro's rows do not yet simulate the balance units that it would be centred for.
+     - error_after_trim_stretch and error_hot_3sigma at every corner: error_after_trim_stretch missed at slow_cold (2.29 C) and met at the other corners, error_hot_3sigma met (0.78 to 2.62 C at slow_cold), CI run of 86d6ffc without the balance units. With them (CI run of d81eb28) the worst of 20 was 0.87 C at slow_cold and its signed error at 125 C -0.21 to 1.23 C. Pending row error_stretch.
    * - DR28
      - Wiring resistance in series with R1 and the string links is not extracted. A 200 um Metal2 route to R1 is 35 to 41 ohm, about -0.2 C at 125 C.
      - low
@@ -180,5 +180,5 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR32
      - The nominal chip computes code 24 at fast_hot and 48 at slow_cold, and mismatch spreads the code by about 10 codes sigma, against a 64-code range. The model's trim yield is 97.3% at slow_cold.
      - medium
-     - Not fixed yet.
-     - model_trim_yield at every corner: 99.92, 97.34 and 99.91% at typical, slow_cold and fast_hot (CI run of b9e2e46, model), short of 99.9% at slow_cold. make mismatch300 was not rerun.
+     - R1 units of 11.50 um instead of 11.57 um centre the nominal chip at codes 32, 43 and 19. A 0.133% step with R1 as 16 units, and the array as 64 and 512 units, were evaluated in the model's draws (Design failures, trim yield short of 99.9%). The npn array gives most of the code's spread over the 20 draws at slow_cold (8.4 of 7.9 codes sigma, the two correlated).
+     - model_trim_yield at every corner: 100, 99.44 and 99.56% at typical, slow_cold and fast_hot (CI run of 86d6ffc, model), short of 99.9% at slow_cold and fast_hot, pending row trim_yield. The 20 samples compute codes 15 to 43, 25 to 54 and 2 to 30, none clamped. make mismatch300 was not rerun.

@@ -30,59 +30,60 @@ A 1:8 npn13G2 pair, 32 unit instances against 256, runs at equal currents, and a
 
 ## Results
 
-The npn array and the error amplifier's input pair with its load are drawn (see Layout below) and every row simulates them as extracted by Magic with capacitance only. Every other block is its schematic with estimated wire loads. Every figure below comes from the CI run of commit b9e2e46 (`bash .ci/run` on a clean clone, whose `signoff run` of the macro took 1317 s on the shared 8-core machine, SIGNOFF OPEN). Open items are in signoff/pending.
+The npn array and the error amplifier's input pair with its load are drawn (see Layout below) and every row simulates them as extracted by Magic with capacitance only. Every other block is its schematic with estimated wire loads. Every figure below comes from the CI run of commit 86d6ffc (`bash .ci/run` on a clean clone, whose `signoff run` of the macro took 1817 s on the shared 8-core machine, SIGNOFF OPEN). The macro simulates the npn array without its 224 leakage-balance units (Layout below). Open items are in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Error after trim, no mismatch | ≤ 3.0 °C | 0.97 | 1.64 | 0.46 |
-| Error before trim, no mismatch (reported) |  | 2.32 | 6.90 | 4.25 |
-| Error after trim, worst of 20 mismatch samples | ≤ 3.0 °C | 1.56 | 2.36 | 0.62 |
-| Signed error at 125 °C, mean ± 3σ of the 20 samples | within ±3.0 °C | 0.23 to 1.88 | 0.85 to 2.55 | −0.14 to 0.81 |
-| Error after trim, heads ×0.9 / ×1.1, no mismatch | ≤ 3.0 °C | 1.46 / 0.51 | 1.99 / 1.14 | 0.82 / 0.59 |
-| Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 0 to 63 | 37 / 49 / 25 | 48 / 59 / 37 | 24 / 37 / 12 |
-| Codes computed by the 20 mismatch samples | 0 to 63 | 19 to 48 | 30 to 58 | 7 to 35 |
-| Power-up against DC point, nominal chip | ≤ 0.05 mV | 0.000170 | 0.000178 | 0.000238 |
-| Wake-up | ≤ 50 µs, stretch ≤ 20 µs | 13.7 | 17.2 | 13.1 |
-| Settling after a 10 µs supply ramp | ≤ 50 µs | 10.1 | 9.7 | 9.2 |
+| Error after trim, no mismatch | ≤ 3.0 °C | 0.84 | 1.55 | 0.62 |
+| Error before trim, no mismatch (reported) |  | 0.84 | 4.74 | 6.64 |
+| Error after trim, worst of 20 mismatch samples | ≤ 3.0 °C | 1.56 | 2.29 | 0.89 |
+| Signed error at 125 °C, mean ± 3σ of the 20 samples | within ±3.0 °C | 0.43 to 1.70 | 0.78 to 2.62 | −0.57 to 1.32 |
+| Error after trim, heads ×0.9 / ×1.1, no mismatch | ≤ 3.0 °C | 1.38 / 0.63 | 1.94 / 1.01 | 0.70 / 0.80 |
+| Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 0 to 63 | 32 / 44 / 21 | 43 / 54 / 32 | 19 / 32 / 7 |
+| Codes computed by the 20 mismatch samples | 0 to 63 | 15 to 43 | 25 to 54 | 2 to 30 |
+| Power-up against DC point, nominal chip | ≤ 0.05 mV | 0.000194 | 0.000222 | 0.000238 |
+| Wake-up | ≤ 50 µs, stretch ≤ 20 µs | 13.7 | 17.2 | 12.9 |
+| Settling after a 10 µs supply ramp | ≤ 50 µs | 10.1 | 9.8 | 9.2 |
 | Largest npn VCE | ≤ 1.2 V | 0.66 | 0.76 | 0.50 |
 | Error amplifier open-loop gain | ≥ 75 dB | 115.7 | 114.2 | 116.7 |
-| Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.1 / 119.0 | 107.6 / 117.4 | 108.8 / 116.9 |
-| Core loop phase margin | ≥ 55° | 62.1 | 66.9 | 56.9 |
-| Buffer phase margin, ADC load | ≥ 55° | 69.5 | 70.3 | 66.9 |
-| Enabled supply current | ≤ 40 µA | 34.4 |  |  |
-| Power-down current | ≤ 200 nA |  |  | 165.9 |
-| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.082 | 0.099 | 0.102 |
+| Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.1 / 119.0 | 107.5 / 117.4 | 108.8 / 116.9 |
+| Core loop phase margin | ≥ 55° | 62.5 | 67.2 | 57.2 |
+| Buffer phase margin, ADC load | ≥ 55° | 69.6 | 70.4 | 66.9 |
+| Enabled supply current | ≤ 40 µA | 34.5 |  |  |
+| Power-down current | ≤ 200 nA |  |  | 166.3 |
+| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.081 | 0.098 | 0.108 |
 | Trim code 0 / 63 against 32 | ≤ −3.95% / ≥ 3.83% | −4.00 / +3.88 | −4.00 / +3.87 | −4.00 / +3.88 |
-| Trim step, largest and smallest | 0.115 to 0.135% | 0.1251, 0.1250 | 0.1251, 0.1250 | 0.1252, 0.1247 |
-| dVBE/T of the npn array (reported) |  | 183.41 µV/K | 181.39 µV/K | 186.87 µV/K |
+| Trim step, largest and smallest | 0.115 to 0.135% | 0.1251, 0.1250 | 0.1250, 0.1249 | 0.1255, 0.1250 |
+| dVBE/T of the npn array (reported) |  | 183.41 µV/K | 181.39 µV/K | 186.86 µV/K |
 | Error amplifier offset sigma, 20 samples | ≤ 0.12 mV | 0.109 |  |  |
-| Supply ramps 100 ns to 1 ms, error 40 µs after the ramp | ≤ 1.25 mV | 0.67 | 0.47 | 0.95 |
+| Supply ramps 100 ns to 1 ms, error 40 µs after the ramp | ≤ 1.25 mV | 0.68 | 0.47 | 0.95 |
 | Highest vtemp during those ramps | ≤ 2.2 V | 3.29, missed | 2.98, missed | 3.59, missed |
-| Supply dip to 1.5 V, error 60 µs after the dip | ≤ 1.25 mV | 0.0008 | 0.0032 | 0.0014 |
-| Supply step of 0.3 V, recovery to 1.25 mV (reported) |  | 14.2 µs | 16.8 µs | 11.5 µs |
+| Supply dip to 1.5 V, error 60 µs after the dip | ≤ 1.25 mV | 0.0010 | 0.0014 | 0.0037 |
+| Supply step of 0.3 V, recovery to 1.25 mV (reported) |  | 14.1 µs | 16.5 µs | 11.3 µs |
 | Output noise at the hold capacitor, .noise estimate (reported) |  | 663 µV | 575 µV | 782 µV |
 
 
-The pb bias chain sinks through a Widlar stage, so the designed operating point is the only stable one on any supply ramp, and a wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en (Design failures). The one row that fails is the highest vtemp during supply ramps of 10 µs and shorter, which overshoots for about 5 µs after the supply arrives, and it is pending. The stretch row on the error after trim misses at slow_cold (2.36 °C against 2.0 °C), and the wake-up stretch row (20 µs) is met at every corner. A 0.3 V supply step with 50 ns edges disturbs vtemp by up to 1.12 V and for up to 16.8 µs (reported rows, datasheet).
+The pb bias chain sinks through a Widlar stage, so the designed operating point is the only stable one on any supply ramp, and a wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en (Design failures). R1's units are 11.50 µm long, so that the nominal chip computes codes 32, 43 and 19, in the middle of the range. The one row that fails is the highest vtemp during supply ramps of 10 µs and shorter, which overshoots for about 5 µs after the supply arrives, and it is pending. The stretch row on the error after trim misses at slow_cold (2.29 °C against 2.0 °C), because the simulated macro carries the unbalanced substrate leakage, about 1.1 °C at 125 °C. In the CI run of d81eb28, which simulated every row with the balance units, the worst of the 20 samples read 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one new draw that clamped (pending row leakage_balance). The wake-up stretch row (20 µs) is met at every corner. A 0.3 V supply step with 50 ns edges disturbs vtemp by up to 1.10 V and for up to 16.5 µs (reported rows, datasheet).
 
 The two drawn cells pass DRC and LVS and meet their own rows in their own configurations (same CI run, extracted, SIGNOFF PASS for each):
 
 | Cell | Area | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| ptat_npn_array | 138.0 × 121.3 µm | dVBE/T at 125 °C, 3.3 µA into each diode | 185.0 to 188.8 µV/K | 186.92 | 186.94 | 186.91 |
+| ptat_npn_array | 163.2 × 148.2 µm | dVBE/T at 125 °C, 3.3 µA into each diode, balance units in | 184.5 to 188.3 µV/K | 186.40 | 186.42 | 186.39 |
+| ptat_npn_array | | Fall of dVBE/T that the balance units give at 125 °C (reported) | | 0.520 µV/K | 0.520 µV/K | 0.520 µV/K |
 | error_amp_pair | 226.3 × 184.1 µm | Input offset sigma with its load, 20 samples | ≤ 0.12 mV | 0.093 | 0.089 | 0.101 |
 
 The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes its parameters at each corner from block simulations that the `model` bench runs on the macro through the sign-off's own netlists: ΔVBE and the tap-over-R1 ratio from DC temperature sweeps, the two offsets, the supply sensitivity, the enabled and power-down currents, and the wake time from the wake deck. It then runs the compiled model and the transistors over −40 to 125 °C at code 32 (same CI run, npn array and pair extracted):
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Model against transistors, as temperature | ≤ 0.3 °C | 0.016 | 0.025 | 0.019 |
+| Model against transistors, as temperature | ≤ 0.3 °C | 0.015 | 0.025 | 0.019 |
 | Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample (model, reported) | | 0.66 µA | 0.55 µA | 0.97 µA |
-| Share of 10,000 parameter draws within ±3.0 °C after trim (model, reported) | | 99.92% | 97.34% | 99.91% |
+| Share of 10,000 parameter draws within ±3.0 °C after trim (model, reported) | | 100% | 99.44% | 99.56% |
 
-Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.130 mV (the offset row's figure before the Widlar bias chain), a string-ratio spread of 0.39% from the offset bench's samples and a buffer offset of 1 mV sigma, the error budget's allowance, because no run has measured the buffer's mismatch.
+Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.109 mV (the offset row), a string-ratio spread of 0.39% from the offset bench's samples and a buffer offset of 1 mV sigma, the error budget's allowance (a split of the 20 draws at slow_cold by mismatch group moved the code by about 0.73 mV of buffer offset, Design failures). The yield is short of 99.9% at slow_cold and fast_hot after three attempts (pending row trim_yield).
 
-The whole of `.ci/run` in that run took 160.8 core-minutes of user and system time (9597 s user and 53 s system, 25.3 minutes on the shared 8 cores), against the plan's 150 core-minutes for `signoff run` alone. The sign-off was not timed apart from the build and tests; taking off the 17.6 core-minutes that `make all` took on this machine leaves about 143, too close to the budget to count as met without a measurement, so the item is in signoff/pending. The 15 supply-ramp runs are the largest addition since the run of f9de04f (107.6 core-minutes). The largest open items are the vtemp overshoot on fast supply ramps, the leakage-balance units, which ngspice cannot bring to an operating point at 125 °C (Design failures), and the trim range at two ss crossings (doc/crossings.md).
+CI now prints the time of each `signoff run`. In that run the macro's took 184.2 core-minutes of user and system time (10992 s user and 59 s system, 1817 s on the shared 8 cores), against the plan's 150 core-minutes, and the whole of `.ci/run` 203.5 core-minutes (12137 s user and 71 s system, 34.7 minutes). Other simulations shared the machine during that run. The item is in signoff/pending. With the balance units simulated (CI run of d81eb28) the macro's sign-off took 250 core-minutes. The largest open items are the leakage balance, the trim yield, the CPU budget, the vtemp overshoot on fast supply ramps and the trim range at two ss crossings (doc/crossings.md).
 
 ## Using it
 
@@ -127,7 +128,7 @@ The balance units' wiring adds about 308 fF to va, so va and vq2 now carry nearl
 
 The schematic holds the 512 units without the vss dummies (scripts/gen_npn_array.py). The netlists that the sign-off's LVS hands to netgen hold only the Q1 and Q2 units, although its report counts 512 devices, so the balance units are not compared by LVS (pending row balance_units_lvs) and are checked outside it. The netlist filter below fails unless Magic's netlist holds exactly 32 units on va, 256 on vq2 and 224 balance units, and a test reads every pin of the generated schematic.
 
-The netlist that the macro simulates is Magic's, with the 16 vss dummies left out and selft=0 restored on every unit (scripts/npn_array_netlist.py with `--keep-balance`), because the units' thermal nodes stop Newton at 125 °C. It keeps the 224 balance units. An npn13G2 that carries no current gets no Newton operating point from the VBIC model's usual start at each junction's critical voltage, so every deck of the macro first marks each balance unit off (`alter @q...qnpn13g2[off]=1`, written by scripts/gen_npn_off.py into build/nodeset/npn_off.spice). Newton then starts those units at zero junction bias, which is their true point, and releases the flag once the first pass has settled, so the circuit and its solution are unchanged (Design failures). The array's own configuration simulates Magic's netlist as it is, with ngspice's dynamic gmin stepping on, and shows the balance at 125 °C in a reported row. With the balance units dVBE/T reads 186.39 µV/K at fast_hot, and without them 186.91 µV/K, so they lower it by 0.52 µV/K (0.28%) at every corner (`signoff run signoff/ptat_npn_array.toml`, extracted, rows npn_array_dvbe_per_k and npn_array_balance_correction). By hand that is about 1.1 °C at 125 °C after a trim at 27 °C.
+The netlist that the macro simulates is Magic's, with the 16 vss dummies and the 224 balance units left out and selft=0 restored on every unit (scripts/npn_array_netlist.py, which keeps the balance units with `--keep-balance`), because the units' thermal nodes stop Newton at 125 °C. An npn13G2 that carries no current gets no Newton operating point from the VBIC model's usual start at each junction's critical voltage. Every deck of the macro therefore includes lines that mark such units off before the first analysis (`alter @q...qnpn13g2[off]=1`, written by scripts/gen_npn_off.py into build/nodeset/npn_off.spice), so that Newton starts them at zero junction bias, their true point. With the balance units kept, every bench of the macro converged this way at every corner, but the macro's `signoff run` then took 250 core-minutes against the plan's 150 (CI run of d81eb28), so the units stay out of the simulated macro, the file holds no lines, and the macro's rows carry the unbalanced substrate leakage (pending row leakage_balance, Design failures). The array's own configuration simulates Magic's netlist as it is, with ngspice's dynamic gmin stepping on, and shows the balance at 125 °C in a reported row. With the balance units dVBE/T reads 186.39 µV/K at fast_hot, and without them 186.91 µV/K, so they lower it by 0.52 µV/K (0.28%) at every corner (`signoff run signoff/ptat_npn_array.toml`, extracted, rows npn_array_dvbe_per_k and npn_array_balance_correction). By hand that is about 1.1 °C at 125 °C after a trim at 27 °C.
 
 ![error amplifier pair](doc/error_amp_pair.png)
 

@@ -57,57 +57,59 @@ Every figure below comes from one of these runs:
 
 | Run | What was run |
 |---|---|
-| CI | The CI run of commit b9e2e46, `signoff run signoff/derating_thermometer.toml` (its spec/table.md and spec/values.csv), with the Widlar bias chain and the wake assist |
+| CI | The CI run of commit 86d6ffc, `signoff run signoff/derating_thermometer.toml` (its spec/table.md and spec/values.csv), with R1 units of 11.50 µm and the array's balance units left out of the simulated macro |
+| CI b9e2e46 | The CI run of commit b9e2e46, on the same circuit with R1 units of 11.57 µm |
 | CI old | The CI run of commit 0c8c094, on the circuit before the Widlar bias chain and the wake assist |
-| CI cell | The CI run of commit b9e2e46, `signoff run signoff/ptat_npn_array.toml` and `signoff run signoff/error_amp_pair.toml` |
+| CI cell | The CI run of commit 86d6ffc, `signoff run signoff/ptat_npn_array.toml` and `signoff run signoff/error_amp_pair.toml` |
 | DS | `make datasheet` on the circuit of commit 0c8c094, before the Widlar bias chain and the wake assist, which gave the same figures as CI old for every row that both runs hold |
 
 The source column says which netlist made the figure. "Cells extracted" is the macro with the npn array and the error-amplifier pair simulated from their extracted layouts (capacitance only) and the other six leaves from their schematics with estimated wire loads. The CI run's own table calls these rows schematic, and its netlists folder holds the two extracted netlists. "Extracted layout" is a drawn cell simulated alone from its extraction.
 
 | Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Error after trim, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 0.97 | 1.64 | 0.46 | °C | met | cells extracted | CI |
-| Error after trim, worst of 20 mismatch samples | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0, stretch ≤ 2.0 | 1.56 | 2.36 | 0.62 | °C | met, stretch missed at slow_cold | cells extracted | CI |
-| Signed error after trim, mean ± 3σ of the 20 samples | 125 °C, 3.3 V | −3.0 to 3.0 | 0.23 to 1.88 | 0.85 to 2.55 | −0.14 to 0.81 | °C | met | cells extracted | CI |
-| Error after trim, rppd heads ×0.9 / ×1.1, nominal devices | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 1.46 / 0.51 | 1.99 / 1.14 | 0.82 / 0.59 | °C | met | cells extracted | CI |
-| Error before trim, code 32, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | reported | 2.32 | 6.90 | 4.25 | °C | reported | cells extracted | CI |
-| Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 27 °C, 3.3 V | 0 to 63 | 37 / 49 / 25 | 48 / 59 / 37 | 24 / 37 / 12 | code | met | cells extracted | CI |
-| Codes computed by the 20 mismatch samples | 27 °C, 3.3 V | 0 to 63 | 19 to 48 | 30 to 58 | 7 to 35 | code | met | cells extracted | CI |
-| Settled power-up against the DC point, code 32 | 27 °C, 3.3 V | ≤ 0.05 | 0.000170 | 0.000178 | 0.000238 | mV | met | cells extracted | CI |
-| Wake-up, en to within 1.25 mV of final | code 32 | ≤ 50, stretch ≤ 20 | 13.7 | 17.2 | 13.1 | µs | met, stretch met | cells extracted | CI |
-| Settling after a 10 µs supply ramp, to 1.25 mV | code 32 | ≤ 50 | 10.1 | 9.7 | 9.2 | µs | met | cells extracted | CI |
+| Error after trim, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 0.84 | 1.55 | 0.62 | °C | met | cells extracted | CI |
+| Error after trim, worst of 20 mismatch samples | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0, stretch ≤ 2.0 | 1.56 | 2.29 | 0.89 | °C | met, stretch missed at slow_cold | cells extracted | CI |
+| Signed error after trim, mean ± 3σ of the 20 samples | 125 °C, 3.3 V | −3.0 to 3.0 | 0.43 to 1.70 | 0.78 to 2.62 | −0.57 to 1.32 | °C | met | cells extracted | CI |
+| Error after trim, rppd heads ×0.9 / ×1.1, nominal devices | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 1.38 / 0.63 | 1.94 / 1.01 | 0.70 / 0.80 | °C | met | cells extracted | CI |
+| Error before trim, code 32, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | reported | 0.84 | 4.74 | 6.64 | °C | reported | cells extracted | CI |
+| Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 27 °C, 3.3 V | 0 to 63 | 32 / 44 / 21 | 43 / 54 / 32 | 19 / 32 / 7 | code | met | cells extracted | CI |
+| Codes computed by the 20 mismatch samples | 27 °C, 3.3 V | 0 to 63 | 15 to 43 | 25 to 54 | 2 to 30 | code | met | cells extracted | CI |
+| Settled power-up against the DC point, code 32 | 27 °C, 3.3 V | ≤ 0.05 | 0.000194 | 0.000222 | 0.000238 | mV | met | cells extracted | CI |
+| Wake-up, en to within 1.25 mV of final | code 32 | ≤ 50, stretch ≤ 20 | 13.7 | 17.2 | 12.9 | µs | met, stretch met | cells extracted | CI |
+| Settling after a 10 µs supply ramp, to 1.25 mV | code 32 | ≤ 50 | 10.1 | 9.8 | 9.2 | µs | met | cells extracted | CI |
 | Largest npn VCE, supply ramp and en and pd steps included | | ≤ 1.2 | 0.66 | 0.76 | 0.50 | V | met | cells extracted | CI |
-| VTEMP in power-down, en low or pd high | startup testbench | < 10 | 0.0050 | 0.0025 | 0.0025 | mV | met | cells extracted | CI |
+| VTEMP in power-down, en low or pd high | startup testbench | < 10 | 0.0050 | 0.0025 | 0.0025 | mV | met | cells extracted | CI b9e2e46 |
 | Error amplifier open-loop gain | | ≥ 75 | 115.7 | 114.2 | 116.7 | dB | met | cells extracted | CI |
-| Buffer open-loop gain, input at 1.12 / 2.07 V | | ≥ 75 | 111.1 / 119.0 | 107.6 / 117.4 | 108.8 / 116.9 | dB | met | cells extracted | CI |
-| Core loop phase margin | loop cut at pg | ≥ 55 | 62.1 | 66.9 | 56.9 | ° | met | cells extracted | CI |
+| Buffer open-loop gain, input at 1.12 / 2.07 V | | ≥ 75 | 111.1 / 119.0 | 107.5 / 117.4 | 108.8 / 116.9 | dB | met | cells extracted | CI |
+| Core loop phase margin | loop cut at pg | ≥ 55 | 62.5 | 67.2 | 57.2 | ° | met | cells extracted | CI |
 | Core loop crossover | loop cut at pg | reported | 155 | 140 | 163 | kHz | reported | cells extracted | DS |
-| Buffer phase margin | ADC load, switch closed | ≥ 55 | 69.5 | 70.3 | 66.9 | ° | met | cells extracted | CI |
+| Buffer phase margin | ADC load, switch closed | ≥ 55 | 69.6 | 70.4 | 66.9 | ° | met | cells extracted | CI |
 | Buffer loop crossover | ADC load, switch closed | reported | 847 | 655 | 1029 | kHz | reported | cells extracted | DS |
-| Enabled supply current | code 32 | ≤ 40 at typical | 34.4 |   |   | µA | met | cells extracted | CI |
-| Power-down current, worse of en low and pd high | | ≤ 200 at fast_hot |   |   | 165.9 | nA | met | cells extracted | CI |
-| VTEMP shift, supply 3.0 to 3.6 V | code 32 | ≤ 2.5 | 0.082 | 0.099 | 0.102 | mV | met | cells extracted | CI |
-| Error after supply ramps of 100 ns to 1 ms, en tied to vdd | 40 µs after the ramp, against the DC point | ≤ 1.25 | 0.67 | 0.47 | 0.95 | mV | met | cells extracted | CI |
-| Highest vtemp during those ramps | 100 ns to 10 µs / 100 µs and 1 ms | ≤ 2.2 | 3.29 / 1.66 | 2.98 / 1.42 | 3.59 / 2.04 | V | missed, pending | cells extracted | CI |
-| Error after a dip to 1.5 V for 10 µs while enabled | 60 µs after the dip, against the DC point | ≤ 1.25 | 0.0008 | 0.0032 | 0.0014 | mV | met | cells extracted | CI |
-| Recovery after a 0.3 V supply step, 50 ns edges | to within 1.25 mV | reported | 14.2 | 16.8 | 11.5 | µs | reported | cells extracted | CI |
-| Largest vtemp excursion of that step | | reported | 1016 | 683 | 1121 | mV | reported | cells extracted | CI |
+| Enabled supply current | code 32 | ≤ 40 at typical | 34.5 |   |   | µA | met | cells extracted | CI |
+| Power-down current, worse of en low and pd high | | ≤ 200 at fast_hot |   |   | 166.3 | nA | met | cells extracted | CI |
+| VTEMP shift, supply 3.0 to 3.6 V | code 32 | ≤ 2.5 | 0.081 | 0.098 | 0.108 | mV | met | cells extracted | CI |
+| Error after supply ramps of 100 ns to 1 ms, en tied to vdd | 40 µs after the ramp, against the DC point | ≤ 1.25 | 0.68 | 0.47 | 0.95 | mV | met | cells extracted | CI |
+| Highest vtemp during those ramps | 100 ns to 10 µs / 100 µs and 1 ms | ≤ 2.2 | 3.29 / 1.67 | 2.98 / 1.43 | 3.59 / 2.05 | V | missed, pending | cells extracted | CI |
+| Error after a dip to 1.5 V for 10 µs while enabled | 60 µs after the dip, against the DC point | ≤ 1.25 | 0.0010 | 0.0014 | 0.0037 | mV | met | cells extracted | CI |
+| Recovery after a 0.3 V supply step, 50 ns edges | to within 1.25 mV | reported | 14.1 | 16.5 | 11.3 | µs | reported | cells extracted | CI |
+| Largest vtemp excursion of that step | | reported | 1007 | 684 | 1101 | mV | reported | cells extracted | CI |
 | Gain at code 0 / 63 against code 32 | | ≤ −3.95 / ≥ 3.83 | −4.00 / +3.88 | −4.00 / +3.87 | −4.00 / +3.88 | % | met | cells extracted | CI |
-| Gain step between adjacent codes, largest / smallest | | ≤ 0.135 / ≥ 0.115 | 0.1251 / 0.1250 | 0.1251 / 0.1250 | 0.1252 / 0.1247 | % | met | cells extracted | CI |
+| Gain step between adjacent codes, largest / smallest | | ≤ 0.135 / ≥ 0.115 | 0.1251 / 0.1250 | 0.1250 / 0.1249 | 0.1255 / 0.1250 | % | met | cells extracted | CI |
 | Error amplifier input offset, sigma of 20 samples | in the macro | ≤ 0.12 | 0.109 |   |   | mV | met | cells extracted | CI |
 | Pair input offset, sigma of 20 samples | pair and load alone | ≤ 0.12 | 0.093 | 0.089 | 0.101 | mV | met | extracted layout | CI cell |
-| ΔVBE/T of the npn array in the macro | corner temperature | reported | 183.41 | 181.39 | 186.87 | µV/K | reported | cells extracted | CI |
-| ΔVBE/T of the npn array alone, 3.3 µA into each diode | 125 °C | 185.0 to 188.8 | 186.92 | 186.94 | 186.91 | µV/K | met | extracted layout | CI cell |
+| ΔVBE/T of the npn array in the macro | corner temperature | reported | 183.41 | 181.39 | 186.86 | µV/K | reported | cells extracted | CI |
+| ΔVBE/T of the npn array alone with its balance units, 3.3 µA into each diode | 125 °C | 184.5 to 188.3 | 186.40 | 186.42 | 186.39 | µV/K | met | extracted layout | CI cell |
+| Fall of that ΔVBE/T that the balance units give | 125 °C | reported | 0.520 | 0.520 | 0.520 | µV/K | reported | extracted layout | CI cell |
 
 The Verilog-A model (model/derating_thermometer.va) takes its parameters at each corner from block simulations of the macro, made by the model bench in the same run, and is compared with the transistors over −40 to 125 °C at code 32:
 
 | Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply | ≤ 0.3 | 0.016 | 0.025 | 0.019 | °C | met | model against cells extracted | CI |
+| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply | ≤ 0.3 | 0.015 | 0.025 | 0.019 | °C | met | model against cells extracted | CI |
 | Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample | | reported | 0.66 | 0.55 | 0.97 | µA | reported | model | CI |
-| Share of 10,000 parameter draws within ±3.0 °C after the production trim | 3.0, 3.3 and 3.6 V | reported | 99.92 | 97.34 | 99.91 | % | reported | model | CI |
+| Share of 10,000 parameter draws within ±3.0 °C after the production trim | 3.0, 3.3 and 3.6 V | reported | 100 | 99.44 | 99.56 | % | reported | model | CI |
 
-Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.130 mV (the offset row's figure before the Widlar bias chain, above the 0.109 mV that it now reads), a string-ratio spread of 0.39% from the offset bench's samples, and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure.
+Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.109 mV (the offset row), a string-ratio spread of 0.39% from the offset bench's samples, and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure.
 
 When a later run refreshes the figures, take the macro rows from its spec/values.csv, the cell rows from the cells' own runs and the curves from `make datasheet`, and change the Run column and the table of runs with them.
 
@@ -158,7 +160,7 @@ The steps are:
 5. If the reading is more than 1.084 mV from 1.50075 V, step the code once, up if the reading is low and down if it is high, and read again. A step that would leave 0 to 63 marks the chip as saturated.
 6. If the reading is still outside the window, mark the chip as unverified. A saturated or unverified chip fails the trim.
 
-For example, the nominal chip at typical reads 1.4914 V at code 32, which gives code 37 (CI run, cells extracted).
+For example, the nominal chip at typical reads 1.5002 V at code 32, which gives code 32 (CI run, cells extracted).
 
 The read noise left in the trimmed gain is the output noise of one read divided by √256, and it grows by 398.15 / 300.15 from 27 °C to 125 °C, as any gain error does. The 1.0 mV limit of step 2 is the noise at which 3σ at 125 °C reaches 0.05 °C.
 
@@ -219,12 +221,12 @@ With nominal devices the trim range therefore holds heads from about 13% low (sl
 
 | Cell | Width (µm) | Height (µm) | Area (µm²) | Source | Run |
 |---|---|---|---|---|---|
-| ptat_npn_array | 138.0 | 121.32 | 16,742 | drawn layout | CI cell |
+| ptat_npn_array | 163.2 | 148.16 | 24,180 | drawn layout | CI cell |
 | error_amp_pair | 226.30 | 184.095 | 41,661 | drawn layout | CI cell |
 
 The mirror, start-up, second stage, gain string, trim mux and buffer are not drawn yet, so the area of the macro is not known.
 
-The npn array places Q1 on a point-symmetric lattice among Q2, inside a ring of dummy units:
+The npn array places Q1 on a point-symmetric lattice among Q2, inside three rings of leakage-balance units with vss dummies in the corners:
 
 ![npn array layout](ptat_npn_array.png)
 
@@ -234,17 +236,17 @@ The error-amplifier pair is one row of 100 µm fingers between n-well taps, with
 
 ## Known limits
 
-- The error after trim reaches 2.36 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.55 °C.
-- The core loop's phase margin is 56.9° at fast_hot, close to its 55° limit.
+- The error after trim reaches 2.29 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.62 °C. Both carry the unbalanced substrate leakage (below).
+- The core loop's phase margin is 57.2° at fast_hot, close to its 55° limit.
 - vtemp overshoots to as much as 3.59 V for about 5 µs after a supply ramp of 10 µs or shorter (Supply disturbances), and a 0.3 V supply step disturbs it for up to 16.8 µs.
-- The leakage-balance units are left out of the array, because ngspice finds no operating point with them at 125 °C. The unbalanced substrate leakage of the npn units adds about 1 °C at 125 °C after trim, and the error figures above include it.
+- The leakage-balance units are drawn but left out of the simulated macro, because with them the sign-off takes 250 core-minutes against the plan's 150 (README, Layout). The unbalanced substrate leakage of the npn units adds about 1.1 °C at 125 °C after trim, and the error figures above include it. With the units simulated, the worst of 20 samples after trim was 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one new draw that clamped (CI run of d81eb28, schematic with the array and pair extracted).
 - The trim range has no figure at ss, 3.0 V, 125 °C and at ss, 3.6 V, −40 °C, because its per-code testbench needs source stepping or the transient at almost every code there and stops at its 30 minutes. Every other testbench of the crossings has a figure (doc/crossings.md, schematic).
 - The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
 - The noise is an estimate from .noise.
 - The trim's averaging divides only the noise above about 1 kHz by √256. The 55 µV below 1 kHz (typical, from the scratch rerun in Sampling with the host ADC) stays in the mean of the reads, which at typical takes the read noise after trim to about 0.055 °C at 3σ at 125 °C, over the 0.05 °C of the error budget.
 - The two loop-crossover rows (DS) and the curves come from the circuit before the Widlar bias chain and the wake assist, so the wake and start-up curves show the slower wake-up of that circuit.
 - Only the npn array and the error-amplifier pair are drawn. Every other block is simulated from its schematic with estimated wire loads.
-- The model's trim yield assumes a buffer offset of 1 mV sigma, because no run has measured the buffer's mismatch, and its duty-cycled current assumes a 5 µs ADC sample.
+- The model's trim yield is 99.44% at slow_cold and 99.56% at fast_hot, short of 99.9%. It assumes a buffer offset of 1 mV sigma, the error budget's allowance, and its duty-cycled current assumes a 5 µs ADC sample.
 
 ## Making the figures again
 

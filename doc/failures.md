@@ -119,6 +119,8 @@ The flag leaves the Newton iteration counts unchanged (17 for npn_dvbe, 348 for 
 
 With the units the trim's power-up at typical stopped with 'timestep too small' on Q2's first unit 1.04 us into the run at a 50 ns step, with and without the flag, since a start with uic never runs the operating point. It runs at a 20 ns step (135 s against 80 s at 50 ns without the units, scratch copies of the trim's deck).
 
+The CI run of d81eb28 then simulated the units in every row of the macro with the flag. Every bench converged, and the balance showed as planned: npn_dvbe read 186.38 uV/K at fast_hot, the nominal chip's error after trim fell to 0.30, 0.35 and 0.48 C at typical, slow_cold and fast_hot, and the worst of the 20 samples to 0.51, 0.87 and 1.16 C (signed error at 125 C within -0.67 to 0.71 C at typical and -0.21 to 1.23 C at slow_cold, mean and 3 sigma). Three things failed. The macro's `signoff run` took 2530 s and 250 core-minutes (14961 s user and 70 s system) against the plan's 150, which a 2-core machine could not finish within CI's 120 minutes. The powerdown transient at fast_hot stopped with 'timestep too small' at 0.25 ns on a balance unit. And the 224 extra instances each take a draw of the kit's npn area, so every later instance's draw moved and the 20 samples became new chips, one of which computed code -8 at fast_hot and was clamped (3.36 C after trim, error_after_trim missed). The units are therefore left out of the simulated macro again, so the 20 samples are the earlier draws, and the zero-bias lines stay in every deck (the file is empty while the units are out). The balance needs a cheaper simulation of the 224 units, for example one instance if ngspice can be shown to honour its multiplier, and the powerdown transient must be solved with them.
+
 **Self-heating of the npn units.** With the kit's thermal node in every unit the first Newton step of an operating point received NaN and the power-up transient that makes the nodesets stopped with 'timestep too small' at 2.5 us on the supply ramp at slow_cold. Every unit now carries selft=0 (a project symbol, xschem/symbols/npn_unit.sym, prints it). At 0.1 uA a unit the self-heating is below 1 mK. The nodeset transient also runs with a 20 ns step and keeps only its last microsecond, since five parallel runs that kept every point ran the machine out of memory.
 
 **Slow loops of operating points.** Each operating point in a control loop keeps a plot of about 1100 vectors. Adding `destroy all` after each took 64 operating points from 45 s to 10.5 s.
