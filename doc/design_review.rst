@@ -181,4 +181,4 @@ The plan was reviewed against the specification before design work, by reviewers
      - The nominal chip computes code 24 at fast_hot and 48 at slow_cold, and mismatch spreads the code by about 10 codes sigma, against a 64-code range. The model's trim yield is 97.3% at slow_cold.
      - medium
      - R1 units of 11.50 um instead of 11.57 um centre the nominal chip at codes 32, 43 and 19. A 0.133% step with R1 as 16 units, and the array as 64 and 512 units, were evaluated in the model's draws (Design failures, trim yield short of 99.9%). The npn array gives most of the code's spread over the 20 draws at slow_cold (8.4 of 7.9 codes sigma, the two correlated).
-     - model_trim_yield at every corner: 100, 99.44 and 99.56% at typical, slow_cold and fast_hot (CI run of 86d6ffc, model), short of 99.9% at slow_cold and fast_hot, pending row trim_yield. The 20 samples compute codes 15 to 43, 25 to 54 and 2 to 30, none clamped. make mismatch300 was not rerun.
+     - model_trim_yield at every corner: 100, 99.44 and 99.56% at typical, slow_cold and fast_hot (CI run of 86d6ffc, model), short of 99.9% at slow_cold and fast_hot, pending row trim_yield. The 20 samples compute codes 15 to 43, 25 to 54 and 2 to 30, none clamped. make mismatch300 at typical (commit eb482e4) clamped none of 300 samples, codes 7 to 48, and gave 1.90 C for the 3 sigma of the signed error at 125 C (doc/crossings.md).

@@ -100,7 +100,7 @@ Two commands do the set-up and the work:
 
 The datasheet, doc/datasheet.md, is the user guide for integrating the macro. `make datasheet` reruns the trim with 20 samples and the wake, startup and loop benches at the three corners and redraws its plots in doc/ (scripts/datasheet_plots.py, about 25 minutes on 3 cores). It needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
 
-Two longer runs are make targets outside CI. `make crossings` runs the shortest bench of each block at six crossings of process, supply, temperature and passives (crossings/derating_thermometer_crossings.toml), and `make mismatch300` runs the trim with 300 mismatch samples at typical and prints the worst error, the 3σ of the error after trim and of the signed error at 125 °C, and the share of clamped samples. Their results, with the commands that made them, are in doc/crossings.md: the 300 samples at typical give a worst error of 1.81 °C after trim and no clamped code, and four benches find no operating point at the ss, 3.0 V, 125 °C crossing.
+Two longer runs are make targets outside CI. `make crossings` runs the shortest bench of each block at six crossings of process, supply, temperature and passives (crossings/derating_thermometer_crossings.toml), and `make mismatch300` runs the trim with 300 mismatch samples at typical and prints the worst error, the 3σ of the error after trim and of the signed error at 125 °C, and the share of clamped samples. Their results, with the commands that made them, are in doc/crossings.md: the 300 samples at typical (commit eb482e4) give a worst error of 1.87 °C after trim, 1.90 °C for the 3σ of the signed error at 125 °C, and no clamped code (codes 7 to 48), and four benches find no operating point at the ss, 3.0 V, 125 °C crossing.
 
 `bash .ci/run` does what CI does: it installs the Python packages, builds everything, runs the tests and the own layout rule check, and runs `signoff run` on every configuration in signoff/.
 

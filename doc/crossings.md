@@ -6,23 +6,23 @@ The locked corners pair slow process with cold and 3.0 V, and fast process with 
 
 Command (the `make mismatch300` command with five parallel runs):
 
-    signoff sim signoff/derating_thermometer.toml trim --corner typical --samples 300 -j 5 --out build/mismatch300
+    signoff sim signoff/derating_thermometer.toml trim --corner typical --samples 300 -j 6 --out build/mismatch300
     python3 scripts/mismatch_summary.py build/mismatch300/spec/trim
 
-The run took 30 minutes on the shared 8-core machine and 137 core-minutes of user time.
+The run below is on the circuit of commit eb482e4 (R1 units of 11.50 µm, the npn array's balance units left out of the simulated macro, as in CI). It took 38 minutes with six parallel runs on the shared 8-core machine. The earlier run, before the Widlar bias chain, the wake assist and the re-centred R1, gave a worst error of 1.81 °C, 1.99 °C for the 3σ of the signed error at 125 °C, and codes 1 to 54 about a mean of 30.3.
 
 | Figure | Value |
 |---|---|
-| Worst error after trim, over 300 samples | 1.81 °C (sample 196) |
-| Error after trim, mean and sigma of each sample's worst | 1.07 °C and 0.30 °C |
-| Error after trim, mean + 3σ | 1.98 °C |
-| Signed error at 125 °C and 3.3 V, mean and sigma | 1.06 °C and 0.31 °C |
-| Signed error at 125 °C, 3σ about the mean | 1.99 °C |
-| Computed code, mean and sigma | 30.3 and 8.5 codes |
-| Computed code, lowest and highest | 1 and 54 |
+| Worst error after trim, over 300 samples | 1.87 °C |
+| Error after trim, mean and sigma of each sample's worst | 1.04 °C and 0.28 °C |
+| Error after trim, mean + 3σ | 1.90 °C |
+| Signed error at 125 °C and 3.3 V, mean and sigma | 1.04 °C and 0.29 °C |
+| Signed error at 125 °C, 3σ about the mean | 1.90 °C |
+| Computed code, mean and sigma | 26.1 and 7.7 codes |
+| Computed code, lowest and highest | 7 and 48 |
 | Clamped samples | 0% |
 
-The population is centred on code 30, although the nominal typical chip computes code 37, because the kit's rppd mismatch model moves every sample's string-to-R1 ratio up by about 0.6% on average (Design failures, "Trim codes clamp at fast_hot"). With a sigma of 8.5 codes, 0 and 63 lie 3.6σ and 3.8σ from the mean at typical, so well under 0.1% of chips clamp there. At fast_hot the nominal chip computes code 24, so the lowest 3σ of the population there would clamp. The 20 fixed draws at fast_hot compute codes 1 to 37 (signoff sim of trim at fast_hot, 20 samples).
+The population is centred on code 26, although the nominal typical chip computes code 32, because the kit's rppd mismatch model moves every sample's string-to-R1 ratio up by about 0.6% on average (Design failures, "Trim codes clamp at fast_hot"). With a sigma of 8.5 codes, 0 and 63 lie 3.6σ and 3.8σ from the mean at typical, so well under 0.1% of chips clamp there. At fast_hot the nominal chip computes code 24, so the lowest 3σ of the population there would clamp. The 20 fixed draws at fast_hot compute codes 1 to 37 (signoff sim of trim at fast_hot, 20 samples).
 
 ## Crossings
 
