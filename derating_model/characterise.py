@@ -5,8 +5,8 @@ import math
 import re
 from pathlib import Path
 
-from derating_trim.ngspice import core_nodeset
-from derating_trim.settings import CODE_MID as CODE, NPN_OFF, TAP_MATCH_V
+from derating_trim.ngspice import core_nodeset, npn_off_file
+from derating_trim.settings import CODE_MID as CODE, TAP_MATCH_V
 from derating_model.spice import SpiceError, control_block, printed, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,16 +160,9 @@ def nodeset_file(corner, workdir):
     return path
 
 
-def npn_off_file():
-    path = ROOT / NPN_OFF
-    if not path.is_file():
-        raise SpiceError(f"{path} is missing; run make nodesets")
-    return path
-
-
 def running_points(runner, corner):
     """DC sweeps over temperature at the corner's supply, then supply steps at its temperature, code 32."""
-    files, control = [], [f".include {npn_off_file()}"]
+    files, control = [], [f".include {npn_off_file(ROOT)}"]
     for index, sweep in enumerate(temperature_sweeps(corner.temp_c)):
         files.append(f"running_{index}.txt")
         control += [sweep_command("temp", *sweep), f".include {ROOT / 'benches' / 'core_check.spice'}",

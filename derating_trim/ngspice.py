@@ -51,6 +51,14 @@ def check_log(text, log):
         raise SpiceError(f"ngspice reported {len(errors)} error line(s): {shown}; see {log}")
 
 
+def npn_off_file(root):
+    """The zero-bias start lines for idle npn units, which every deck of the macro includes."""
+    path = Path(root) / s.NPN_OFF
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing; run make nodesets")
+    return path
+
+
 def core_fault(point, where, log):
     """The message for a point that fails the rule in benches/core_check.spice."""
     return CoreOffError(
@@ -190,7 +198,6 @@ class SpiceChip(Chip):
                  report=lambda text: None, transient_wake=True, head_scale=s.HEAD_SCALE_NOMINAL):
         self.root, self.header, self.netlist = Path(root), Path(header), Path(netlist)
         self.nodeset = self.root / nodeset
-        self.npn_off = self.root / s.NPN_OFF
         self.workdir, self.command, self.report = Path(workdir), tuple(command), report
         self.transient_wake, self.head_scale = transient_wake, head_scale
         self.code = s.CODE_MID
@@ -222,8 +229,6 @@ class SpiceChip(Chip):
 
     def deck(self, title, vsup, en_level, control):
         bits = code_bits(self.code)
-        if not self.npn_off.is_file():
-            raise SpiceError(f"{self.npn_off} is missing; run make nodesets")
         parameters = {"vsup": vsup, **bits, "en_level": en_level, "en_delay": s.EN_DELAY_S, "en_edge": s.EN_EDGE_S,
                       "supply_ramp": s.SUPPLY_RAMP_C, "heads": self.head_scale}
         lines = [
@@ -236,7 +241,7 @@ class SpiceChip(Chip):
             f".include {self.core_nodeset()}",
             f".options {s.SOLVER}",
             ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
-            *control_block([f".include {self.npn_off}", *control]),
+            *control_block([f".include {npn_off_file(self.root)}", *control]),
             ".end",
         ]
         return "\n".join(lines) + "\n"

@@ -5,30 +5,26 @@ import argparse
 import pathlib
 import sys
 
+from npn_array_netlist import instance_nodes, unit_kind
+
 # Path of the array in every deck of the macro
 ARRAY_PATH = "xdut.xcore.xnpn"
 
 
 def idle_units(text, source):
     """Names of the npn13g2 instances whose collector, base and emitter share one net other than the substrate's."""
-    lines = text.splitlines()
-    if not any(line.lower().startswith(".subckt ") for line in lines):
+    if not any(line.lower().startswith(".subckt ") for line in text.splitlines()):
         raise ValueError(f"{source} holds no subcircuit")
     names, units = [], 0
-    for line in lines:
+    for line in text.splitlines():
         words = line.split()
         if not words or words[0][0] not in "xX":
             continue
-        nodes = [word for word in words[1:] if "=" not in word]
-        if not nodes:
-            raise ValueError(f"{source}: instance {words[0]} names no subcircuit")
-        if nodes[-1].lower() != "npn13g2":
+        nodes, subcircuit = instance_nodes(words)
+        if subcircuit.lower() != "npn13g2":
             continue
-        if len(nodes) != 5:
-            raise ValueError(f"{source}: npn13g2 instance {words[0]} has {len(nodes) - 1} pins, not 4")
         units += 1
-        collector, base, emitter, substrate = nodes[:4]
-        if collector == base == emitter != substrate:
+        if unit_kind(words[0], nodes)[0] == "balance":
             names.append(words[0].lower())
     if not units:
         raise ValueError(f"{source} holds no npn13g2 instance")

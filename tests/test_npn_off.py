@@ -8,6 +8,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
 
 from gen_npn_off import alter_lines, idle_units  # noqa: E402
 
@@ -67,3 +68,14 @@ def test_missing_netlist_fails(tmp_path):
     done = run_script(tmp_path / "absent.spice")
     assert done.returncode != 0
     assert "missing" in done.stderr
+
+
+def test_decks_fail_without_the_start_lines(tmp_path):
+    from derating_trim.ngspice import SpiceError, npn_off_file
+    from derating_trim import settings
+    with pytest.raises(SpiceError, match="make nodesets"):
+        npn_off_file(tmp_path)
+    made = tmp_path / settings.NPN_OFF
+    made.parent.mkdir(parents=True)
+    made.write_text("* no idle units\n")
+    assert npn_off_file(tmp_path) == made
