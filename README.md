@@ -81,7 +81,7 @@ The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes i
 | Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample (model, reported) | | 0.66 µA | 0.55 µA | 0.97 µA |
 | Share of 10,000 parameter draws within ±3.0 °C after trim (model, reported) | | 100% | 99.44% | 99.56% |
 
-Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.109 mV (the offset row), a string-ratio spread of 0.39% from the offset bench's samples and a buffer offset of 1 mV sigma, the error budget's allowance (a split of the 20 draws at slow_cold by mismatch group moved the code by about 0.73 mV of buffer offset, Design failures). The yield is short of 99.9% at slow_cold and fast_hot after three attempts (pending row trim_yield).
+Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, npn array and pair extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples in the CI run of 0c8c094 (npn array and pair extracted) and a buffer offset of 1 mV sigma, the error budget's allowance (a split of the 20 draws at slow_cold by mismatch group, scratch runs on the schematic with the npn array and pair extracted, moved the code by about 0.73 mV of buffer offset, Design failures). The yield is short of 99.9% at slow_cold and fast_hot after three attempts (pending row trim_yield).
 
 CI now prints the time of each `signoff run`. In that run the macro's took 184.2 core-minutes of user and system time (10992 s user and 59 s system, 1817 s on the shared 8 cores), against the plan's 150 core-minutes, and the whole of `.ci/run` 203.5 core-minutes (12137 s user and 71 s system, 34.7 minutes). Other simulations shared the machine during that run. The item is in signoff/pending. With the balance units simulated (CI run of d81eb28) the macro's sign-off took 250 core-minutes. The largest open items are the leakage balance, the trim yield, the CPU budget, the vtemp overshoot on fast supply ramps and the trim range at two ss crossings (doc/crossings.md).
 
@@ -110,7 +110,7 @@ Two cells are drawn by short Magic Tcl scripts in layout/, each with its own con
 
 ![npn array](doc/ptat_npn_array.png)
 
-The npn array is a 24 × 22 grid of the kit's npn13G2 cell at a 6.3 × 6.71 µm pitch, 163.2 × 148.2 µm. The 288 active units fill the inner 18 × 16, and Q1's 32 units sit where (column + 3·row) mod 9 = 4, two a row, point-symmetric about the centre, so Q1 and Q2 share one centroid. Three rings of 240 units surround them. 224 of these are leakage-balance units with collector, base and emitter on va, which give va the same 256 collector-substrate junctions as vq2, so both diodes lose the same substrate leakage at 125 °C. The other 16 fill the 2 × 2 corners with every pin on vss. Each unit is wired alike: collector and base through a Metal1 and Metal2 bar, one via2 to its Metal3 strap, the emitter through two via2 to the vss strap, and a substrate tie on its right side. A balance unit's emitter joins its bar on Metal2 instead, and its bar goes to the va strap. Odd rows swap the va and vq2 straps, which keeps facing straps on one net. The three ring rows at the top and at the bottom carry only va and vss straps, and their va straps stop at the grid's edge so that they do not pass under the vq2 spine.
+The npn array is a 24 × 22 grid of the kit's npn13G2 cell at a 6.3 × 6.71 µm pitch, 163.2 × 148.2 µm as drawn (layout/ptat_npn_array.tcl). The 288 active units fill the inner 18 × 16, and Q1's 32 units sit where (column + 3·row) mod 9 = 4, two a row, point-symmetric about the centre, so Q1 and Q2 share one centroid. Three rings of 240 units surround them. 224 of these are leakage-balance units with collector, base and emitter on va, which give va the same 256 collector-substrate junctions as vq2, so both diodes lose the same substrate leakage at 125 °C. The other 16 fill the 2 × 2 corners with every pin on vss. Each unit is wired alike: collector and base through a Metal1 and Metal2 bar, one via2 to its Metal3 strap, the emitter through two via2 to the vss strap, and a substrate tie on its right side. A balance unit's emitter joins its bar on Metal2 instead, and its bar goes to the va strap. Odd rows swap the va and vq2 straps, which keeps facing straps on one net. The three ring rows at the top and at the bottom carry only va and vss straps, and their va straps stop at the grid's edge so that they do not pass under the vq2 spine.
 
 Magic's netlist holds the following, from `signoff extract signoff/ptat_npn_array.toml ptat_npn_array` on the extracted layout, with devices counted and capacitance summed net by net:
 

@@ -109,7 +109,7 @@ The Verilog-A model (model/derating_thermometer.va) takes its parameters at each
 | Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample | | reported | 0.66 | 0.55 | 0.97 | µA | reported | model | CI |
 | Share of 10,000 parameter draws within ±3.0 °C after the production trim | 3.0, 3.3 and 3.6 V | reported | 100 | 99.44 | 99.56 | % | reported | model | CI |
 
-Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.109 mV (the offset row), a string-ratio spread of 0.39% from the offset bench's samples, and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure.
+Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, cells extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples (CI run of 0c8c094, cells extracted), and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure.
 
 When a later run refreshes the figures, take the macro rows from its spec/values.csv, the cell rows from the cells' own runs and the curves from `make datasheet`, and change the Run column and the table of runs with them.
 
@@ -213,9 +213,9 @@ These rows are simulated from the schematic, with the drawn npn array and error-
 
 ## Head-resistance tolerance
 
-The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run (cells extracted) every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 1.99 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
+The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run (cells extracted) every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 1.94 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
 
-With nominal devices the trim range therefore holds heads from about 13% low (slow_cold, code 48 with 15 codes to spare) to about 20% high (fast_hot, code 24 with 24 codes to spare). The mismatch samples use part of that room. The highest sample at slow_cold computes code 59 and the lowest at fast_hot code 6 (same run), so such chips clamp once the heads are more than about 3% low or 5% high. A chip whose heads are 10% off and whose npn draw is 2σ can therefore clamp, which the ±4% trim range of the specification cannot hold. You must screen the trim for saturated chips.
+With nominal devices the trim range therefore holds heads from about 17% low (slow_cold, code 43 with 20 codes to spare) to about 16% high (fast_hot, code 19 with 19 codes to spare). The mismatch samples use part of that room. The highest sample at slow_cold computes code 54 and the lowest at fast_hot code 2 (same run), so such chips clamp once the heads are more than about 7% low or 2% high. A chip whose heads are 10% off and whose npn draw is 2σ can therefore clamp, which the ±4% trim range of the specification cannot hold. You must screen the trim for saturated chips.
 
 ## Area
 
@@ -236,9 +236,9 @@ The error-amplifier pair is one row of 100 µm fingers between n-well taps, with
 
 ## Known limits
 
-- The error after trim reaches 2.29 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.62 °C. Both carry the unbalanced substrate leakage (below).
-- The core loop's phase margin is 57.2° at fast_hot, close to its 55° limit.
-- vtemp overshoots to as much as 3.59 V for about 5 µs after a supply ramp of 10 µs or shorter (Supply disturbances), and a 0.3 V supply step disturbs it for up to 16.8 µs.
+- The error after trim reaches 2.29 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.62 °C (CI run, cells extracted). Both carry the unbalanced substrate leakage (below).
+- The core loop's phase margin is 57.2° at fast_hot, close to its 55° limit (CI run, cells extracted).
+- vtemp overshoots to as much as 3.59 V for about 5 µs after a supply ramp of 10 µs or shorter (Supply disturbances), and a 0.3 V supply step disturbs it for up to 16.5 µs (CI run, cells extracted).
 - The leakage-balance units are drawn but left out of the simulated macro, because with them the sign-off takes 250 core-minutes against the plan's 150 (README, Layout). The unbalanced substrate leakage of the npn units adds about 1.1 °C at 125 °C after trim, and the error figures above include it. With the units simulated, the worst of 20 samples after trim was 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one new draw that clamped (CI run of d81eb28, schematic with the array and pair extracted).
 - The trim range has no figure at ss, 3.0 V, 125 °C and at ss, 3.6 V, −40 °C, because its per-code testbench needs source stepping or the transient at almost every code there and stops at its 30 minutes. Every other testbench of the crossings has a figure (doc/crossings.md, schematic).
 - The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
@@ -246,7 +246,7 @@ The error-amplifier pair is one row of 100 µm fingers between n-well taps, with
 - The trim's averaging divides only the noise above about 1 kHz by √256. The 55 µV below 1 kHz (typical, from the scratch rerun in Sampling with the host ADC) stays in the mean of the reads, which at typical takes the read noise after trim to about 0.055 °C at 3σ at 125 °C, over the 0.05 °C of the error budget.
 - The two loop-crossover rows (DS) and the curves come from the circuit before the Widlar bias chain and the wake assist, so the wake and start-up curves show the slower wake-up of that circuit.
 - Only the npn array and the error-amplifier pair are drawn. Every other block is simulated from its schematic with estimated wire loads.
-- The model's trim yield is 99.44% at slow_cold and 99.56% at fast_hot, short of 99.9%. It assumes a buffer offset of 1 mV sigma, the error budget's allowance, and its duty-cycled current assumes a 5 µs ADC sample.
+- The model's trim yield is 99.44% at slow_cold and 99.56% at fast_hot, short of 99.9% (CI run, model). It assumes a buffer offset of 1 mV sigma, the error budget's allowance, and its duty-cycled current assumes a 5 µs ADC sample.
 
 ## Making the figures again
 

@@ -97,6 +97,8 @@ The fix bounds pb. MN2 is now a Widlar sink, 20 times MN1 (which runs in weak in
 
 **Phase margin misread by a large loop-break inductor.** A 1e9 H inductor loaded the buffer's 5 Mohm output, and the low-frequency phase read -145 degrees. The loop benches inject at the cut with a series voltage and a shunt current (Tian's method), which keeps the real loads on both sides.
 
+**Split run on a stale build.** The first split of the hot-end error by mismatch group read its netlist from a working checkout whose build/ predated the Widlar bias chain and the wake assist, because the schematic had been merged without `make all`, and the model bench there stopped on the wake deck's missing assist device. The runs were discarded and repeated after `make all`. Copy a run's cells.spice only from a folder built from the commit under study.
+
 **Comparisons in control blocks.** ngspice reads a bare `<` in a `let` as an input redirection. The decks use `lt` and `gt`.
 
 **Temperature sweep of the string.** With the default tolerance the 831-unit string showed a 300 ppm dip in a temperature sweep, worth 0.1 C. The characterisation decks use reltol 1e-6 and vntol 1e-9.
