@@ -14,7 +14,6 @@ R1_W, R1_L = "0.545u", "11.50u"
 R1_UNITS = 4
 # Code 0 tap height in units, 64 taps above it
 BASE, TAPS = 768, 64
-WIRE_CAP = "20f"
 # Head resistance per unit width, the kit's rzspec scaled by the cell's head_scale
 HEAD_RZSPEC = "'35e-6*head_scale'"
 
@@ -57,14 +56,6 @@ def schematic():
         column, row = divmod(height - 1, 40)
         out.append(resistor(f"RU{height}", column * 120, (39 - row) * 100, node(height), node(height - 1), UNIT_W, UNIT_L, labels))
     out.append("T {String, 831 identical short units, heads 17%} 0 -120 0 0 0.3 0.3 {}\n")
-
-    # Load the long nets
-    for index, net in enumerate(("t63", "vb")):
-        x = -300
-        y = 600 + index * 120
-        labels.append((x, y - 30, net))
-        labels.append((x, y + 30, "vss"))
-        out.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name=C{index + 1} model=cparasitic C={WIRE_CAP} spiceprefix=X}}\n")
 
     # Label every pin
     for index, (x, y, net) in enumerate(labels):

@@ -96,7 +96,7 @@ C {lab_pin.sym} 580 320 0 0 {name=p66 lab=pg}
 C {lab_pin.sym} 620 350 0 1 {name=p67 lab=top}
 C {lab_pin.sym} 620 320 0 1 {name=p68 lab=vdd}
 T {composite upper, IC 0.9} 580 360 0 0 0.18 0.18 {}
-T {Bias replicas and wire loads} 0 540 0 0 0.35 0.35 {}
+T {Bias replicas} 0 540 0 0 0.35 0.35 {}
 C {symbols/hv_pmos.sym} 0 600 0 0 {name=MP4 w=1.5u l=10u ng=1}
 C {lab_pin.sym} 20 570 0 1 {name=p69 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=p70 lab=pg}
@@ -127,19 +127,40 @@ C {lab_pin.sym} 1180 600 0 0 {name=p86 lab=pg}
 C {lab_pin.sym} 1220 630 0 1 {name=p87 lab=ib}
 C {lab_pin.sym} 1220 600 0 1 {name=p88 lab=vdd}
 T {buffer bias 1.25 uA, IC 35} 1180 640 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CW1 model=cparasitic spiceprefix=X C=50f}
-C {lab_pin.sym} 1500 570 0 1 {name=p89 lab=pg}
-C {lab_pin.sym} 1500 630 0 0 {name=p90 lab=vss}
-T {pg route, about 250 um} 1480 640 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 760 0 0 {name=CW2 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 0 730 0 1 {name=p91 lab=va}
-C {lab_pin.sym} 0 790 0 0 {name=p92 lab=vss}
-T {va route} -20 800 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 300 760 0 0 {name=CW3 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 300 730 0 1 {name=p93 lab=vb}
-C {lab_pin.sym} 300 790 0 0 {name=p94 lab=vss}
-T {vb route} 280 800 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 600 760 0 0 {name=RD model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=660e-6 body=vss}
-C {lab_pin.sym} 600 730 0 1 {name=p95 lab=sd}
-C {lab_pin.sym} 600 790 0 0 {name=p96 lab=vss}
-T {Widlar degeneration, about 170 kohm, 85 mV at 0.5 uA} 580 800 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 760 0 0 {name=RD1 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 0 730 0 1 {name=p95 lab=sd}
+C {lab_pin.sym} 0 790 0 0 {name=p96 lab=sd1}
+C {sg13g2_pr/rppd.sym} 120 760 0 0 {name=RD2 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 120 730 0 1 {name=p97 lab=sd1}
+C {lab_pin.sym} 120 790 0 0 {name=p98 lab=sd2}
+C {sg13g2_pr/rppd.sym} 240 760 0 0 {name=RD3 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 240 730 0 1 {name=p99 lab=sd2}
+C {lab_pin.sym} 240 790 0 0 {name=p100 lab=sd3}
+C {sg13g2_pr/rppd.sym} 360 760 0 0 {name=RD4 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 360 730 0 1 {name=p101 lab=sd3}
+C {lab_pin.sym} 360 790 0 0 {name=p102 lab=sd4}
+C {sg13g2_pr/rppd.sym} 480 760 0 0 {name=RD5 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 480 730 0 1 {name=p103 lab=sd4}
+C {lab_pin.sym} 480 790 0 0 {name=p104 lab=sd5}
+C {sg13g2_pr/rppd.sym} 600 760 0 0 {name=RD6 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 600 730 0 1 {name=p105 lab=sd5}
+C {lab_pin.sym} 600 790 0 0 {name=p106 lab=sd6}
+C {sg13g2_pr/rppd.sym} 720 760 0 0 {name=RD7 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 720 730 0 1 {name=p107 lab=sd6}
+C {lab_pin.sym} 720 790 0 0 {name=p108 lab=sd7}
+C {sg13g2_pr/rppd.sym} 840 760 0 0 {name=RD8 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 840 730 0 1 {name=p109 lab=sd7}
+C {lab_pin.sym} 840 790 0 0 {name=p110 lab=sd8}
+C {sg13g2_pr/rppd.sym} 960 760 0 0 {name=RD9 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 960 730 0 1 {name=p111 lab=sd8}
+C {lab_pin.sym} 960 790 0 0 {name=p112 lab=sd9}
+C {sg13g2_pr/rppd.sym} 1080 760 0 0 {name=RD10 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 1080 730 0 1 {name=p113 lab=sd9}
+C {lab_pin.sym} 1080 790 0 0 {name=p114 lab=sd10}
+C {sg13g2_pr/rppd.sym} 1200 760 0 0 {name=RD11 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 1200 730 0 1 {name=p115 lab=sd10}
+C {lab_pin.sym} 1200 790 0 0 {name=p116 lab=sd11}
+C {sg13g2_pr/rppd.sym} 1320 760 0 0 {name=RD12 model=rppd spiceprefix=X b=0 m=1 w=1e-6 l=54.75e-6 body=vss}
+C {lab_pin.sym} 1320 730 0 1 {name=p117 lab=sd11}
+C {lab_pin.sym} 1320 790 0 0 {name=p118 lab=vss}
+T {Widlar degeneration, 12 units in series, 169.6 kohm like one 660 um unit, 85 mV at 0.5 uA} -20 820 0 0 0.18 0.18 {}
