@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Extracted gain string as simulated: head_scale on the cell and on every rppd, shorted dummies left out."""
+
+import argparse
+import pathlib
+import re
+import sys
+from collections import Counter, defaultdict
+
+from gen_gain_string import BASE, R1_L, R1_UNITS, R1_W, TAPS, UNIT_L, UNIT_W
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+HEAD = "rzspec='35e-6*head_scale'"
+# Sizes match when within 1 nm
+TOLERANCE = 1e-9
+
+
+def si(text):
+    """A SPICE number with its scale suffix, in base units."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise ValueError(f"'{text}' is not a number")
+    value = float(found.group(1))
+    suffix = (found.group(2) or "").lower()
+    return value * SCALE[suffix] if suffix else value
+
+
+UNITS = {
+    "string": (si(UNIT_W), si(UNIT_L)),
+    "r1": (si(R1_W), si(R1_L)),
+}
+EXPECTED = {"string": BASE + TAPS - 1, "r1": R1_UNITS}
+
+
+def logical_lines(text):
+    """Lines with SPICE continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parameters(words):
+    found = {}
+    for word in words:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            found[key.lower()] = value
+    return found
+
+
+def unit_kind(name, width, length):
+    for kind, (unit_width, unit_length) in UNITS.items():
+        if abs(width - unit_width) <= TOLERANCE and abs(length - unit_length) <= TOLERANCE:
+            return kind
+    raise ValueError(f"rppd {name} is {width * 1e6:.4g} x {length * 1e6:.4g} um, no unit of the string or R1")
+
+
+def read(text, source):
+    """Ports, the lines to keep, the rppd units by kind with their two ends, and the count of dummies left out."""
+    lines = logical_lines(text)
+    heads = [line for line in lines if line.lower().startswith(".subckt ")]
+    if len(heads) != 1:
+        raise ValueError(f"{source} holds {len(heads)} subcircuits, not 1")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise ValueError(f"{source} has no .ends")
+    ports = [word for word in heads[0].split()[2:] if "=" not in word]
+    kept, units, dummies = [], defaultdict(list), 0
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX" and "rppd" in (word.lower() for word in words):
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) != 4 or positional[-1].lower() != "rppd":
+                raise ValueError(f"rppd {words[0]} has {len(positional) - 1} nodes, not 3")
+            first, second, _body = positional[:3]
+            if first == second:
+                dummies += 1
+                continue
+            values = parameters(words)
+            if "w" not in values or "l" not in values:
+                raise ValueError(f"rppd {words[0]} gives no w or l")
+            if "rzspec" in values:
+                raise ValueError(f"rppd {words[0]} already sets rzspec")
+            kind = unit_kind(words[0], si(values["w"]), si(values["l"]))
+            units[kind].append((words[0], first, second))
+            line = f"{line} {HEAD}"
+        elif line.lower().startswith(".subckt "):
+            if "head_scale" in line.lower():
+                raise ValueError(f"{source} already sets head_scale")
+            line = f"{line} head_scale=1"
+        kept.append(line)
+    return ports, kept, units, dummies
+
+
+def check_counts(units):
+    found = {kind: len(units.get(kind, [])) for kind in EXPECTED}
+    if found != EXPECTED:
+        raise ValueError(f"found {found['string']} string and {found['r1']} R1 units, "
+                         f"the cell has {EXPECTED['string']} and {EXPECTED['r1']}")
+
+
+def chain(units, start):
+    """Nodes of a simple chain of two-terminal units from start, or an error at a branch or a loop."""
+    links = defaultdict(list)
+    for name, first, second in units:
+        links[first].append((name, second))
+        links[second].append((name, first))
+    if len(links[start]) != 1:
+        raise ValueError(f"{start} meets {len(links[start])} units, not 1")
+    nodes, used, node = [start], set(), start
+    while True:
+        onward = [(name, other) for name, other in links[node] if name not in used]
+        if not onward:
+            break
+        if len(onward) > 1:
+            raise ValueError(f"the chain branches at {node}")
+        name, node = onward[0]
+        if node in nodes:
+            raise ValueError(f"the chain closes a loop at {node}")
+        used.add(name)
+        nodes.append(node)
+    if len(used) != len(units):
+        raise ValueError(f"{len(units) - len(used)} units are not in the chain from {start}")
+    return nodes
+
+
+def check_topology(ports, units):
+    """R1 runs from vb to vq2 and the string from vss to t63, with tap k exactly BASE + k units above vss."""
+    r1 = chain(units["r1"], "vb")
+    if r1[-1] != "vq2" or any(node in ports for node in r1[1:-1]):
+        raise ValueError(f"R1 runs {' - '.join(r1)}, not from vb to vq2 through inner nodes")
+    string = chain(units["string"], "vss")
+    for height, node in enumerate(string):
+        wanted = f"t{height - BASE}" if height >= BASE else None
+        if height == 0:
+            continue
+        if wanted and node != wanted:
+            raise ValueError(f"{node} sits {height} units above vss, where {wanted} belongs")
+        if not wanted and node in ports:
+            raise ValueError(f"port {node} sits {height} units above vss, below t0")
+    inner = {node for _name, first, second in units["string"] for node in (first, second)} - set(ports)
+    shared = inner & {node for _name, first, second in units["r1"] for node in (first, second)}
+    if shared:
+        raise ValueError(f"R1 and the string share {', '.join(sorted(shared))}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", type=pathlib.Path)
+    parser.add_argument("output", type=pathlib.Path)
+    args = parser.parse_args()
+
+    # read the extraction
+    if not args.netlist.is_file():
+        sys.exit(f"{args.netlist} is missing; run signoff extract first")
+    try:
+        ports, kept, units, dummies = read(args.netlist.read_text(), args.netlist)
+        check_counts(units)
+        check_topology(ports, units)
+    except ValueError as error:
+        sys.exit(f"{args.netlist}: {error}")
+
+    # write the netlist that the macro simulates
+    header = [f"* Generated by scripts/gain_string_netlist.py from {args.netlist}, do not edit",
+              f"* Left out: {dummies} rppd dummies with both ends on one net.",
+              "* Magic's netlist carries no parameter, so head_scale goes on the cell and rzspec on every rppd,",
+              "* which the macro's head_spread row scales."]
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text("\n".join(header + kept) + "\n")
+    counts = Counter({kind: len(found) for kind, found in units.items()})
+    print(f"{args.output}: {counts['string']} string and {counts['r1']} R1 units, {dummies} dummies left out")
+
+
+if __name__ == "__main__":
+    main()
