@@ -3,7 +3,7 @@
 LEAVES := ptat_npn_array ptat_mirror ptat_startup error_amp_pair error_amp gain_string trim_mux output_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 NODESETS := $(patsubst %,build/nodeset/%.spice,typical slow_cold fast_hot trim_slow trim_fast)
-DRAWN := ptat_npn_array error_amp_pair
+DRAWN := ptat_npn_array error_amp_pair ptat_mirror gain_string
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 .PHONY: all netlists nodesets layout extracted model packages test typical signoff crossings mismatch300 datasheet clean
 
-EXTRACTED := $(DRAWN:%=build/extracted/%.spice) build/pex/ptat_npn_array.spice
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice) build/pex/ptat_npn_array.spice build/pex/gain_string.spice
 
 all: netlists layout extracted nodesets build/nodeset/crossings.spice benches/loop_probes.spice model
 
@@ -45,6 +45,10 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 # npn array as simulated, without its shorted dummies and balance units
 build/pex/ptat_npn_array.spice: build/extracted/ptat_npn_array.spice scripts/npn_array_netlist.py
 	$(PYTHON) scripts/npn_array_netlist.py $< $@
+
+# gain string as simulated, with head_scale on its heads and its body nets merged
+build/pex/gain_string.spice: build/extracted/gain_string.spice scripts/gain_string_netlist.py scripts/gen_gain_string.py
+	$(PYTHON) scripts/gain_string_netlist.py $< $@
 
 # operating-point guesses at each corner, from a power-up transient
 build/nodeset/%.spice: scripts/gen_nodeset.py $(NETLISTS) $(EXTRACTED) cells/ptat_core.spice cells/derating_thermometer.spice benches/macro_fixture.spice

@@ -63,7 +63,7 @@ def unit_kind(name, width, length):
 
 
 def read(text, source):
-    """Ports, the lines to keep, the rppd units by kind with their two ends, and the count of dummies left out."""
+    """Ports, the lines to keep, the rppd units by kind with their two ends, and the dummies left out."""
     lines = logical_lines(text)
     heads = [line for line in lines if line.lower().startswith(".subckt ")]
     if len(heads) != 1:
@@ -71,7 +71,7 @@ def read(text, source):
     if not any(line.lower().startswith(".ends") for line in lines):
         raise ValueError(f"{source} has no .ends")
     ports = [word for word in heads[0].split()[2:] if "=" not in word]
-    kept, units, dummies = [], defaultdict(list), 0
+    kept, units, dummies = [], defaultdict(list), []
     for line in lines:
         words = line.split()
         if words and words[0][0] in "xX" and "rppd" in (word.lower() for word in words):
@@ -80,7 +80,7 @@ def read(text, source):
                 raise ValueError(f"rppd {words[0]} has {len(positional) - 1} nodes, not 3")
             first, second, _body = positional[:3]
             if first == second:
-                dummies += 1
+                dummies.append((words[0], first, second))
                 continue
             values = parameters(words)
             if "w" not in values or "l" not in values:
@@ -96,6 +96,73 @@ def read(text, source):
             line = f"{line} head_scale=1"
         kept.append(line)
     return ports, kept, units, dummies
+
+
+def element_nets(line):
+    """Element name and its two nets for a C or R line, or None for any other line."""
+    words = line.split()
+    if len(words) < 4 or words[0][0] not in "cCrR":
+        return None
+    return words[0], words[1], words[2]
+
+
+def merge_bodies(ports, lines, resistors):
+    """Lines with every floating net merged into a head of the resistor that it is the body of.
+
+    Magic gives each resistor body a net of its own that touches nothing but capacitors, and signoff ties
+    each such net to ground through 1e15 ohm. Those near-floating nets slow every operating point about
+    seventy times, so each body net joins one end of its own resistor (the resistor whose ends it couples
+    to, most strongly, with vss left out of the sum), a dummy's body joins vss, its tie resistor is dropped,
+    and a capacitor that then ends on one net is dropped. Returns the lines, the number of nets merged, and the capacitance
+    dropped in farads.
+    """
+    device_nets = set(ports) | {"0"}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            device_nets.update(word for word in words[1:-1] if "=" not in word)
+    device_nets.update(net for _name, first, second in resistors for net in (first, second))
+    coupling = defaultdict(lambda: defaultdict(float))
+    for line in lines:
+        found = element_nets(line)
+        if found and found[0][0] in "cC":
+            _name, first, second = found
+            value = si(line.split()[3])
+            coupling[first][second] += value
+            coupling[second][first] += value
+    floating = {net for net in coupling if net not in device_nets}
+    by_net = defaultdict(list)
+    for _name, first, second in resistors:
+        by_net[first].append((first, second))
+        by_net[second].append((first, second))
+    target = {}
+    for net in sorted(floating):
+        near = coupling[net]
+        owners = {tuple(end for end in ends if end != "vss") for other in near if other != "vss"
+                  for ends in by_net.get(other, [])}
+        owners = [ends for ends in owners if ends and all(end in near for end in ends)]
+        if not owners:
+            target[net] = "vss"
+            continue
+        ends = max(owners, key=lambda ends: (sum(near[end] for end in ends), ends))
+        target[net] = max(ends, key=lambda end: (near[end], end))
+    kept, dropped = [], 0.0
+    for line in lines:
+        found = element_nets(line)
+        if found:
+            name, first, second = found
+            if name[0] in "rR" and (first in floating or second in floating):
+                if {first, second} - floating not in ({"0"}, {"vss"}):
+                    raise ValueError(f"resistor {name} joins a body net to a device net")
+                continue
+            first, second = target.get(first, first), target.get(second, second)
+            words = line.split()
+            if first == second:
+                dropped += si(words[3])
+                continue
+            line = " ".join([words[0], first, second, *words[3:]])
+        kept.append(line)
+    return kept, len(floating), dropped
 
 
 def check_counts(units):
@@ -163,18 +230,23 @@ def main():
         ports, kept, units, dummies = read(args.netlist.read_text(), args.netlist)
         check_counts(units)
         check_topology(ports, units)
+        resistors = [unit for found in units.values() for unit in found] + dummies
+        kept, merged, dropped = merge_bodies(ports, kept, resistors)
     except ValueError as error:
         sys.exit(f"{args.netlist}: {error}")
 
     # write the netlist that the macro simulates
     header = [f"* Generated by scripts/gain_string_netlist.py from {args.netlist}, do not edit",
-              f"* Left out: {dummies} rppd dummies with both ends on one net.",
+              f"* Left out: {len(dummies)} rppd dummies with both ends on one net.",
+              f"* {merged} resistor-body nets joined to a head of their own resistor, {dropped * 1e15:.1f} fF between",
+              "* them dropped.",
               "* Magic's netlist carries no parameter, so head_scale goes on the cell and rzspec on every rppd,",
               "* which the macro's head_spread row scales."]
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text("\n".join(header + kept) + "\n")
     counts = Counter({kind: len(found) for kind, found in units.items()})
-    print(f"{args.output}: {counts['string']} string and {counts['r1']} R1 units, {dummies} dummies left out")
+    print(f"{args.output}: {counts['string']} string and {counts['r1']} R1 units, {len(dummies)} dummies left out, "
+          f"{merged} body nets merged")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from gain_string_netlist import check_counts, check_topology, read, si  # noqa: E402
+from gain_string_netlist import check_counts, check_topology, merge_bodies, read, si  # noqa: E402
 
 SCRIPT = ROOT / "scripts/gain_string_netlist.py"
 PORTS = ["vb", "vq2"] + [f"t{k}" for k in reversed(range(64))] + ["vss"]
@@ -156,3 +156,37 @@ def test_missing_netlist_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "missing" in done.stderr
+
+
+BODY_LINES = """X0 a b vss rppd l=1.33u w=0.545u
+X1 b c vss rppd l=1.33u w=0.545u
+C0 body0 a 1e-17
+C1 body0 b 2e-17
+C2 body0 vss 1e-16
+C3 body1 b 1e-17
+C4 body1 c 1.5e-17
+C5 body1 body0 3e-17
+C6 bodyd vss 1e-16
+C7 bodyd body1 3e-17
+C8 a vss 5e-17
+Rfloat0 body0 0 1e15
+Rfloat1 body1 0 1e15
+Rfloat2 bodyd 0 1e15""".splitlines()
+BODY_RESISTORS = [("X0", "a", "b"), ("X1", "b", "c"), ("X2", "vss", "vss")]
+
+
+def test_body_nets_join_a_head_of_their_own_resistor():
+    print("merging two unit bodies and a dummy body")
+    lines, merged, dropped = merge_bodies(["a", "c", "vss"], BODY_LINES, BODY_RESISTORS)
+    caps = {line.split()[0]: line.split()[1:3] for line in lines if line.startswith("C")}
+    assert merged == 3
+    assert caps == {"C0": ["b", "a"], "C2": ["b", "vss"], "C3": ["c", "b"], "C5": ["c", "b"], "C7": ["vss", "c"],
+                    "C8": ["a", "vss"]}
+    assert not any(line.startswith("R") for line in lines)
+    assert dropped == pytest.approx(2e-17 + 1.5e-17 + 1e-16)
+
+
+def test_tie_from_body_to_device_net_fails():
+    print("a resistor from a body net to a device net must fail")
+    with pytest.raises(ValueError, match="joins a body net"):
+        merge_bodies(["a", "c", "vss"], BODY_LINES + ["Rbad body0 a 1e3"], BODY_RESISTORS)
