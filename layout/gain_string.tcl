@@ -8,27 +8,28 @@ snap internal
 puts "drawing gain_string"
 
 # Set the grid of units
-# The pitch is the one the kit's PCell gives an rppd array, and 37 by 23 holds the 831 units and
-# R1's 20 places exactly, with nine rows on each side of R1. Columns -1 and 37 and rows -1 and 23 are dummies.
+# R1's four units side by side need an even number of columns to share the string's centre, so the grid is
+# 38 by 23 with 23 spare slots. Columns -1 and 38 and rows -1 and 23 are dummies.
 set pitch_x 1.03
 set pitch_y 2.71
-set columns 37
+set columns 38
 set rows 23
 
 # Place R1 in the band
-# R1 fills rows 9 to 13 of four columns, two on each side of the centre column 18,
-# with one string column between each pair, so that its centre is the string's centre.
+# R1 fills rows 9 to 13 of the four middle columns, so that its centre is the string's centre.
 set band_bottom 9
 set band_top 13
 set band_centre 11
-set r1_columns {15 17 19 21}
+set r1_columns {17 18 19 20}
 
 # Size the heads' pads and the metal that joins them
 set unit_half 1.095
 set unit_pad 0.945
-set r1_pad 5.99
+set r1_pad 6.03
+set r1_body 5.75
 set jumper_half 0.1
 set via_half 0.15
+set cut_pitch 0.41
 
 # Put the ring's inner edge 1 um out from the dummies' poly
 set ring_left [expr {-$pitch_x - 1.275}]
@@ -58,6 +59,13 @@ proc via {layer x y} {
     rect $layer [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
 }
 
+# Paint a via area that Magic fills with across by up cuts
+proc cuts {layer x bottom across up} {
+    global cut_pitch
+    set width [expr {$across * $cut_pitch - 0.21}]
+    rect $layer [expr {$x - $width / 2.0}] $bottom [expr {$x + $width / 2.0}] [expr {$bottom + $up * $cut_pitch - 0.21}]
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer
@@ -82,7 +90,7 @@ proc unit_cell {name length vias} {
 }
 
 set unit [unit_cell string_unit 1.33 0]
-set r1_unit [unit_cell r1_unit 11.5 1]
+set r1_unit [unit_cell r1_unit 11.5 0]
 
 proc place {def x y} {
     box values 0 0 0 0
@@ -93,6 +101,24 @@ proc place {def x y} {
 proc in_r1 {column row} {
     global r1_columns band_bottom band_top
     expr {[lsearch $r1_columns $column] >= 0 && $row >= $band_bottom && $row <= $band_top}
+}
+
+# The spare slots are dummies on vss at the two ends of the path, in column 0 above the band with the start
+# of row 22 and in column 37 below it with the end of row 0, nearly point-symmetric about R1.
+set top_spares 2
+set bottom_spares 3
+proc spare {column row} {
+    global columns rows band_top band_bottom top_spares bottom_spares
+    if {$column < 0 || $column >= $columns || $row < 0 || $row >= $rows} {
+        return 1
+    }
+    if {$row > $band_top && ($column == 0 || ($row == $rows - 1 && $column <= $top_spares))} {
+        return 1
+    }
+    if {$row < $band_bottom && ($column == $columns - 1 || ($row == 0 && $column >= $columns - 1 - $bottom_spares))} {
+        return 1
+    }
+    return 0
 }
 
 set placed 0
@@ -110,14 +136,31 @@ foreach column $r1_columns {
 puts "gain_string: placed $placed short units and [llength $r1_columns] R1 units"
 
 # Order the string from vss
-# Rows 22 to 14 and 8 to 0 run as a serpentine along x. The band between them runs along y,
-# stack by stack from column 36 to column 0, and hops over each R1 column.
+# Rows 22 to 14 and 8 to 0 run as a serpentine along x. Each row holds 37 units, because a row of even
+# length ends at the head that faces up. The band runs along y, stack by stack, from column 37 to column 21
+# and from column 16 to column 0.
 proc row_path {row left_to_right} {
     global columns
     set path {}
     for {set k 0} {$k < $columns} {incr k} {
         set column [expr {$left_to_right ? $k : $columns - 1 - $k}]
-        lappend path [list $column $row]
+        if {![spare $column $row]} {
+            lappend path [list $column $row]
+        }
+    }
+    return $path
+}
+
+proc stack_path {first last downward} {
+    global band_bottom band_top
+    set path {}
+    set step [expr {$last < $first ? -1 : 1}]
+    for {set column $first} {$column != $last + $step} {incr column $step} {
+        for {set k 0} {$k <= $band_top - $band_bottom} {incr k} {
+            set row [expr {$downward ? $band_top - $k : $band_bottom + $k}]
+            lappend path [list $column $row]
+        }
+        set downward [expr {!$downward}]
     }
     return $path
 }
@@ -126,17 +169,10 @@ set path {}
 for {set row [expr {$rows - 1}]} {$row > $band_top} {incr row -1} {
     lappend path {*}[row_path $row [expr {($rows - 1 - $row) % 2 == 0}]]
 }
-set downward 1
-for {set column [expr {$columns - 1}]} {$column >= 0} {incr column -1} {
-    if {[lsearch $r1_columns $column] >= 0} {
-        continue
-    }
-    for {set k 0} {$k <= $band_top - $band_bottom} {incr k} {
-        set row [expr {$downward ? $band_top - $k : $band_bottom + $k}]
-        lappend path [list $column $row]
-    }
-    set downward [expr {!$downward}]
-}
+lassign $r1_columns first second third fourth
+lappend path {*}[stack_path [expr {$columns - 1}] [expr {$fourth + 1}] 1]
+set crossing [llength $path]
+lappend path {*}[stack_path [expr {$first - 1}] 0 1]
 for {set row [expr {$band_bottom - 1}]} {$row >= 0} {incr row -1} {
     lappend path {*}[row_path $row [expr {($band_bottom - 1 - $row) % 2 == 0}]]
 }
@@ -158,19 +194,19 @@ proc link {column row} {
         [expr {[x $column] + $via_half}] [expr {[y [expr {$row + 1}]] - $unit_pad + 0.08}]
 }
 
-# Metal2 hop over an R1 head, 0.3 um beyond the band's edge to clear R1's own via
-proc hop {row left right side} {
-    global unit_half unit_pad via_half
-    set edge [expr {[y $row] + $side * $unit_half}]
-    set level [expr {$edge + $side * $via_half}]
-    foreach column [list $left $right] {
-        set pad [expr {[y $row] + $side * ($unit_pad - 0.08)}]
-        rect metal1 [expr {[x $column] - $via_half}] [expr {min($pad, $edge + $side * 0.3)}] \
-            [expr {[x $column] + $via_half}] [expr {max($pad, $edge + $side * 0.3)}]
-        via via1 [x $column] $level
-    }
-    rect metal2 [expr {[x $left] - $via_half}] [expr {$level - $via_half}] \
-        [expr {[x $right] + $via_half}] [expr {$level + $via_half}]
+# Cross under R1 on metal1 and climb the gap beside it
+# The string leaves column 21 at its bottom head and enters column 16 at its top head, so that the left
+# stacks run down to row 8. The run keeps 0.2 um from R1's jumpers and 0.18 um from the heads beside the gap.
+proc crossing {right left} {
+    global r1_pad jumper_half band_centre band_bottom band_top unit_pad
+    set top [expr {[y $band_centre] - $r1_pad - $jumper_half - 0.2}]
+    set bottom [expr {$top - 0.2}]
+    set gap_left [expr {[x $left] + 0.435}]
+    set gap_right [expr {[x $left] + 0.595}]
+    set level [expr {[y $band_top] + $unit_pad}]
+    rect metal1 $gap_left $bottom [expr {[x $right] + 0.255}] $top
+    rect metal1 $gap_left $bottom $gap_right [expr {$level + $jumper_half}]
+    rect metal1 [x $left] [expr {$level - $jumper_half}] $gap_right [expr {$level + $jumper_half}]
 }
 
 # Join the string along its path
@@ -181,14 +217,20 @@ for {set k 0} {$k < [llength $path] - 1} {incr k} {
     lassign [lindex $path $k] column row
     lassign [lindex $path [expr {$k + 1}]] next_column next_row
     set exit [expr {-$entry}]
-    if {$row == $next_row} {
+    if {$k + 1 == $crossing} {
+        if {$exit != -1 || $row != $band_bottom || $next_row != $band_top} {
+            error "the string reaches the crossing at the wrong head"
+        }
+        crossing $column $next_column
+        set entry 1
+        lappend nodes [list crossing $row $next_column $column $exit]
+    } elseif {$row == $next_row} {
+        if {abs($next_column - $column) != 1} {
+            error "units [expr {$k + 1}] and [expr {$k + 2}] are not neighbours"
+        }
         set left [expr {min($column, $next_column)}]
         set right [expr {max($column, $next_column)}]
-        if {$right - $left == 1} {
-            jumper $row $left $right $exit
-        } else {
-            hop $row $left $right $exit
-        }
+        jumper $row $left $right $exit
         set entry $exit
         lappend nodes [list jumper $row $left $right $exit]
     } else {
@@ -205,18 +247,23 @@ lassign [lindex $path end] column row
 lappend nodes [list head $row $column $column [expr {-$entry}]]
 
 # Tie the first unit to the dummy beside it
-jumper [expr {$rows - 1}] -1 0 1
+lassign [lindex $path 0] column row
+jumper $row [expr {$column - 1}] $column 1
 
-# Tie every dummy to the ring
+# Tie every dummy and spare to the ring
 foreach side {1 -1} {
-    foreach row [list -1 $rows] {
+    for {set row -1} {$row <= $rows} {incr row} {
         set level [expr {[y $row] + $side * $unit_pad}]
-        rect metal1 $ring_left [expr {$level - $jumper_half}] $ring_right [expr {$level + $jumper_half}]
-    }
-    for {set row 0} {$row < $rows} {incr row} {
-        set level [expr {[y $row] + $side * $unit_pad}]
-        rect metal1 $ring_left [expr {$level - $jumper_half}] [expr {[x -1] + 0.255}] [expr {$level + $jumper_half}]
-        rect metal1 [expr {[x $columns] - 0.255}] [expr {$level - $jumper_half}] $ring_right [expr {$level + $jumper_half}]
+        set reach -1
+        while {$reach < $columns && [spare [expr {$reach + 1}] $row]} {
+            incr reach
+        }
+        rect metal1 $ring_left [expr {$level - $jumper_half}] [expr {[x $reach] + 0.255}] [expr {$level + $jumper_half}]
+        set reach $columns
+        while {$reach > -1 && [spare [expr {$reach - 1}] $row]} {
+            incr reach -1
+        }
+        rect metal1 [expr {[x $reach] - 0.255}] [expr {$level - $jumper_half}] $ring_right [expr {$level + $jumper_half}]
     }
 }
 
@@ -247,29 +294,33 @@ for {set tap 0} {$tap < 64} {incr tap} {
 
 # R1 in series from vb: down the outer left unit, up, down, and up the outer right unit to vq2
 puts "wiring R1"
-proc r1_strap {left right side} {
-    global r1_pad band_centre via_half
+proc r1_jumper {left right side} {
+    global r1_pad band_centre jumper_half
     set level [expr {[y $band_centre] + $side * $r1_pad}]
-    rect metal3 [expr {[x $left] - $via_half}] [expr {$level - $via_half}] \
-        [expr {[x $right] + $via_half}] [expr {$level + $via_half}]
+    rect metal1 [expr {[x $left] - 0.255}] [expr {$level - $jumper_half}] \
+        [expr {[x $right] + 0.255}] [expr {$level + $jumper_half}]
 }
 
-foreach column $r1_columns {
-    foreach side {1 -1} {
-        via via2 [x $column] [expr {[y $band_centre] + $side * $r1_pad}]
-    }
-}
-lassign $r1_columns first second third fourth
-r1_strap $first $second -1
-r1_strap $second $third 1
-r1_strap $third $fourth -1
+r1_jumper $first $second -1
+r1_jumper $second $third 1
+r1_jumper $third $fourth -1
 
-# vb and vq2 leave upwards in the gaps beside the outer units, mirrored
-set top_pad [expr {[y $band_centre] + $r1_pad}]
-foreach {net column gap} [list vb $first [expr {$first - 0.5}] vq2 $fourth [expr {$fourth + 0.5}]] {
-    r1_strap [expr {min($column, $gap)}] [expr {max($column, $gap)}] 1
-    rect metal3 [expr {[x $gap] - $via_half}] [expr {$top_pad - $via_half}] [expr {[x $gap] + $via_half}] $cell_top
-    port_label $net metal3 [expr {[x $gap] - $via_half}] [expr {$cell_top - 0.6}] [expr {[x $gap] + $via_half}] $cell_top
+# vb and vq2 leave upwards from the outer heads, mirrored
+# The metal1 pad runs from the end of R1's body to 0.18 um below row 14's jumpers and keeps 0.22 um
+# from the crossing's climb, which leaves room for two by three Via1 cuts. Via2 and metal3 are not hemmed in.
+set pad_bottom [expr {[y $band_centre] + $r1_body}]
+set pad_top [expr {[y [expr {$band_top + 1}]] - $unit_pad - $jumper_half - 0.18}]
+set cut_bottom [expr {$pad_bottom + 0.065}]
+foreach {net column side} [list vb $first 1 vq2 $fourth -1] {
+    set inner [expr {[x $column] + $side * 0.595}]
+    set outer [expr {[x $column] - $side * 0.215}]
+    set lead [expr {([x $column] + $side * 0.19)}]
+    rect metal1 [expr {min($inner, $outer)}] $pad_bottom [expr {max($inner, $outer)}] $pad_top
+    cuts via1 $lead $cut_bottom 2 3
+    rect metal2 [expr {$lead - 0.6}] $pad_bottom [expr {$lead + 0.6}] [expr {$pad_bottom + 1.24}]
+    cuts via2 $lead $cut_bottom 3 3
+    rect metal3 [expr {$lead - 1.0}] $pad_bottom [expr {$lead + 1.0}] $cell_top
+    port_label $net metal3 [expr {$lead - 1.0}] [expr {$cell_top - 0.6}] [expr {$lead + 1.0}] $cell_top
 }
 
 # Draw the substrate ring, a p+ tap on vss
