@@ -145,8 +145,8 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR25
      - A drawn gain string has no head_scale on Magic's .subckt line, and R1 drawn as eight segments carries 16 heads instead of 8 (514 ohm, 2.3%, 18 codes).
      - high
-     - Not drawn yet. The string and R1 are simulated as the schematic, where head_scale and rzspec reach every unit and R1 is whole.
-     - head_spread at every corner on the schematic string. The drawn string, its netlist filter and the test with a split R1 come with the layout.
+     - Drawn (layout/gain_string.tcl). Every unit is its own body between contacted heads, and R1's four 11.50 um units are whole, side by side at the string's centroid. scripts/gain_string_netlist.py writes head_scale on the extracted cell and rzspec = 35e-6*head_scale on every rppd, leaves out the shorted dummies, and fails unless it finds exactly 831 units of 0.545 x 1.33 um and 4 of 0.545 x 11.50 um, R1 as one chain from vb to vq2, and tap k exactly 768 + k units above vss.
+     - head_spread at every corner on the extracted string (CI run named in the README). tests/test_gain_string_netlist.py feeds the filter R1 split into eight 5.75 um units, R1 of five units, a missing unit, a shorted unit and a tap on the wrong unit, and each must fail. The string's own row tap32_to_r1_error_pct (signoff/gain_string.toml) catches its planted shorted unit, which LVS passes.
    * - DR26
      - A wake assist that holds o1 at a replica level never releases, one that raises the tail while the loop closes costs margin at fast_hot, and one re-armed through a slow RC does not fire after a 200 ns en pulse.
      - high
@@ -160,8 +160,8 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR28
      - Wiring resistance in series with R1 and the string links is not extracted. A 200 um Metal2 route to R1 is 35 to 41 ohm, about -0.2 C at 125 C.
      - low
-     - Not drawn yet. The string and R1 are schematic, with no wiring resistance.
-     - None yet. The wiring line of the budget comes with the drawn string.
+     - R1's units join head to head on Metal1 with no via, and only the vb and vq2 leads carry cuts. String links are Metal1 jumpers straight on the heads. The va and vq2 routes to the array belong to the macro's floorplan, which is not drawn yet.
+     - Worked from the drawn gain string with Magic's extraction figures (Metal1 110 mohm/sq, Metal3 88 mohm/sq, 9 ohm a via cut). R1's path from the vb pin to the vq2 pin holds three Metal1 jumpers of 4.35 squares (1.4 ohm) and two leads of 6 Via1 cuts, 9 Via2 cuts and 14.2 squares of Metal3 (7.6 ohm), 9.0 ohm in all, about -0.05 C at 125 C. The string holds 675 jumpers of 4.35 squares and 154 row links of 2.2 squares, and one Metal1 crossing under R1 of 105.5 squares, 372 ohm over 831 units or 0.45 ohm a unit, about +0.08 C. The line is therefore about +0.03 C against the budget's 0.20 C, before the macro's va and vq2 routes.
    * - DR29
      - On a supply ramp of 1 us or faster with en tied to the supply, the macro settled in a second state with pg at 0.45 V, vtemp at 3.22 V and 484 uA, because pb followed pg down and the tail and second-stage load grew with the core current.
      - high

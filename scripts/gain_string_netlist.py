@@ -14,6 +14,8 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$
 HEAD = "rzspec='35e-6*head_scale'"
 # Sizes match when within 1 nm
 TOLERANCE = 1e-9
+# String units between the nodes that carry its capacitance below tap 0
+LUMP = 64
 
 
 def si(text):
@@ -165,6 +167,41 @@ def merge_bodies(ports, lines, resistors):
     return kept, len(floating), dropped
 
 
+def lump_string_capacitance(lines, nodes):
+    """Lines with the string's capacitance lumped to vss at its taps and every LUMP units below them.
+
+    nodes lists the string's nets from vss upwards. Every string node moves in proportion to its height,
+    so a capacitor between two string nodes carries almost no current, but the couplings between rows
+    of the serpentine join nodes far apart along the string and slowed the macro's transients by half.
+    Such a capacitor therefore goes to vss at both of its ends, which overstates the load a little. Each
+    tap keeps its own capacitance, and below tap 0 each node's moves to the nearest node a multiple of
+    LUMP units above vss, whose 48 kohm sections settle in about a nanosecond. Returns the lines and the
+    number of capacitors lumped.
+    """
+    height = {net: index for index, net in enumerate(nodes) if index > 0}
+    lumped, kept, count = defaultdict(float), [], 0
+    for line in lines:
+        found = element_nets(line)
+        if found and found[0][0] in "cC":
+            _name, first, second = found
+            ends = [net for net in (first, second) if net in height]
+            if ends and all(net in height or net == "vss" for net in (first, second)):
+                value = si(line.split()[3])
+                for net in ends:
+                    level = height[net]
+                    if level < BASE:
+                        level = min(BASE, max(LUMP, round(level / LUMP) * LUMP))
+                    lumped[nodes[level]] += value
+                count += 1
+                continue
+        kept.append(line)
+    ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
+    if not ends:
+        raise ValueError("the netlist has no .ends")
+    added = [f"Cstring{index} {net} vss {value:.5g}" for index, (net, value) in enumerate(sorted(lumped.items()))]
+    return kept[:ends[-1]] + added + kept[ends[-1]:], count
+
+
 def check_counts(units):
     found = {kind: len(units.get(kind, [])) for kind in EXPECTED}
     if found != EXPECTED:
@@ -232,6 +269,7 @@ def main():
         check_topology(ports, units)
         resistors = [unit for found in units.values() for unit in found] + dummies
         kept, merged, dropped = merge_bodies(ports, kept, resistors)
+        kept, lumped = lump_string_capacitance(kept, chain(units["string"], "vss"))
     except ValueError as error:
         sys.exit(f"{args.netlist}: {error}")
 
@@ -240,6 +278,7 @@ def main():
               f"* Left out: {len(dummies)} rppd dummies with both ends on one net.",
               f"* {merged} resistor-body nets joined to a head of their own resistor, {dropped * 1e15:.1f} fF between",
               "* them dropped.",
+              f"* {lumped} capacitors of the string lumped to vss at its taps and every {LUMP} units below them.",
               "* Magic's netlist carries no parameter, so head_scale goes on the cell and rzspec on every rppd,",
               "* which the macro's head_spread row scales."]
     args.output.parent.mkdir(parents=True, exist_ok=True)

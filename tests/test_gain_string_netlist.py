@@ -9,7 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from gain_string_netlist import check_counts, check_topology, merge_bodies, read, si  # noqa: E402
+from gain_string_netlist import chain, check_counts, check_topology, lump_string_capacitance, merge_bodies, read, si  # noqa: E402
 
 SCRIPT = ROOT / "scripts/gain_string_netlist.py"
 PORTS = ["vb", "vq2"] + [f"t{k}" for k in reversed(range(64))] + ["vss"]
@@ -72,7 +72,7 @@ def test_writes_head_scale_and_drops_dummies(tmp_path):
     assert all(line.endswith(" rzspec='35e-6*head_scale'") for line in rppd)
     assert ".subckt gain_string vb vq2 t63" in text and text.count("head_scale=1") == 1
     assert "vss vss vss rppd" not in text
-    assert "C0 t63 vss" in text
+    assert "Cstring0 t63 vss 2.1e-14" in text
     assert "2 rppd dummies" in text
 
 
@@ -190,3 +190,17 @@ def test_tie_from_body_to_device_net_fails():
     print("a resistor from a body net to a device net must fail")
     with pytest.raises(ValueError, match="joins a body net"):
         merge_bodies(["a", "c", "vss"], BODY_LINES + ["Rbad body0 a 1e3"], BODY_RESISTORS)
+
+
+def test_string_capacitance_lumps_to_taps_and_sections():
+    print("lumping string couplings to vss at the taps and every 64 units")
+    ports, kept, units, _ = read(string_netlist(), "case")
+    end = kept.index(".ends gain_string")
+    extra = ["C1 net_10 net_500 2e-16", "C2 t5 vss 3e-17", "C3 t5 vb 4e-18", "C4 net_740 t63 1e-17"]
+    kept = kept[:end] + extra + kept[end:]
+    lines, count = lump_string_capacitance(kept, chain(units["string"], "vss"))
+    caps = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Cstring")}
+    assert count == 4
+    assert caps == pytest.approx({"net_64": 2e-16, "net_512": 2e-16, "t5": 3e-17, "t0": 1e-17, "t63": 2.1e-14 + 1e-17})
+    assert "C3 t5 vb 4e-18" in lines
+    assert lines[-1] == ".ends gain_string"

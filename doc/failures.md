@@ -191,6 +191,10 @@ The CI run of d81eb28 then simulated the units in every row of the macro with th
 
 **Pair tracks short of the outer groups.** The pair's Metal3 tracks stopped 12 um inside each row end, which suited the 10 um end dummies. With the 5 um pair the outer groups moved 5 um outwards, their outer strips missed the tracks, and LVS found four unmatched nets. The tracks now stop 7 um inside each row end.
 
+**R1 joined through via stacks.** The first drawn string interleaved R1's four units with string columns and joined them on Metal3, so every R1 head carried one Via1 and one Via2 cut. R1's path then held 16 cuts, about 144 ohm at the kit's 9 ohm a cut (Magic's extraction figures), which is 0.65% of R1 and about -0.9 C at 125 C by hand, against 0.20 C for all series wiring in the error budget. R1's units now sit side by side at the string's centroid and join head to head on Metal1 like the string's own links, so only the vb and vq2 leads carry cuts (6 Via1 and 9 Via2 each, 9.0 ohm for the whole path, DR28 in the design review). The string lost its four Metal2 hops over R1 at the same time.
+
+**Floating resistor bodies in the string's netlist.** Magic gives each rppd body a net of its own that touches only capacitors, and signoff ties each such net to ground through 1e15 ohm. With its 959 body nets the first drawn string took 70 s for one operating point of the ratio deck at typical, against 0.96 s with each body joined to a head (ngspice on one core). scripts/gain_string_netlist.py now joins each body net to a head of its own resistor, and a dummy's body to vss, before the macro simulates the string.
+
 **Parallel guess builds.** Two `make build/nodeset/...` runs started at once rebuilt the netlists together, and trim_mux was lost. Build the netlists first, or use `make all`, which orders them.
 
 ## Model and datasheet
