@@ -9,8 +9,8 @@ vpd pd_src 0 dc 0
 * Nets that the measures and the core check read
 .save v(vtemp) v(xdut.tap) v(xdut.va) v(xdut.vb) v(xdut.vq2) v(xdut.xcore.xstartup.y)
 
-* Assist current into o1 and the core current in MP2's branch
-.save @n.xdut.xcore.xstartup.xmai.nsg13_hv_pmos[ids] @n.xdut.xcore.xmirror.xmp2u.nsg13_hv_pmos[ids]
+* Assist current into o1
+.save @n.xdut.xcore.xstartup.xmai.nsg13_hv_pmos[ids]
 
 * The default sparse solver, because with KLU the en edge stopped the transient at fast_hot with 'timestep too small'.
 .options sparse
@@ -28,8 +28,10 @@ meas tran t_settled when vtemp_error=1.25m cross=last
 let wake_us = (t_settled - 10u) * 1e6
 
 * assist stop, where its current last falls through 0.1 uA, and the core current then
+* The drawn mirror's devices are renumbered, so the core current is read as the drop across R1,
+* as a share of its final value.
 let assist_current = @n.xdut.xcore.xstartup.xmai.nsg13_hv_pmos[ids]
-let core_current = @n.xdut.xcore.xmirror.xmp2u.nsg13_hv_pmos[ids]
+let core_current = v(xdut.vb) - v(xdut.vq2)
 let assist_peak = 0
 let t_assist_stop = 0
 let core_at_stop = 0
@@ -37,8 +39,8 @@ meas tran assist_peak max assist_current
 meas tran t_assist_stop when assist_current=0.1u fall=last
 meas tran core_at_stop find core_current when assist_current=0.1u fall=last
 let assist_stop_us = (t_assist_stop - 10u) * 1e6
-let assist_core_ua = core_at_stop * 1e6
-let core_final_ua = core_current[length(core_current) - 1] * 1e6
+let core_final = core_current[length(core_current) - 1]
+let assist_core_pct = 100 * core_at_stop / core_final
 
 .include core_check_end.spice
 if core_on
@@ -49,7 +51,7 @@ end
 
 * A failed measure leaves the zero above, so an assist that never fired or never stopped gives no figure.
 if core_on & (assist_peak gt 1u) & (t_assist_stop gt 10u)
-  print assist_stop_us assist_core_ua core_final_ua
+  print assist_stop_us assist_core_pct
 else
   echo "assist did not fire and stop; no assist figures"
 end
