@@ -175,23 +175,32 @@ def lump_string_capacitance(lines, nodes):
     of the serpentine join nodes far apart along the string and slowed the macro's transients by half.
     Such a capacitor therefore goes to vss at both of its ends, which overstates the load a little. Each
     tap keeps its own capacitance, and below tap 0 each node's moves to the nearest node a multiple of
-    LUMP units above vss, whose 48 kohm sections settle in about a nanosecond. Returns the lines and the
-    number of capacitors lumped.
+    LUMP units above vss, whose 48 kohm sections settle in about a nanosecond. A coupling to any other
+    net moves its string end the same way. Returns the lines and the number of capacitors lumped.
     """
     height = {net: index for index, net in enumerate(nodes) if index > 0}
-    lumped, kept, count = defaultdict(float), [], 0
+
+    def carrier(net):
+        level = height[net]
+        if level < BASE:
+            level = min(BASE, max(LUMP, round(level / LUMP) * LUMP))
+        return nodes[level]
+
+    lumped, coupled, kept, count = defaultdict(float), defaultdict(float), [], 0
     for line in lines:
         found = element_nets(line)
         if found and found[0][0] in "cC":
             _name, first, second = found
+            value = si(line.split()[3])
             ends = [net for net in (first, second) if net in height]
             if ends and all(net in height or net == "vss" for net in (first, second)):
-                value = si(line.split()[3])
                 for net in ends:
-                    level = height[net]
-                    if level < BASE:
-                        level = min(BASE, max(LUMP, round(level / LUMP) * LUMP))
-                    lumped[nodes[level]] += value
+                    lumped[carrier(net)] += value
+                count += 1
+                continue
+            if ends:
+                other = second if first in height else first
+                coupled[(carrier(ends[0]), other)] += value
                 count += 1
                 continue
         kept.append(line)
@@ -199,6 +208,8 @@ def lump_string_capacitance(lines, nodes):
     if not ends:
         raise ValueError("the netlist has no .ends")
     added = [f"Cstring{index} {net} vss {value:.5g}" for index, (net, value) in enumerate(sorted(lumped.items()))]
+    added += [f"Cstringx{index} {net} {other} {value:.5g}"
+              for index, ((net, other), value) in enumerate(sorted(coupled.items()))]
     return kept[:ends[-1]] + added + kept[ends[-1]:], count
 
 

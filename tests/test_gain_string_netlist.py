@@ -198,9 +198,12 @@ def test_string_capacitance_lumps_to_taps_and_sections():
     end = kept.index(".ends gain_string")
     extra = ["C1 net_10 net_500 2e-16", "C2 t5 vss 3e-17", "C3 t5 vb 4e-18", "C4 net_740 t63 1e-17"]
     kept = kept[:end] + extra + kept[end:]
+    kept = kept[:end] + ["C5 net_100 vq2 5e-18", "C6 net_120 vq2 1e-18"] + kept[end:]
     lines, count = lump_string_capacitance(kept, chain(units["string"], "vss"))
-    caps = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Cstring")}
-    assert count == 4
+    caps = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Cstring") and "x" not in line.split()[0]}
+    coupled = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("Cstringx")}
+    assert count == 7
     assert caps == pytest.approx({"net_64": 2e-16, "net_512": 2e-16, "t5": 3e-17, "t0": 1e-17, "t63": 2.1e-14 + 1e-17})
-    assert "C3 t5 vb 4e-18" in lines
+    assert coupled == pytest.approx({("t5", "vb"): 4e-18, ("net_128", "vq2"): 6e-18})
+    assert not any(line.startswith(("C1 ", "C3 ", "C5 ")) for line in lines)
     assert lines[-1] == ".ends gain_string"

@@ -96,7 +96,7 @@ Two commands do the set-up and the work:
 | `make typical` | Builds the netlists and operating-point guesses, then runs the production trim on the macro at the typical corner: power-up, read at 27 °C and 3.3 V, code, verify, and VTEMP over −40 to 125 °C at 3.0, 3.3 and 3.6 V |
 | `make test` | Builds the netlists and operating-point guesses, and runs the tests of the trim procedure, its ngspice runner, the loop-gain lines, the mismatch summary, the generated files and the own layout rule check |
 
-`make layout` draws the two cells into build/layout/, `make extracted` extracts them with `signoff extract` through each cell's own configuration, `make layout_rules` runs the project's own check of LU.b and the wide-line spacing rules on them (CI runs it), and `make layout_png` redraws their pictures in doc/.
+`make layout` draws the four cells into build/layout/, `make extracted` extracts them with `signoff extract` through each cell's own configuration and writes the netlists that the macro simulates for the npn array and the gain string, `make layout_rules` runs the project's own check of LU.b and the wide-line spacing rules on them (CI runs it), and `make layout_png` redraws their pictures in doc/.
 
 The datasheet, doc/datasheet.md, is the user guide for integrating the macro. `make datasheet` reruns the trim with 20 samples and the wake, startup and loop benches at the three corners and redraws its plots in doc/ (scripts/datasheet_plots.py, about 25 minutes on 3 cores). It needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
 
@@ -106,7 +106,7 @@ Two longer runs are make targets outside CI. `make crossings` runs the shortest 
 
 ## Layout
 
-Two cells are drawn by short Magic Tcl scripts in layout/, each with its own configuration of kind analog (signoff/ptat_npn_array.toml, signoff/error_amp_pair.toml) that checks DRC with the kit's KLayout deck, LVS, and one row on the cell alone. The macro's configuration gives both a layout key, so every row of the macro runs on their extracted netlists.
+Four cells are drawn by short Magic Tcl scripts in layout/, each with its own configuration of kind analog (signoff/ptat_npn_array.toml, signoff/error_amp_pair.toml, signoff/ptat_mirror.toml, signoff/gain_string.toml) that checks DRC with the kit's KLayout deck, LVS, and its rows on the cell alone. The macro's configuration gives all four a layout key, so every row of the macro runs on their extracted netlists.
 
 ![npn array](doc/ptat_npn_array.png)
 
@@ -173,9 +173,9 @@ With nominal devices the trim range holds heads scaled by 0.9 and 1.1 against th
 | derating_trim/ | The production trim procedure and its ngspice runner |
 | model/ | The Verilog-A model |
 | derating_model/ | The model bench: characterisation, fit, comparison and trim yield |
-| scripts/ | Generators of the npn array, the gain string, the trim mux, the loop-probe copies and the operating-point guesses, the mismatch summary, the npn array netlist filter, the own layout rule check and the layout pictures |
+| scripts/ | Generators of the npn array, the gain string, the trim mux, the loop-probe copies and the operating-point guesses, the mismatch summary, the netlist filters of the npn array and the gain string, the own layout rule check and the layout pictures |
 | crossings/ | The configuration of the crossing runs, outside CI |
-| signoff/ | The macro's configuration, the two drawn cells' configurations, the locked limits and the pending list |
+| signoff/ | The macro's configuration, the four drawn cells' configurations, the locked limits and the pending list |
 | layout/ | Magic Tcl scripts of the drawn cells |
 | doc/ | Datasheet with its plots (made by scripts/datasheet_plots.py), design review table, design failures, crossings and the pictures of the drawn cells (made by scripts/layout_png.py) |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |

@@ -223,8 +223,11 @@ With nominal devices the trim range therefore holds heads from about 17% low (sl
 |---|---|---|---|---|---|
 | ptat_npn_array | 163.2 | 148.16 | 24,180 | drawn layout | CI cell |
 | error_amp_pair | 226.30 | 184.095 | 41,661 | drawn layout | CI cell |
+| ptat_mirror | 413.9 | 41.0 | 16,986 | drawn layout | CI cell |
+| gain_string | 43.9 | 70.4 | 3,100 | drawn layout | CI cell |
+| Sum of the drawn cells | | | 85,927 | drawn layouts | CI cell |
 
-The mirror, start-up, second stage, gain string, trim mux and buffer are not drawn yet, so the area of the macro is not known.
+The start-up, second stage, trim mux and buffer are not drawn yet, and neither is the macro's floorplan, so the area of the macro is not known.
 
 The npn array places Q1 on a point-symmetric lattice among Q2, inside three rings of leakage-balance units with vss dummies in the corners:
 
@@ -233,6 +236,14 @@ The npn array places Q1 on a point-symmetric lattice among Q2, inside three ring
 The error-amplifier pair is one row of 100 µm fingers between n-well taps, with the halves of each side meeting the same neighbours:
 
 ![Error amplifier pair layout](error_amp_pair.png)
+
+The PTAT mirror holds its three branches as nine series chains in one common-centroid row, with the upper devices, the bias replicas and the degeneration resistor below:
+
+![PTAT mirror layout](ptat_mirror.png)
+
+The gain string runs as a Metal1 serpentine of 831 short rppd units, with R1's four long units side by side at its centre:
+
+![Gain string layout](gain_string.png)
 
 ## Known limits
 
