@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from the CI run of commit 0c8c094, in which the npn array and the error amplifier pair are simulated as extracted and every other block as its schematic. The review of the drawn cells raised DR22 and DR23. The CI run of commit f9de04f, which adds the model, gave the same figures for every row of the circuit. The review of the revised plan raised DR24 to DR32, whose status comes from the CI run of commit 86d6ffc unless a row names another run.
+The plan was reviewed against the specification before design work, by reviewers who had no part in it and who worked concrete cases through it. The table keeps each case that held, how the plan or the design answers it, and the test or run that covers it. A later reading of the plan raised case R1, and the review of the first circuit raised DR15 to DR21. Status says what the project shows today, from the CI run of commit 0c8c094, in which the npn array and the error amplifier pair are simulated as extracted and every other block as its schematic. The review of the drawn cells raised DR22 and DR23. The CI run of commit f9de04f, which adds the model, gave the same figures for every row of the circuit. The review of the revised plan raised DR24 to DR32, whose status comes from the CI run of commit 86d6ffc unless a row names another run. DR2, DR25 and DR28 also give the drawn mirror and gain string, from the CI run of commit 8b11332.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed against the specification before design work, by reviewers
    * - DR2
      - A threshold mismatch in the mirror makes a current error that scales with gm/I and does not trim out, about 1.2 C per mV at IC 5.
      - high
-     - MP1 to MP3 run at IC 35, each 4 x 30u/10u in series (1200 um2, 0.18 mV sigma between two branches), with a composite upper device.
-     - error_after_trim with 20 samples and the project row error_hot_3sigma.
+     - MP1 to MP3 run at IC 35, each 4 x 30u/10u in series (1200 um2, 0.18 mV sigma between two branches), with a composite upper device. They are drawn as nine series chains in one common-centroid row, with the upper devices split and mirrored between dummies (layout/ptat_mirror.tcl).
+     - error_after_trim with 20 samples and the project row error_hot_3sigma. The drawn mirror's own rows give the sigma of MP2's and MP3's currents against MP1's over 20 samples as 0.075, 0.093 and 0.058% and 0.082, 0.103 and 0.063% at typical, slow_cold and fast_hot, against 0.16 and 0.14%, which are 1.2 times the schematic's largest (signoff/ptat_mirror.toml, CI run of 8b11332, extracted).
    * - DR3
      - A 900 um2 pair and a 200 um2 NMOS load give more than the 0.15 mV offset sigma that the error budget allows.
      - high
@@ -146,7 +146,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - A drawn gain string has no head_scale on Magic's .subckt line, and R1 drawn as eight segments carries 16 heads instead of 8 (514 ohm, 2.3%, 18 codes).
      - high
      - Drawn (layout/gain_string.tcl). Every unit is its own body between contacted heads, and R1's four 11.50 um units are whole, side by side at the string's centroid. scripts/gain_string_netlist.py writes head_scale on the extracted cell and rzspec = 35e-6*head_scale on every rppd, leaves out the shorted dummies, and fails unless it finds exactly 831 units of 0.545 x 1.33 um and 4 of 0.545 x 11.50 um, R1 as one chain from vb to vq2, and tap k exactly 768 + k units above vss.
-     - head_spread at every corner on the extracted string (CI run named in the README). tests/test_gain_string_netlist.py feeds the filter R1 split into eight 5.75 um units, R1 of five units, a missing unit, a shorted unit and a tap on the wrong unit, and each must fail. The string's own row tap32_to_r1_error_pct (signoff/gain_string.toml) catches its planted shorted unit, which LVS passes.
+     - head_spread at every corner on the extracted string: at most 1.94 C (CI run of 8b11332). tests/test_gain_string_netlist.py feeds the filter R1 split into eight 5.75 um units, R1 of five units, a missing unit, a shorted unit and a tap on the wrong unit, and each must fail. The string's own row tap32_to_r1_error_pct (signoff/gain_string.toml) catches its planted shorted unit, which LVS passes.
    * - DR26
      - A wake assist that holds o1 at a replica level never releases, one that raises the tail while the loop closes costs margin at fast_hot, and one re-armed through a slow RC does not fire after a 200 ns en pulse.
      - high

@@ -30,60 +30,64 @@ A 1:8 npn13G2 pair, 32 unit instances against 256, runs at equal currents, and a
 
 ## Results
 
-The npn array and the error amplifier's input pair with its load are drawn (see Layout below) and every row simulates them as extracted by Magic with capacitance only. Every other block is its schematic with estimated wire loads. Every figure below comes from the CI run of commit 86d6ffc (`bash .ci/run` on a clean clone, whose `signoff run` of the macro took 1817 s on the shared 8-core machine, SIGNOFF OPEN). The macro simulates the npn array without its 224 leakage-balance units (Layout below). Open items are in signoff/pending.
+The npn array, the error amplifier's input pair with its load, the PTAT mirror and the gain string with R1 are drawn (see Layout below), and every row simulates them as extracted by Magic with capacitance only. The start-up, the second stage, the trim mux and the buffer are their schematics with estimated wire loads. Every figure below comes from the CI run of commit 8b11332 (`bash .ci/run` on a clean clone, whose `signoff run` of the macro took 1448 s on the 8-core machine, SIGNOFF OPEN). The macro simulates the npn array without its 224 leakage-balance units and the string with its capacitance lumped at its taps (Layout below). Open items are in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Error after trim, no mismatch | ≤ 3.0 °C | 0.84 | 1.55 | 0.62 |
 | Error before trim, no mismatch (reported) |  | 0.84 | 4.74 | 6.64 |
-| Error after trim, worst of 20 mismatch samples | ≤ 3.0 °C | 1.56 | 2.29 | 0.89 |
-| Signed error at 125 °C, mean ± 3σ of the 20 samples | within ±3.0 °C | 0.43 to 1.70 | 0.78 to 2.62 | −0.57 to 1.32 |
+| Error after trim, worst of 20 mismatch samples | ≤ 3.0 °C | 1.59 | 2.27 | 0.99 |
+| Signed error at 125 °C, mean ± 3σ of the 20 samples | within ±3.0 °C | 0.56 to 1.75 | 0.71 to 2.60 | −0.47 to 1.17 |
 | Error after trim, heads ×0.9 / ×1.1, no mismatch | ≤ 3.0 °C | 1.38 / 0.63 | 1.94 / 1.01 | 0.70 / 0.80 |
 | Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 0 to 63 | 32 / 44 / 21 | 43 / 54 / 32 | 19 / 32 / 7 |
-| Codes computed by the 20 mismatch samples | 0 to 63 | 15 to 43 | 25 to 54 | 2 to 30 |
-| Power-up against DC point, nominal chip | ≤ 0.05 mV | 0.000194 | 0.000222 | 0.000238 |
-| Wake-up | ≤ 50 µs, stretch ≤ 20 µs | 13.7 | 17.2 | 12.9 |
-| Settling after a 10 µs supply ramp | ≤ 50 µs | 10.1 | 9.8 | 9.2 |
+| Codes computed by the 20 mismatch samples | 0 to 63 | 18 to 52 | 28 to 63 | 5 to 39 |
+| Power-up against DC point, nominal chip | ≤ 0.05 mV | 0.000207 | 0.000200 | 0.000198 |
+| Wake-up | ≤ 50 µs, stretch ≤ 20 µs | 12.7 | 17.3 | 12.0 |
+| Settling after a 10 µs supply ramp | ≤ 50 µs | 10.4 | 10.1 | 9.2 |
 | Largest npn VCE | ≤ 1.2 V | 0.66 | 0.76 | 0.50 |
 | Error amplifier open-loop gain | ≥ 75 dB | 115.7 | 114.2 | 116.7 |
 | Buffer open-loop gain, vin 1.12 / 2.07 V | ≥ 75 dB | 111.1 / 119.0 | 107.5 / 117.4 | 108.8 / 116.9 |
-| Core loop phase margin | ≥ 55° | 62.5 | 67.2 | 57.2 |
-| Buffer phase margin, ADC load | ≥ 55° | 69.6 | 70.4 | 66.9 |
+| Core loop phase margin | ≥ 55° | 62.4 | 67.2 | 57.2 |
+| Buffer phase margin, ADC load | ≥ 55° | 69.8 | 71.5 | 66.5 |
 | Enabled supply current | ≤ 40 µA | 34.5 |  |  |
-| Power-down current | ≤ 200 nA |  |  | 166.3 |
-| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.081 | 0.098 | 0.108 |
+| Power-down current | ≤ 200 nA |  |  | 164.6 |
+| VTEMP shift, 3.0 to 3.6 V | ≤ 2.5 mV | 0.082 | 0.099 | 0.112 |
 | Trim code 0 / 63 against 32 | ≤ −3.95% / ≥ 3.83% | −4.00 / +3.88 | −4.00 / +3.87 | −4.00 / +3.88 |
 | Trim step, largest and smallest | 0.115 to 0.135% | 0.1251, 0.1250 | 0.1250, 0.1249 | 0.1255, 0.1250 |
 | dVBE/T of the npn array (reported) |  | 183.41 µV/K | 181.39 µV/K | 186.86 µV/K |
-| Error amplifier offset sigma, 20 samples | ≤ 0.12 mV | 0.109 |  |  |
-| Supply ramps 100 ns to 1 ms, error 40 µs after the ramp | ≤ 1.25 mV | 0.68 | 0.47 | 0.95 |
+| Error amplifier offset sigma, 20 samples | ≤ 0.12 mV | 0.090 |  |  |
+| Supply ramps 100 ns to 1 ms, error 40 µs after the ramp | ≤ 1.25 mV | 0.67 | 0.47 | 0.95 |
 | Highest vtemp during those ramps | ≤ 2.2 V | 3.29, missed | 2.98, missed | 3.59, missed |
-| Supply dip to 1.5 V, error 60 µs after the dip | ≤ 1.25 mV | 0.0010 | 0.0014 | 0.0037 |
-| Supply step of 0.3 V, recovery to 1.25 mV (reported) |  | 14.1 µs | 16.5 µs | 11.3 µs |
-| Output noise at the hold capacitor, .noise estimate (reported) |  | 663 µV | 575 µV | 782 µV |
+| Supply dip to 1.5 V, error 60 µs after the dip | ≤ 1.25 mV | 0.0024 | 0.0019 | 0.0026 |
+| Supply step of 0.3 V, recovery to 1.25 mV (reported) |  | 14.2 µs | 16.7 µs | 9.9 µs |
+| Output noise at the hold capacitor, .noise estimate (reported) |  | 611 µV | 528 µV | 723 µV |
 
 
-The pb bias chain sinks through a Widlar stage, so the designed operating point is the only stable one on any supply ramp, and a wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en (Design failures). R1's units are 11.50 µm long, so that the nominal chip computes codes 32, 43 and 19, in the middle of the range. The one row that fails is the highest vtemp during supply ramps of 10 µs and shorter, which overshoots for about 5 µs after the supply arrives, and it is pending. The stretch row on the error after trim misses at slow_cold (2.29 °C against 2.0 °C), because the simulated macro carries the unbalanced substrate leakage, about 1.1 °C at 125 °C. In the CI run of d81eb28, which simulated every row with the balance units, the worst of the 20 samples read 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one new draw that clamped (pending row leakage_balance). The wake-up stretch row (20 µs) is met at every corner. A 0.3 V supply step with 50 ns edges disturbs vtemp by up to 1.10 V and for up to 16.5 µs (reported rows, datasheet).
+The pb bias chain sinks through a Widlar stage, so the designed operating point is the only stable one on any supply ramp, and a wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en (Design failures). R1's units are 11.50 µm long, so that the nominal chip computes codes 32, 43 and 19, in the middle of the range. The one row that fails is the highest vtemp during supply ramps of 10 µs and shorter, which overshoots for about 5 µs after the supply arrives, and it is pending. The stretch row on the error after trim misses at slow_cold (2.27 °C against 2.0 °C), because the simulated macro carries the unbalanced substrate leakage, about 1.1 °C at 125 °C. In the CI run of d81eb28, which simulated every row with the balance units, the worst of the 20 samples read 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one new draw that clamped (pending row leakage_balance). The wake-up stretch row (20 µs) is met at every corner. A 0.3 V supply step with 50 ns edges disturbs vtemp by up to 1.08 V and for up to 16.7 µs (reported rows, datasheet). The 20 samples are not the earlier runs' draws, since the extracted mirror holds 85 devices where its schematic held 29 and the kit draws mismatch instance by instance. Two of them compute codes about 15 above the rest (52 at typical and 63 at slow_cold, which leaves no code to spare), and the model's trim yield stays short of 99.9% (pending row trim_yield).
 
-The two drawn cells pass DRC and LVS and meet their own rows in their own configurations (same CI run, extracted, SIGNOFF PASS for each):
+The four drawn cells pass DRC and LVS and meet their own rows in their own configurations (same CI run, extracted, SIGNOFF PASS for each):
 
 | Cell | Area | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | ptat_npn_array | 163.2 × 148.2 µm | dVBE/T at 125 °C, 3.3 µA into each diode, balance units in | 184.5 to 188.3 µV/K | 186.40 | 186.42 | 186.39 |
 | ptat_npn_array | | Fall of dVBE/T that the balance units give at 125 °C (reported) | | 0.520 µV/K | 0.520 µV/K | 0.520 µV/K |
 | error_amp_pair | 226.3 × 184.1 µm | Input offset sigma with its load, 20 samples | ≤ 0.12 mV | 0.093 | 0.089 | 0.101 |
+| ptat_mirror | 413.9 × 41.0 µm | Sigma of MP2's current against MP1's, 20 samples | ≤ 0.16% | 0.075 | 0.093 | 0.058 |
+| ptat_mirror | | Sigma of MP3's current against MP1's, 20 samples | ≤ 0.14% | 0.082 | 0.103 | 0.063 |
+| gain_string | 43.9 × 70.4 µm | Ratio of tap 32 to R1 against the schematic's | within ±0.05% | 0.000 | 0.000 | 0.000 |
+| gain_string | | Ratio of tap 32 to R1 (reported) | | 27.263 | 27.168 | 27.213 |
 
-The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes its parameters at each corner from block simulations that the `model` bench runs on the macro through the sign-off's own netlists: ΔVBE and the tap-over-R1 ratio from DC temperature sweeps, the two offsets, the supply sensitivity, the enabled and power-down currents, and the wake time from the wake deck. It then runs the compiled model and the transistors over −40 to 125 °C at code 32 (same CI run, npn array and pair extracted):
+The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes its parameters at each corner from block simulations that the `model` bench runs on the macro through the sign-off's own netlists: ΔVBE and the tap-over-R1 ratio from DC temperature sweeps, the two offsets, the supply sensitivity, the enabled and power-down currents, and the wake time from the wake deck. It then runs the compiled model and the transistors over −40 to 125 °C at code 32 (same CI run, four drawn cells extracted):
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Model against transistors, as temperature | ≤ 0.3 °C | 0.015 | 0.025 | 0.019 |
-| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample (model, reported) | | 0.66 µA | 0.55 µA | 0.97 µA |
+| Model against transistors, as temperature | ≤ 0.3 °C | 0.016 | 0.025 | 0.020 |
+| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample (model, reported) | | 0.62 µA | 0.56 µA | 0.92 µA |
 | Share of 10,000 parameter draws within ±3.0 °C after trim (model, reported) | | 100% | 99.44% | 99.56% |
 
 Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, npn array and pair extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples in the CI run of 0c8c094 (npn array and pair extracted) and a buffer offset of 1 mV sigma, the error budget's allowance (a split of the 20 draws at slow_cold by mismatch group, scratch runs on the schematic with the npn array and pair extracted, moved the code by about 0.73 mV of buffer offset, Design failures). The yield is short of 99.9% at slow_cold and fast_hot after three attempts (pending row trim_yield).
 
-CI now prints the time of each `signoff run`. In that run the macro's took 184.2 core-minutes of user and system time (10992 s user and 59 s system, 1817 s on the shared 8 cores), against the plan's 150 core-minutes, and the whole of `.ci/run` 203.5 core-minutes (12137 s user and 71 s system, 34.7 minutes). Other simulations shared the machine during that run. The item is in signoff/pending. With the balance units simulated (CI run of d81eb28) the macro's sign-off took 250 core-minutes. The largest open items are the leakage balance, the trim yield, the CPU budget, the vtemp overshoot on fast supply ramps and the trim range at two ss crossings (doc/crossings.md).
+CI prints the time of each `signoff run`. In that run the macro's took 181.4 core-minutes of user and system time (10811 s user and 70 s system, 1448 s on 8 cores), against the plan's 150 core-minutes, and the whole of `.ci/run` about 31 minutes of wall time (its total CPU time was not recorded). The item is in signoff/pending. The first CI run with the drawn string (commit c92f65a) took 295 core-minutes, because every operating-point guess on an inner net of the string or the npn array costs ngspice a pass over that net's matrix row, and the guesses now leave those nets out (Design failures). With the balance units simulated (CI run of d81eb28) the macro's sign-off took 250 core-minutes. The largest open items are the leakage balance, the trim yield, the CPU budget, the vtemp overshoot on fast supply ramps and the trim range at two ss crossings (doc/crossings.md).
 
 ## Using it
 

@@ -57,56 +57,61 @@ Every figure below comes from one of these runs:
 
 | Run | What was run |
 |---|---|
-| CI | The CI run of commit 86d6ffc, `signoff run signoff/derating_thermometer.toml` (its spec/table.md and spec/values.csv), with R1 units of 11.50 µm and the array's balance units left out of the simulated macro |
-| CI b9e2e46 | The CI run of commit b9e2e46, on the same circuit with R1 units of 11.57 µm |
+| CI | The CI run of commit 8b11332, `signoff run signoff/derating_thermometer.toml` (its spec/table.md and spec/values.csv), with the mirror and the string drawn and the array's balance units left out of the simulated macro |
+| CI 86d6ffc | The CI run of commit 86d6ffc, on the circuit of CI with the mirror and the string as schematics |
+| CI b9e2e46 | The CI run of commit b9e2e46, on the circuit of CI 86d6ffc with R1 units of 11.57 µm |
 | CI old | The CI run of commit 0c8c094, on the circuit before the Widlar bias chain and the wake assist |
-| CI cell | The CI run of commit 86d6ffc, `signoff run signoff/ptat_npn_array.toml` and `signoff run signoff/error_amp_pair.toml` |
+| CI cell | The CI run of commit 8b11332, `signoff run` of signoff/ptat_npn_array.toml, signoff/error_amp_pair.toml, signoff/ptat_mirror.toml and signoff/gain_string.toml |
 | DS | `make datasheet` on the circuit of commit 0c8c094, before the Widlar bias chain and the wake assist, which gave the same figures as CI old for every row that both runs hold |
 
-The source column says which netlist made the figure. "Cells extracted" is the macro with the npn array and the error-amplifier pair simulated from their extracted layouts (capacitance only) and the other six leaves from their schematics with estimated wire loads. The CI run's own table calls these rows schematic, and its netlists folder holds the two extracted netlists. "Extracted layout" is a drawn cell simulated alone from its extraction.
+The source column says which netlist made the figure. "Cells extracted" is the macro with the npn array, the error-amplifier pair, the mirror and the gain string simulated from their extracted layouts (capacitance only) and the other four leaves from their schematics with estimated wire loads. In the runs before CI the mirror and the string were schematics too. The CI run's own table calls these rows schematic, and its netlists folder holds the extracted netlists. "Extracted layout" is a drawn cell simulated alone from its extraction.
 
 | Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | Error after trim, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 0.84 | 1.55 | 0.62 | °C | met | cells extracted | CI |
-| Error after trim, worst of 20 mismatch samples | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0, stretch ≤ 2.0 | 1.56 | 2.29 | 0.89 | °C | met, stretch missed at slow_cold | cells extracted | CI |
-| Signed error after trim, mean ± 3σ of the 20 samples | 125 °C, 3.3 V | −3.0 to 3.0 | 0.43 to 1.70 | 0.78 to 2.62 | −0.57 to 1.32 | °C | met | cells extracted | CI |
+| Error after trim, worst of 20 mismatch samples | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0, stretch ≤ 2.0 | 1.59 | 2.27 | 0.99 | °C | met, stretch missed at slow_cold | cells extracted | CI |
+| Signed error after trim, mean ± 3σ of the 20 samples | 125 °C, 3.3 V | −3.0 to 3.0 | 0.56 to 1.75 | 0.71 to 2.60 | −0.47 to 1.17 | °C | met | cells extracted | CI |
 | Error after trim, rppd heads ×0.9 / ×1.1, nominal devices | −40 to 125 °C, 3.0 to 3.6 V | ≤ 3.0 | 1.38 / 0.63 | 1.94 / 1.01 | 0.70 / 0.80 | °C | met | cells extracted | CI |
 | Error before trim, code 32, nominal chip | −40 to 125 °C, 3.0 to 3.6 V | reported | 0.84 | 4.74 | 6.64 | °C | reported | cells extracted | CI |
 | Code computed by the nominal chip, heads ×1 / ×0.9 / ×1.1 | 27 °C, 3.3 V | 0 to 63 | 32 / 44 / 21 | 43 / 54 / 32 | 19 / 32 / 7 | code | met | cells extracted | CI |
-| Codes computed by the 20 mismatch samples | 27 °C, 3.3 V | 0 to 63 | 15 to 43 | 25 to 54 | 2 to 30 | code | met | cells extracted | CI |
-| Settled power-up against the DC point, code 32 | 27 °C, 3.3 V | ≤ 0.05 | 0.000194 | 0.000222 | 0.000238 | mV | met | cells extracted | CI |
-| Wake-up, en to within 1.25 mV of final | code 32 | ≤ 50, stretch ≤ 20 | 13.7 | 17.2 | 12.9 | µs | met, stretch met | cells extracted | CI |
-| Settling after a 10 µs supply ramp, to 1.25 mV | code 32 | ≤ 50 | 10.1 | 9.8 | 9.2 | µs | met | cells extracted | CI |
+| Codes computed by the 20 mismatch samples | 27 °C, 3.3 V | 0 to 63 | 18 to 52 | 28 to 63 | 5 to 39 | code | met | cells extracted | CI |
+| Settled power-up against the DC point, code 32 | 27 °C, 3.3 V | ≤ 0.05 | 0.000207 | 0.000200 | 0.000198 | mV | met | cells extracted | CI |
+| Wake-up, en to within 1.25 mV of final | code 32 | ≤ 50, stretch ≤ 20 | 12.7 | 17.3 | 12.0 | µs | met, stretch met | cells extracted | CI |
+| Settling after a 10 µs supply ramp, to 1.25 mV | code 32 | ≤ 50 | 10.4 | 10.1 | 9.2 | µs | met | cells extracted | CI |
 | Largest npn VCE, supply ramp and en and pd steps included | | ≤ 1.2 | 0.66 | 0.76 | 0.50 | V | met | cells extracted | CI |
 | VTEMP in power-down, en low or pd high | startup testbench | < 10 | 0.0050 | 0.0025 | 0.0025 | mV | met | cells extracted | CI b9e2e46 |
 | Error amplifier open-loop gain | | ≥ 75 | 115.7 | 114.2 | 116.7 | dB | met | cells extracted | CI |
 | Buffer open-loop gain, input at 1.12 / 2.07 V | | ≥ 75 | 111.1 / 119.0 | 107.5 / 117.4 | 108.8 / 116.9 | dB | met | cells extracted | CI |
-| Core loop phase margin | loop cut at pg | ≥ 55 | 62.5 | 67.2 | 57.2 | ° | met | cells extracted | CI |
+| Core loop phase margin | loop cut at pg | ≥ 55 | 62.4 | 67.2 | 57.2 | ° | met | cells extracted | CI |
 | Core loop crossover | loop cut at pg | reported | 155 | 140 | 163 | kHz | reported | cells extracted | DS |
-| Buffer phase margin | ADC load, switch closed | ≥ 55 | 69.6 | 70.4 | 66.9 | ° | met | cells extracted | CI |
+| Buffer phase margin | ADC load, switch closed | ≥ 55 | 69.8 | 71.5 | 66.5 | ° | met | cells extracted | CI |
 | Buffer loop crossover | ADC load, switch closed | reported | 847 | 655 | 1029 | kHz | reported | cells extracted | DS |
 | Enabled supply current | code 32 | ≤ 40 at typical | 34.5 |   |   | µA | met | cells extracted | CI |
-| Power-down current, worse of en low and pd high | | ≤ 200 at fast_hot |   |   | 166.3 | nA | met | cells extracted | CI |
-| VTEMP shift, supply 3.0 to 3.6 V | code 32 | ≤ 2.5 | 0.081 | 0.098 | 0.108 | mV | met | cells extracted | CI |
-| Error after supply ramps of 100 ns to 1 ms, en tied to vdd | 40 µs after the ramp, against the DC point | ≤ 1.25 | 0.68 | 0.47 | 0.95 | mV | met | cells extracted | CI |
-| Highest vtemp during those ramps | 100 ns to 10 µs / 100 µs and 1 ms | ≤ 2.2 | 3.29 / 1.67 | 2.98 / 1.43 | 3.59 / 2.05 | V | missed, pending | cells extracted | CI |
-| Error after a dip to 1.5 V for 10 µs while enabled | 60 µs after the dip, against the DC point | ≤ 1.25 | 0.0010 | 0.0014 | 0.0037 | mV | met | cells extracted | CI |
-| Recovery after a 0.3 V supply step, 50 ns edges | to within 1.25 mV | reported | 14.1 | 16.5 | 11.3 | µs | reported | cells extracted | CI |
-| Largest vtemp excursion of that step | | reported | 1007 | 684 | 1101 | mV | reported | cells extracted | CI |
+| Power-down current, worse of en low and pd high | | ≤ 200 at fast_hot |   |   | 164.6 | nA | met | cells extracted | CI |
+| VTEMP shift, supply 3.0 to 3.6 V | code 32 | ≤ 2.5 | 0.082 | 0.099 | 0.112 | mV | met | cells extracted | CI |
+| Error after supply ramps of 100 ns to 1 ms, en tied to vdd | 40 µs after the ramp, against the DC point | ≤ 1.25 | 0.67 | 0.47 | 0.95 | mV | met | cells extracted | CI |
+| Highest vtemp during those ramps | 100 ns to 10 µs / 100 µs and 1 ms | ≤ 2.2 | 3.29 / 1.66 | 2.98 / 1.41 | 3.59 / 2.05 | V | missed, pending | cells extracted | CI |
+| Error after a dip to 1.5 V for 10 µs while enabled | 60 µs after the dip, against the DC point | ≤ 1.25 | 0.0024 | 0.0019 | 0.0026 | mV | met | cells extracted | CI |
+| Recovery after a 0.3 V supply step, 50 ns edges | to within 1.25 mV | reported | 14.2 | 16.7 | 9.9 | µs | reported | cells extracted | CI |
+| Largest vtemp excursion of that step | | reported | 1006 | 610 | 1077 | mV | reported | cells extracted | CI |
 | Gain at code 0 / 63 against code 32 | | ≤ −3.95 / ≥ 3.83 | −4.00 / +3.88 | −4.00 / +3.87 | −4.00 / +3.88 | % | met | cells extracted | CI |
 | Gain step between adjacent codes, largest / smallest | | ≤ 0.135 / ≥ 0.115 | 0.1251 / 0.1250 | 0.1250 / 0.1249 | 0.1255 / 0.1250 | % | met | cells extracted | CI |
-| Error amplifier input offset, sigma of 20 samples | in the macro | ≤ 0.12 | 0.109 |   |   | mV | met | cells extracted | CI |
+| Error amplifier input offset, sigma of 20 samples | in the macro | ≤ 0.12 | 0.090 |   |   | mV | met | cells extracted | CI |
 | Pair input offset, sigma of 20 samples | pair and load alone | ≤ 0.12 | 0.093 | 0.089 | 0.101 | mV | met | extracted layout | CI cell |
 | ΔVBE/T of the npn array in the macro | corner temperature | reported | 183.41 | 181.39 | 186.86 | µV/K | reported | cells extracted | CI |
 | ΔVBE/T of the npn array alone with its balance units, 3.3 µA into each diode | 125 °C | 184.5 to 188.3 | 186.40 | 186.42 | 186.39 | µV/K | met | extracted layout | CI cell |
 | Fall of that ΔVBE/T that the balance units give | 125 °C | reported | 0.520 | 0.520 | 0.520 | µV/K | reported | extracted layout | CI cell |
+| Sigma of MP2's current against MP1's, mirror alone | 20 samples, MP1 at the PTAT current | ≤ 0.16 | 0.075 | 0.093 | 0.058 | % | met | extracted layout | CI cell |
+| Sigma of MP3's current against MP1's, mirror alone | 20 samples, MP1 at the PTAT current | ≤ 0.14 | 0.082 | 0.103 | 0.063 | % | met | extracted layout | CI cell |
+| Ratio of tap 32 to R1, string alone, against the schematic | 2.5 µA in each | ±0.05 | 0.000 | 0.000 | 0.000 | % | met | extracted layout | CI cell |
+| Ratio of tap 32 to R1, string alone | 2.5 µA in each | reported | 27.263 | 27.168 | 27.213 | | reported | extracted layout | CI cell |
 
 The Verilog-A model (model/derating_thermometer.va) takes its parameters at each corner from block simulations of the macro, made by the model bench in the same run, and is compared with the transistors over −40 to 125 °C at code 32:
 
 | Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply | ≤ 0.3 | 0.015 | 0.025 | 0.019 | °C | met | model against cells extracted | CI |
-| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample | | reported | 0.66 | 0.55 | 0.97 | µA | reported | model | CI |
+| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply | ≤ 0.3 | 0.016 | 0.025 | 0.020 | °C | met | model against cells extracted | CI |
+| Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample | | reported | 0.62 | 0.56 | 0.92 | µA | reported | model | CI |
 | Share of 10,000 parameter draws within ±3.0 °C after the production trim | 3.0, 3.3 and 3.6 V | reported | 100 | 99.44 | 99.56 | % | reported | model | CI |
 
 Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, cells extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples (CI run of 0c8c094, cells extracted), and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure.
@@ -198,24 +203,24 @@ A supply step of 0.3 V with 50 ns edges while enabled (up from 3.0 and 3.3 V, do
 
 Your ADC's input is taken as an sg13_hv NMOS sampling switch (2 µm / 0.45 µm) in front of a 2 pF cap_cmim hold capacitor. When the switch closes, the buffer must recharge the capacitor from whatever level your last conversion left on it. When the switch opens, the capacitor keeps the output noise of that moment along with the reading.
 
-The acquisition time runs from the switch's gate edge (1 ns, driven through 1 kΩ) until the hold capacitor is within 1.25 mV (0.25 °C) of the buffer's level. The buffer is enabled and settled with the switch open, and the capacitor starts at 0 V in one run and at vdd in the other. From vdd the buffer's output stage must sink the capacitor's charge, which is slowest at slow_cold. Keep the switch closed for at least 3.5 µs before you open it. The 5 µs sample that the model's duty-cycled current assumes covers this.
+The acquisition time runs from the switch's gate edge (1 ns, driven through 1 kΩ) until the hold capacitor is within 1.25 mV (0.25 °C) of the buffer's level. The buffer is enabled and settled with the switch open, and the capacitor starts at 0 V in one run and at vdd in the other. From vdd the buffer's output stage must sink the capacitor's charge, which takes 2.0 to 2.5 µs. Keep the switch closed for at least 3.5 µs before you open it. The 5 µs sample that the model's duty-cycled current assumes covers this.
 
 The output noise is integrated at the hold capacitor from 1 Hz to 1 GHz, with the macro enabled at code 32 and the switch closed. It is an estimate from ngspice's .noise analysis, because ngspice's devices make no noise in a transient, so the sampling itself is not simulated. One sample carries up to 0.47 °C at 3σ (fast_hot). At typical 95% of the noise power lies between 1 kHz and 1 MHz, where the core loop and the buffer set the spectrum, so you can average N reads taken at least 10 µs apart to divide the noise by about √N, down to the 55 µV (0.011 °C) that lies below 1 kHz, mostly flicker noise. The sampling switch adds 23 µV in quadrature, and its noise is positive at every frequency, which the testbench checks before it prints a figure. The split by frequency and by device comes from a scratch rerun of the noise testbench at typical, on the circuit before the Widlar bias chain, that kept each device's spectrum.
 
-These rows are simulated from the schematic, with the drawn npn array and error-amplifier pair extracted:
+These rows are simulated with the four drawn cells extracted and the other leaves as schematics:
 
 | Parameter | Conditions | typical | slow_cold | fast_hot | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Acquisition, capacitor held at 0 V | to within 1.25 mV of the buffer's level, code 32 | 0.59 | 0.73 | 0.49 | µs | cells extracted | CI |
-| Acquisition, capacitor held at vdd | to within 1.25 mV of the buffer's level, code 32 | 1.89 | 3.44 | 1.71 | µs | cells extracted | CI |
-| Output noise at the hold capacitor, estimate from .noise | 1 Hz to 1 GHz, switch closed, code 32 | 663 | 575 | 782 | µV rms | cells extracted | CI |
-| Output noise as temperature, estimate from .noise | 5 mV/K | 0.133 | 0.115 | 0.156 | °C rms | cells extracted | CI |
+| Acquisition, capacitor held at 0 V | to within 1.25 mV of the buffer's level, code 32 | 0.55 | 0.69 | 0.46 | µs | cells extracted | CI |
+| Acquisition, capacitor held at vdd | to within 1.25 mV of the buffer's level, code 32 | 2.45 | 2.43 | 1.98 | µs | cells extracted | CI |
+| Output noise at the hold capacitor, estimate from .noise | 1 Hz to 1 GHz, switch closed, code 32 | 611 | 528 | 723 | µV rms | cells extracted | CI |
+| Output noise as temperature, estimate from .noise | 5 mV/K | 0.122 | 0.106 | 0.145 | °C rms | cells extracted | CI |
 
 ## Head-resistance tolerance
 
 The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run (cells extracted) every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 1.94 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
 
-With nominal devices the trim range therefore holds heads from about 17% low (slow_cold, code 43 with 20 codes to spare) to about 16% high (fast_hot, code 19 with 19 codes to spare). The mismatch samples use part of that room. The highest sample at slow_cold computes code 54 and the lowest at fast_hot code 2 (same run), so such chips clamp once the heads are more than about 7% low or 2% high. A chip whose heads are 10% off and whose npn draw is 2σ can therefore clamp, which the ±4% trim range of the specification cannot hold. You must screen the trim for saturated chips.
+With nominal devices the trim range therefore holds heads from about 17% low (slow_cold, code 43 with 20 codes to spare) to about 16% high (fast_hot, code 19 with 19 codes to spare). The mismatch samples use part of that room. The highest sample at slow_cold computes code 63 and the lowest at fast_hot code 5 (CI run, cells extracted), so the first clamps once the heads are at all low and the second once they are more than about 4% high. A chip whose heads are 10% off and whose npn draw is 2σ can therefore clamp, which the ±4% trim range of the specification cannot hold. You must screen the trim for saturated chips.
 
 ## Area
 
@@ -247,16 +252,16 @@ The gain string runs as a Metal1 serpentine of 831 short rppd units, with R1's f
 
 ## Known limits
 
-- The error after trim reaches 2.29 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.62 °C (CI run, cells extracted). Both carry the unbalanced substrate leakage (below).
+- The error after trim reaches 2.27 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.60 °C (CI run, cells extracted). Both carry the unbalanced substrate leakage (below).
 - The core loop's phase margin is 57.2° at fast_hot, close to its 55° limit (CI run, cells extracted).
-- vtemp overshoots to as much as 3.59 V for about 5 µs after a supply ramp of 10 µs or shorter (Supply disturbances), and a 0.3 V supply step disturbs it for up to 16.5 µs (CI run, cells extracted).
-- The leakage-balance units are drawn but left out of the simulated macro, because with them the sign-off takes 250 core-minutes against the plan's 150 (README, Layout). The unbalanced substrate leakage of the npn units adds about 1.1 °C at 125 °C after trim, and the error figures above include it. With the units simulated, the worst of 20 samples after trim was 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one new draw that clamped (CI run of d81eb28, schematic with the array and pair extracted).
+- vtemp overshoots to as much as 3.59 V for about 5 µs after a supply ramp of 10 µs or shorter (Supply disturbances), and a 0.3 V supply step disturbs it for up to 16.7 µs (CI run, cells extracted).
+- The leakage-balance units are drawn but left out of the simulated macro, because with them the sign-off takes 250 core-minutes against the plan's 150 (README, Layout). The unbalanced substrate leakage of the npn units adds about 1.1 °C at 125 °C after trim, and the error figures above include it. With the units simulated, the worst of 20 samples after trim was 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one new draw that clamped (CI run of d81eb28, with the array and pair extracted and the other leaves as schematics).
 - The trim range has no figure at ss, 3.0 V, 125 °C and at ss, 3.6 V, −40 °C, because its per-code testbench needs source stepping or the transient at almost every code there and stops at its 30 minutes. Every other testbench of the crossings has a figure (doc/crossings.md, schematic).
 - The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
 - The noise is an estimate from .noise.
 - The trim's averaging divides only the noise above about 1 kHz by √256. The 55 µV below 1 kHz (typical, from the scratch rerun in Sampling with the host ADC) stays in the mean of the reads, which at typical takes the read noise after trim to about 0.055 °C at 3σ at 125 °C, over the 0.05 °C of the error budget.
 - The two loop-crossover rows (DS) and the curves come from the circuit before the Widlar bias chain and the wake assist, so the wake and start-up curves show the slower wake-up of that circuit.
-- Only the npn array and the error-amplifier pair are drawn. Every other block is simulated from its schematic with estimated wire loads.
+- The npn array, the error-amplifier pair, the mirror and the gain string are drawn. The start-up, the second stage, the trim mux and the buffer are simulated from their schematics with estimated wire loads, and the macro's floorplan with its va and vq2 routes is not drawn. The string's capacitance is lumped at its taps and every 64 units below them (README, Layout).
 - The model's trim yield is 99.44% at slow_cold and 99.56% at fast_hot, short of 99.9% (CI run, model). It assumes a buffer offset of 1 mV sigma, the error budget's allowance, and its duty-cycled current assumes a 5 µs ADC sample.
 
 ## Making the figures again
