@@ -98,7 +98,7 @@ Two commands do the set-up and the work:
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the netlists and operating-point guesses, then runs the production trim on the macro at the typical corner: power-up, read at 27 °C and 3.3 V, code, verify, and VTEMP over −40 to 125 °C at 3.0, 3.3 and 3.6 V |
-| `make test` | Builds the netlists and operating-point guesses, and runs the tests of the trim procedure, its ngspice runner, the loop-gain lines, the mismatch summary, the generated files and the own layout rule check |
+| `make test` | Builds the netlists and operating-point guesses, and runs the tests of the trim procedure, its ngspice runner, the loop-gain lines, the mismatch summary, the netlist filters, the benches written in Python, the generated files and the own layout rule check |
 
 `make layout` draws the four cells into build/layout/, `make extracted` extracts them with `signoff extract` through each cell's own configuration and writes the netlists that the macro simulates for the npn array and the gain string, `make layout_rules` runs the project's own check of LU.b and the wide-line spacing rules on them (CI runs it), and `make layout_png` redraws their pictures in doc/.
 
@@ -146,7 +146,7 @@ The mirror's own rows judge the sigma of MP2's and MP3's currents against MP1's 
 
 ![Gain string](doc/gain_string.png)
 
-The gain string is a 38 × 23 grid of rppd units at a 1.03 × 2.71 µm pitch, 43.9 × 70.4 µm as drawn (layout/gain_string.tcl). Every unit is its own 0.545 × 1.33 µm body between two contacted heads, and the string runs as a Metal1 serpentine of jumpers straight on the heads, nine rows down from the top, through a middle band of five rows column by column, and nine rows to the bottom. R1's four 0.545 × 11.50 µm units stand side by side in that band at the centre of the array and join head to head on Metal1, so R1's path carries no via between its ends. vb and vq2 leave upwards alike from R1's outer heads on Metal3, and the taps t0 to t63 leave downwards on their own Metal2 tracks. Dummy units with both ends on vss close every row and column, and a p+ ring on vss surrounds the array. Magic's netlist holds the 831 and 4 units and 149 dummies. The netlist that the macro simulates comes from scripts/gain_string_netlist.py, which leaves out the dummies, writes head_scale on the cell and rzspec = 35e-6·head_scale on every rppd, because Magic's netlist carries neither, and joins each resistor-body net to a head of its own resistor, because those nearly floating nets slowed each operating point about seventy times (Design failures). It fails unless it finds exactly 831 units of 0.545 × 1.33 µm and 4 of 0.545 × 11.50 µm, R1 as one chain from vb to vq2, and tap k exactly 768 + k units above vss. The series wiring, worked by hand from the drawn lengths, is 9.0 Ω in R1's path and 0.45 Ω a string unit, together about +0.03 °C at 125 °C (DR28 in the design review).
+The gain string is a 38 × 23 grid of rppd units at a 1.03 × 2.71 µm pitch, 43.9 × 70.4 µm as drawn (layout/gain_string.tcl). Every unit is its own 0.545 × 1.33 µm body between two contacted heads, and the string runs as a Metal1 serpentine of jumpers straight on the heads, nine rows down from the top, through a middle band of five rows column by column, and nine rows to the bottom. R1's four 0.545 × 11.50 µm units stand side by side in that band at the centre of the array and join head to head on Metal1, so R1's path carries no via between its ends. vb and vq2 leave upwards alike from R1's outer heads on Metal3, and the taps t0 to t63 leave downwards on their own Metal2 tracks. Dummy units with both ends on vss close every row and column, and a p+ ring on vss surrounds the array. Magic's netlist holds the 831 and 4 units and 149 dummies. The netlist that the macro simulates comes from scripts/gain_string_netlist.py, which leaves out the dummies, writes head_scale on the cell and rzspec = 35e-6·head_scale on every rppd, because Magic's netlist carries neither, and joins each resistor-body net to a head of its own resistor, because those nearly floating nets slowed each operating point about seventy times (Design failures). It also lumps the string's capacitance to vss at the taps and at every 64 units below tap 0, with each coupling between string nodes grounded at both ends, because the couplings between rows of the serpentine slowed the macro's transients by half. The 48 kΩ sections between lump nodes settle in about a nanosecond. It fails unless it finds exactly 831 units of 0.545 × 1.33 µm and 4 of 0.545 × 11.50 µm, R1 as one chain from vb to vq2, and tap k exactly 768 + k units above vss. The series wiring, worked by hand from the drawn lengths, is 9.0 Ω in R1's path and 0.45 Ω a string unit, together about +0.03 °C at 125 °C (DR28 in the design review).
 
 The string's own row compares the ratio of tap 32 to R1 on the extracted cell with the schematic at each corner. It reads 0.000%, because capacitance-only extraction keeps every unit as drawn, and one lost or shorted unit moves it by 0.125%. A planted fault shorts one string unit with metal, which LVS passes because it merges series resistors and does not compare resistor bodies, and the row catches it.
 
