@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/symbols/*.sym xschem/*.sym)
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # draw one cell; its script writes CELL.gds into the folder where Magic runs
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/mos_helpers.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { tail -n 20 $(@D)/$*.log; echo "no GDS for $*"; exit 1; }

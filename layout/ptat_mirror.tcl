@@ -6,45 +6,8 @@ units microns
 snap internal
 puts "drawing ptat_mirror"
 
-# Define the drawing helpers
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y {half_width 0.2} {half_height 0.2}} {
-    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
-        [expr {$x + $half_width}] [expr {$y + $half_height}]
-}
-
-# Place a generated device with its own origin at x y
-proc place {name device x y args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    set def [instance list celldef $name]
-    load $def
-    select top cell
-    lassign [box values] llx lly
-    load ptat_mirror
-    select cell $name
-    move to [expr {$x + $llx}]um [expr {$y + $lly}]um
-    select clear
-}
-
-# Source and drain strips sit one finger length plus 0.38 um apart.
-proc strips {x fingers length} {
-    set pitch [expr {$length + 0.38}]
-    set first [expr {$x - $fingers * $pitch / 2.0}]
-    set result {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        lappend result [expr {$first + $k * $pitch}]
-    }
-    return $result
-}
-
-proc half_width {fingers length} {
-    expr {$fingers * ($length + 0.38) / 2.0 + 0.15}
-}
+set top_cell ptat_mirror
+source [file join [file dirname [info script]] mos_helpers.tcl]
 
 # Find the centres of a row's groups packed gap apart from x, and the row's right end
 proc row_centres {x groups gap} {
@@ -60,25 +23,6 @@ proc row_centres {x groups gap} {
 
 proc row_width {groups gap} {
     lindex [row_centres 0.0 $groups $gap] 1
-}
-
-# Tie a track end to a tap ring through via2 and via1
-proc track_to_ring {x y} {
-    via via1 $x $y
-    via via2 $x $y
-}
-
-# Tie a dummy's gate, source and drain together in metal2 above its gate bar.
-proc short_dummy {x y bar fingers length} {
-    set strip_list [strips $x $fingers $length]
-    set left [lindex $strip_list 0]
-    set right [lindex $strip_list end]
-    rect metal1 [expr {$x - 0.5}] [expr {$y + $bar}] [expr {$x + 0.5}] [expr {$y + $bar + 0.855}]
-    via via1 $x [expr {$y + $bar + 0.7}] 0.2 0.15
-    rect metal2 [expr {$left - 0.1}] [expr {$y + $bar + 0.45}] [expr {$right + 0.1}] [expr {$y + $bar + 0.9}]
-    foreach strip $strip_list {
-        rect metal2 [expr {$strip - 0.1}] [expr {$y + $bar - 0.2}] [expr {$strip + 0.1}] [expr {$y + $bar + 0.9}]
-    }
 }
 
 # Carry a group's gate up to its track in metal1 above the gate bar, via1 and a metal2 stub
@@ -127,39 +71,6 @@ proc draw_tracks {tracks x_left x_right {half 0.3}} {
     dict for {net track} $tracks {
         rect metal3 $x_left [expr {$track - $half}] $x_right [expr {$track + $half}]
     }
-}
-
-# Draw a tap ring 0.6 um wide in diffusion, contact and metal1
-proc tap_ring {diffusion contact x1 y1 x2 y2} {
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + 0.6}]] \
-        [list $x1 [expr {$y2 - 0.6}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + 0.6}] $y2] \
-        [list [expr {$x2 - 0.6}] $y1 $x2 $y2]]
-    foreach side $sides {
-        tap_column $diffusion $contact {*}$side
-    }
-}
-
-proc tap_column {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
-# Run a vertical metal4 trunk with via3 onto each metal3 track it joins
-proc trunk {x y_list} {
-    set low [tcl::mathfunc::min {*}$y_list]
-    set high [tcl::mathfunc::max {*}$y_list]
-    rect metal4 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
-    foreach y $y_list {
-        via via3 $x $y
-    }
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
 }
 
 # Draw the lower devices

@@ -9,9 +9,11 @@ import tempfile
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from derating_trim.settings import NODESET_DROPPED  # noqa: E402
+
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-# Drawn leaves whose inner nets get no guess
-INNER = ("xdut.xstring.", "xdut.xcore.xnpn.")
 
 CORNERS = {
     "typical": ("tt", "typ", 27, 3.3),
@@ -93,11 +95,13 @@ def main():
         volts = last_point(folder / "run.raw")
 
     # keep plain nets of xdut, which .nodeset can name
-    # The inner nets of the drawn string and npn array are left out. They follow their pins, and each
-    # nodeset entry costs ngspice a pass over its matrix row at every operating point, which made each
-    # of trim_range's operating points four times slower once the string was drawn.
+    # The inner nets of the drawn string and npn array are left out, as the trim's decks leave them out.
+    # They follow their pins, and each nodeset entry costs ngspice a pass over its matrix row at every
+    # operating point, which made each of trim_range's operating points four times slower once the
+    # string was drawn.
+    dropped = re.compile(NODESET_DROPPED)
     nets = {name: value for name, value in volts.items()
-            if name.startswith("xdut.") and "#" not in name and not name.startswith(INNER)}
+            if name.startswith("xdut.") and "#" not in name and not dropped.fullmatch(name)}
     expected = 0.005 * (CORNERS[corner][2] + 273.15)
     if abs(volts["vtemp"] - expected) > 0.05 * expected or len(nets) < 100:
         sys.exit(f"the macro did not start: vtemp {volts['vtemp']:.4f} V, {len(nets)} nets")
