@@ -91,8 +91,8 @@ def main():
     header, drawn_netlist, folder = (Path(os.environ[name]) for name in REQUIRED)
 
     # Run the deck on the drawn cell and on its renamed schematic
-    # The capacitors carry no current at the operating point, and ngspice spends about a minute
-    # on the extracted ones, so they are left out.
+    # The capacitors carry no current at the operating point, and through them the resistor-body nets,
+    # which touch nothing else, slow the operating point from about 1 s to 70 s, so they are left out.
     try:
         text, capacitors = without_capacitors(drawn_netlist.read_text(), drawn_netlist)
         report(f"left out {capacitors} capacitors of the drawn netlist")
