@@ -142,13 +142,13 @@ The error amplifier pair is 226.3 × 184.1 µm. The PMOS pair sits in its own n-
 
 The PTAT mirror is 413.9 × 41.0 µm (layout/ptat_mirror.tcl). MP1, MP2 and MP3 each run as four 30u/10u devices of three fingers in series, so the lower row holds nine chains, each one finger of every series device of a branch on one diffusion from vdd to the branch's top node. The chains stand in the order 1 2 3 3 1 2 2 3 1 between two dummies, so the three branches share the row's centroid and every chain has the same orientation and neighbours 1 µm away. Thirteen Metal3 tracks run inside the 10 µm strips, and every strip drops onto its own net's track the same way. The three 25u/1u upper devices are split into 12.5 µm halves, ordered 1 2 3 3 2 1 between dummies. MP4, MPB and MP5 sit beside them in the same n-well, and MN1, MN2 and the degeneration RD in a p-tap ring below. RD is 12 straight rppd units of 1 × 54.75 µm in series, which give the 169.6 kΩ of the single 660 µm unit it replaced (ngspice at typical), with a dummy at each end. Magic's netlist holds 85 devices, and pg reads 561 fF against the 50 fF that the schematic estimated (signoff extract, capacitance summed net by net).
 
-The mirror's own rows judge the sigma of MP2's and MP3's currents against MP1's over 20 mismatch samples, with va and vb at one npn VBE, top at 1.5 V and pg set so that MP1 carries the core's PTAT current. The limit is 1.2 times the schematic's largest sigma over the three corners, which keeps the mirror's share of the 125 °C error under 0.40 °C at 3σ. The extracted mirror reads 20 to 30% below the schematic, because the kit's mismatch model draws each extracted finger on its own (12 devices a branch against 4).
+The mirror's own rows judge the sigma of MP2's and MP3's currents against MP1's over 20 mismatch samples, with va and vb at one npn VBE, top at 1.5 V and pg set so that MP1 carries the core's PTAT current. The limit is 1.2 times the schematic's largest sigma over the three corners, which keeps the mirror's share of the 125 °C error under 0.40 °C at 3σ. The extracted mirror reads 20 to 30% below the schematic (the CI run of 8b11332 against `signoff sim signoff/ptat_mirror.toml mirror_ratio --schematic --samples 20` at each corner), because the kit's mismatch model draws each extracted finger on its own (12 devices a branch against 4).
 
 ![Gain string](doc/gain_string.png)
 
-The gain string is a 38 × 23 grid of rppd units at a 1.03 × 2.71 µm pitch, 43.9 × 70.4 µm as drawn (layout/gain_string.tcl). Every unit is its own 0.545 × 1.33 µm body between two contacted heads, and the string runs as a Metal1 serpentine of jumpers straight on the heads, nine rows down from the top, through a middle band of five rows column by column, and nine rows to the bottom. R1's four 0.545 × 11.50 µm units stand side by side in that band at the centre of the array and join head to head on Metal1, so R1's path carries no via between its ends. vb and vq2 leave upwards alike from R1's outer heads on Metal3, and the taps t0 to t63 leave downwards on their own Metal2 tracks. Dummy units with both ends on vss close every row and column, and a p+ ring on vss surrounds the array. Magic's netlist holds the 831 and 4 units and 149 dummies. The netlist that the macro simulates comes from scripts/gain_string_netlist.py, which leaves out the dummies, writes head_scale on the cell and rzspec = 35e-6·head_scale on every rppd, because Magic's netlist carries neither, and joins each resistor-body net to a head of its own resistor, because those nearly floating nets slowed each operating point about seventy times (Design failures). It also lumps the string's capacitance to vss at the taps and at every 64 units below tap 0, with each coupling between string nodes grounded at both ends, because the couplings between rows of the serpentine slowed the macro's transients by half. The 48 kΩ sections between lump nodes settle in about a nanosecond. It fails unless it finds exactly 831 units of 0.545 × 1.33 µm and 4 of 0.545 × 11.50 µm, R1 as one chain from vb to vq2, and tap k exactly 768 + k units above vss. The series wiring, worked by hand from the drawn lengths, is 9.0 Ω in R1's path and 0.45 Ω a string unit, together about +0.03 °C at 125 °C (DR28 in the design review).
+The gain string is a 38 × 23 grid of rppd units at a 1.03 × 2.71 µm pitch, 43.9 × 70.4 µm as drawn (layout/gain_string.tcl). Every unit is its own 0.545 × 1.33 µm body between two contacted heads, and the string runs as a Metal1 serpentine of jumpers straight on the heads, nine rows down from the top, through a middle band of five rows column by column, and nine rows to the bottom. R1's four 0.545 × 11.50 µm units stand side by side in that band at the centre of the array and join head to head on Metal1, so R1's path carries no via between its ends. vb and vq2 leave upwards alike from R1's outer heads on Metal3, and the taps t0 to t63 leave downwards on their own Metal2 tracks. Dummy units with both ends on vss close every row and column, and a p+ ring on vss surrounds the array. Magic's netlist holds the 831 and 4 units and 149 dummies (signoff extract). The netlist that the macro simulates comes from scripts/gain_string_netlist.py, which leaves out the dummies, writes head_scale on the cell and rzspec = 35e-6·head_scale on every rppd, because Magic's netlist carries neither, and joins each resistor-body net to a head of its own resistor, because those nearly floating nets slowed each operating point about seventy times (scratch ngspice runs of the ratio deck on the extracted netlist, Design failures). It also lumps the string's capacitance to vss at the taps and at every 64 units below tap 0, with each coupling between string nodes grounded at both ends, because the couplings between rows of the serpentine slowed the macro's transients by half (the trim's power-up transient at typical, 152 s against 104 s, signoff sim on the extracted cells). The 48 kΩ sections between lump nodes settle in about a nanosecond. It fails unless it finds exactly 831 units of 0.545 × 1.33 µm and 4 of 0.545 × 11.50 µm, R1 as one chain from vb to vq2, and tap k exactly 768 + k units above vss. The series wiring, worked by hand from the drawn GDS with Magic's sheet and via figures, is 9.0 Ω in R1's path and 0.45 Ω a string unit, together about +0.03 °C at 125 °C (DR28 in the design review).
 
-The string's own row compares the ratio of tap 32 to R1 on the extracted cell with the schematic at each corner. It reads 0.000%, because capacitance-only extraction keeps every unit as drawn, and one lost or shorted unit moves it by 0.125%. A planted fault shorts one string unit with metal, which LVS passes because it merges series resistors and does not compare resistor bodies, and the row catches it.
+The string's own row compares the ratio of tap 32 to R1 on the extracted cell with the schematic at each corner. It reads 0.000% at every corner (CI run of 8b11332, extracted), because capacitance-only extraction keeps every unit as drawn, and one lost or shorted unit moves it by 0.125%. A planted fault shorts one string unit with metal, which LVS passes because it merges series resistors and does not compare resistor bodies, and the row catches it.
 
 ## Production trim bench
 

@@ -197,6 +197,8 @@ The CI run of d81eb28 then simulated the units in every row of the macro with th
 
 **Guesses on the string's inner nets.** The first CI run with the drawn string and mirror (commit c92f65a) took 295 core-minutes for the macro's sign-off, against 184 before, and trim_range alone 64 minutes of CPU. Each operating point of the macro took 12 to 13 s instead of about 4 s with the schematic string (ngspice on the run's deck with three codes, 16 Newton iterations), and almost all of it was matrix load time. ngspice clears the matrix row of every net that a .nodeset names in each iteration that holds the guesses, and the generated guesses named every inner net of the string and the npn array, about 1,600 and 580 of them. With those left out an operating point took about 3 s, trim_range at typical 4.8 minutes against 17.9, and the next CI run (commit 8b11332) took 181.4 core-minutes. The trim's own decks had already dropped those nets from their guesses.
 
+**Wake bench probe on a renumbered device.** The wake bench read the core current as the drain current of MP2's upper device (@n.xdut.xcore.xmirror.xmp2u...). Magic's netlist of the drawn mirror numbers its devices afresh, so the vector did not exist and ngspice voided the run at slow_cold (signoff sim of the wake bench, extracted mirror). The bench now reads the drop across R1, the current into the Q2 branch, as a share of its final value, and prints assist_core_pct in place of the two currents in µA.
+
 **Parallel guess builds.** Two `make build/nodeset/...` runs started at once rebuilt the netlists together, and trim_mux was lost. Build the netlists first, or use `make all`, which orders them.
 
 ## Model and datasheet
