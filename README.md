@@ -87,7 +87,7 @@ The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes i
 
 Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, npn array and pair extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples in the CI run of 0c8c094 (npn array and pair extracted) and a buffer offset of 1 mV sigma, the error budget's allowance (a split of the 20 draws at slow_cold by mismatch group, scratch runs on the schematic with the npn array and pair extracted, moved the code by about 0.73 mV of buffer offset, Design failures). The yield is short of 99.9% at slow_cold and fast_hot after three attempts (pending row trim_yield).
 
-CI prints the time of each `signoff run`. In that run the macro's took 181.4 core-minutes of user and system time (10811 s user and 70 s system, 1448 s on 8 cores), against the plan's 150 core-minutes, and the whole of `.ci/run` about 31 minutes of wall time (its total CPU time was not recorded). A clean-clone run of commit db339ee, which changes only docs, took 135.8 core-minutes (8097 s user and 53 s system, 1137 s), so two runs of one circuit on this shared machine differ by more than the margin, and the item stays in signoff/pending. The first CI run with the drawn string (commit c92f65a) took 295 core-minutes, because every operating-point guess on an inner net of the string or the npn array costs ngspice a pass over that net's matrix row, and the guesses now leave those nets out (Design failures). With the balance units simulated (CI run of d81eb28) the macro's sign-off took 250 core-minutes. The largest open items are the leakage balance, the trim yield, the CPU budget, the vtemp overshoot on fast supply ramps and the trim range at two ss crossings (doc/crossings.md).
+CI prints the time of each `signoff run`. In that run the macro's took 181.4 core-minutes of user and system time (10811 s user and 70 s system, 1448 s on 8 cores), against the plan's 150 core-minutes, and the whole of `.ci/run` about 31 minutes of wall time (its total CPU time was not recorded). Clean-clone runs of commits db339ee and 3f46589, on the same circuit, took 135.8 core-minutes (8097 s user and 53 s system, 1137 s) and 206.8 core-minutes (12334 s user and 75 s system, 1720 s), so runs of one circuit on this shared machine differ by more than the margin, and the item stays in signoff/pending. The first CI run with the drawn string (commit c92f65a) took 295 core-minutes, because every operating-point guess on an inner net of the string or the npn array costs ngspice a pass over that net's matrix row, and the guesses now leave those nets out (Design failures). With the balance units simulated (CI run of d81eb28) the macro's sign-off took 250 core-minutes. The largest open items are the leakage balance, the trim yield, the CPU budget, the vtemp overshoot on fast supply ramps and the trim range at two ss crossings (doc/crossings.md).
 
 ## Using it
 
