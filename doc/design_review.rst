@@ -141,7 +141,7 @@ The plan was reviewed against the specification before design work, by reviewers
      - With the balance units in the macro at fast_hot, Newton, gmin and source stepping all fail, also with guesses made with the units. The transient operating point works but takes about 4 minutes a solve, and the trim and trim_range need about 280 fresh operating points at fast_hot.
      - high
      - Three attempts (Design failures). Guesses on the units' internal nodes do not reach ngspice, which ignores names with #. The transient operating point takes 374 s of CPU a solve at fast_hot. Marking each unit off before the first analysis (`alter @q...[off]=1`, scripts/gen_npn_off.py) starts it at zero junction bias and converged by Newton in every bench at every corner, with the iteration counts unchanged, but the 224 extra VBIC instances took the macro's sign-off to 250 core-minutes and stopped the powerdown transient at fast_hot. The units stay out of the simulated macro, and every deck keeps the zero-bias lines, which are empty while they are out.
-     - Pending row leakage_balance with the figures of the CI run of d81eb28, in which every row ran with the units: npn_dvbe 186.38 uV/K at fast_hot, worst of 20 after trim 0.51, 0.87 and 1.16 C apart from one clamped new draw at fast_hot, and 250 core-minutes for the macro's signoff run (14961 s user, 70 s system).
+     - Pending row leakage_balance with the figures of the CI run of d81eb28, in which every row ran with the units: npn_dvbe 186.38 uV/K at fast_hot, worst of 20 after trim 0.51, 0.87 and 1.16 C apart from one fast_hot draw that computed code -8, was clamped at 0 and read 3.36 C, failing error_after_trim, and 250 core-minutes for the macro's signoff run (14961 s user, 70 s system).
    * - DR25
      - A drawn gain string has no head_scale on Magic's .subckt line, and R1 drawn as eight segments carries 16 heads instead of 8 (514 ohm, 2.3%, 18 codes).
      - high

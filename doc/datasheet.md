@@ -1,6 +1,6 @@
 # Derating thermometer datasheet
 
-The derating thermometer is an analog temperature sensor macro on IHP SG13G2 for the derating loop of automotive power-stage controllers. Its output VTEMP is 5 mV/K times the absolute temperature, about 1.17 V at −40 °C and 1.99 V at 125 °C, and after one production trim at 27 °C it stays within ±3 °C from −40 to 125 °C on a 3.0 to 3.6 V supply. It wakes from enable in under 50 µs, so you can switch it off between readings. The MOS devices are sg13_hv, the sensing devices npn13G2 and the resistors rppd.
+The derating thermometer is an analog temperature sensor macro on IHP SG13G2 for the derating loop of automotive power-stage controllers. Its output VTEMP is 5 mV/K times the absolute temperature, about 1.17 V at −40 °C and 1.99 V at 125 °C, and a chip that passes the production trim at 27 °C stays within ±3 °C from −40 to 125 °C on a 3.0 to 3.6 V supply. It wakes from enable in under 50 µs, so you can switch it off between readings. The MOS devices are sg13_hv, the sensing devices npn13G2 and the resistors rppd.
 
 ## Block diagram
 
@@ -110,11 +110,11 @@ The Verilog-A model (model/derating_thermometer.va) takes its parameters at each
 
 | Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply | ≤ 0.3 | 0.016 | 0.025 | 0.020 | °C | met | model against cells extracted | CI |
+| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply. Model and transistors both leave out the balance units. The drawn array reads about 1.1 °C lower at 125 °C. | ≤ 0.3 | 0.016 | 0.025 | 0.020 | °C | met | model against cells extracted | CI |
 | Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample | | reported | 0.62 | 0.56 | 0.92 | µA | reported | model | CI |
 | Share of 10,000 parameter draws within ±3.0 °C after the production trim | 3.0, 3.3 and 3.6 V | reported | 100 | 99.44 | 99.56 | % | reported | model | CI |
 
-Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, cells extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples (CI run of 0c8c094, cells extracted), and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure.
+Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, cells extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples (CI run of 0c8c094, cells extracted), and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure. The draws are centred on the nominal chip and leave out the kit's mean shift of the string-to-R1 ratio in the mismatch samples (about 0.6%), so the yield is overstated at fast_hot.
 
 When a later run refreshes the figures, take the macro rows from its spec/values.csv, the cell rows from the cells' own runs and the curves from `make datasheet`, and change the Run column and the table of runs with them.
 
@@ -164,6 +164,8 @@ The steps are:
 4. Apply the code and read again as in step 2.
 5. If the reading is more than 1.084 mV from 1.50075 V, step the code once, up if the reading is low and down if it is high, and read again. A step that would leave 0 to 63 marks the chip as saturated.
 6. If the reading is still outside the window, mark the chip as unverified. A saturated or unverified chip fails the trim.
+
+At fast_hot some chips compute a code below 0, are marked saturated and fail the trim.
 
 For example, the nominal chip at typical reads 1.5002 V at code 32, which gives code 32 (CI run, cells extracted).
 
@@ -220,7 +222,7 @@ These rows are simulated with the four drawn cells extracted and the other leave
 
 The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run (cells extracted) every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 1.94 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
 
-With nominal devices the trim range therefore holds heads from about 17% low (slow_cold, code 43 with 20 codes to spare) to about 16% high (fast_hot, code 19 with 19 codes to spare). The mismatch samples use part of that room. The highest sample at slow_cold computes code 63 and the lowest at fast_hot code 5 (CI run, cells extracted), so the first clamps once the heads are at all low and the second once they are more than about 4% high. A chip whose heads are 10% off and whose npn draw is 2σ can therefore clamp, which the ±4% trim range of the specification cannot hold. You must screen the trim for saturated chips.
+With nominal devices the trim range therefore holds heads from about 17% low (slow_cold, code 43 with 20 codes to spare) to about 16% high (fast_hot, code 19 with 19 codes to spare). The mismatch samples use part of that room. Their codes sit about six below the nominal chip's, because the kit's rppd mismatch draws move the string-to-R1 ratio about 0.6% high on average (300 samples at typical: mean code 26.1 against 32, doc/crossings.md, schematic). The highest sample at slow_cold computes code 63 (CI run, cells extracted), so it clamps once the heads are at all low. At fast_hot, mismatch alone with nominal heads can take a chip below code 0, and such a chip fails the trim (Known limits). You must screen the trim for saturated chips.
 
 ## Area
 
@@ -255,14 +257,14 @@ The gain string runs as a Metal1 serpentine of 831 short rppd units, with R1's f
 - The error after trim reaches 2.27 °C at slow_cold, over the 2.0 °C stretch goal, and the upper 3σ bound of the signed error at 125 °C there is 2.60 °C (CI run, cells extracted). Both carry the unbalanced substrate leakage (below).
 - The core loop's phase margin is 57.2° at fast_hot, close to its 55° limit (CI run, cells extracted).
 - vtemp overshoots to as much as 3.59 V for about 5 µs after a supply ramp of 10 µs or shorter (Supply disturbances), and a 0.3 V supply step disturbs it for up to 16.7 µs (CI run, cells extracted).
-- The leakage-balance units are drawn but left out of the simulated macro, because with them the sign-off takes 250 core-minutes against the plan's 150 (README, Layout). The unbalanced substrate leakage of the npn units adds about 1.1 °C at 125 °C after trim, and the error figures above include it. With the units simulated, the worst of 20 samples after trim was 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one new draw that clamped (CI run of d81eb28, with the array and pair extracted and the other leaves as schematics).
+- The leakage-balance units are drawn but left out of the simulated macro, because with them the sign-off takes 250 core-minutes against the plan's 150 (README, Layout). The unbalanced substrate leakage of the npn units adds about 1.1 °C at 125 °C after trim, and the error figures above include it. With the units simulated, the worst of 20 samples after trim was 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one fast_hot draw that computed code −8, was clamped at 0 and read 3.36 °C after trim, which fails the ±3.0 °C limit (CI run of d81eb28, with the array and pair extracted and the other leaves as schematics).
 - The trim range has no figure at ss, 3.0 V, 125 °C and at ss, 3.6 V, −40 °C, because its per-code testbench needs source stepping or the transient at almost every code there and stops at its 30 minutes. Every other testbench of the crossings has a figure (doc/crossings.md, schematic).
 - The buffer's margin is measured with the ADC switch closed on 2 pF. Other loads are not characterised.
 - The noise is an estimate from .noise.
 - The trim's averaging divides only the noise above about 1 kHz by √256. The 55 µV below 1 kHz (typical, from the scratch rerun in Sampling with the host ADC) stays in the mean of the reads, which at typical takes the read noise after trim to about 0.055 °C at 3σ at 125 °C, over the 0.05 °C of the error budget.
 - The two loop-crossover rows (DS) and the curves come from the circuit before the Widlar bias chain and the wake assist, so the wake and start-up curves show the slower wake-up of that circuit.
 - The npn array, the error-amplifier pair, the mirror and the gain string are drawn. The start-up, the second stage, the trim mux and the buffer are simulated from their schematics with estimated wire loads, and the macro's floorplan with its va and vq2 routes is not drawn. The string's capacitance is lumped at its taps and every 64 units below them (README, Layout).
-- The model's trim yield is 99.44% at slow_cold and 99.56% at fast_hot, short of 99.9% (CI run, model). It assumes a buffer offset of 1 mV sigma, the error budget's allowance, and its duty-cycled current assumes a 5 µs ADC sample.
+- The model's trim yield is 99.44% at slow_cold and 99.56% at fast_hot, short of 99.9% (CI run, model), and overstated at fast_hot (below the model table). It assumes a buffer offset of 1 mV sigma, the error budget's allowance, and its duty-cycled current assumes a 5 µs ADC sample.
 
 ## Making the figures again
 
