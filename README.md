@@ -63,7 +63,7 @@ The npn array, the error amplifier's input pair with its load, the PTAT mirror a
 | Output noise at the hold capacitor, .noise estimate (reported) |  | 611 µV | 528 µV | 723 µV |
 
 
-The pb bias chain sinks through a Widlar stage, so the designed operating point is the only stable one on any supply ramp, and a wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en (Design failures). R1's units are 11.50 µm long, so that the nominal chip computes codes 32, 43 and 19, in the middle of the range. The one row that fails is the highest vtemp during supply ramps of 10 µs and shorter, which overshoots for about 5 µs after the supply arrives, and it is pending. The stretch row on the error after trim misses at slow_cold (2.27 °C against 2.0 °C), because the simulated macro carries the unbalanced substrate leakage, about 1.1 °C at 125 °C. In the CI run of d81eb28, which simulated every row with the balance units, the worst of the 20 samples read 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one fast_hot draw that computed code −8, was clamped at 0 and read 3.36 °C after trim, which fails the ±3.0 °C limit (pending row leakage_balance). The wake-up stretch row (20 µs) is met at every corner. A 0.3 V supply step with 50 ns edges disturbs vtemp by up to 1.08 V and for up to 16.7 µs (reported rows, datasheet). The 20 samples are not the earlier runs' draws, since the extracted mirror holds 85 devices where its schematic held 29 and the kit draws mismatch instance by instance. Two of them compute codes about 15 above the rest (52 at typical and 63 at slow_cold, which leaves no code to spare), and the model's trim yield stays short of 99.9% (pending row trim_yield).
+The pb bias chain sinks through a Widlar stage, so the designed operating point is the only stable one on any supply ramp, and a wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en (Design failures). R1's units are 11.50 µm long, so that the nominal chip computes codes 32, 43 and 19, in the middle of the range. The one row that fails is the highest vtemp during supply ramps of 10 µs and shorter, which overshoots for about 5 µs after the supply arrives, and it is pending. The stretch row on the error after trim misses at slow_cold (2.27 °C against 2.0 °C), because the simulated macro carries the unbalanced substrate leakage, about 1.1 °C at 125 °C. In the CI run of d81eb28, which simulated every row with the balance units (npn array and pair extracted, the other leaves as schematics), the worst of the 20 samples read 0.51, 0.87 and 1.16 °C at typical, slow_cold and fast_hot, apart from one fast_hot draw that computed code −8, was clamped at 0 and read 3.36 °C after trim, which fails the ±3.0 °C limit (pending row leakage_balance). The wake-up stretch row (20 µs) is met at every corner. A 0.3 V supply step with 50 ns edges disturbs vtemp by up to 1.08 V and for up to 16.7 µs (reported rows, datasheet). The 20 samples are not the earlier runs' draws, since the extracted mirror holds 85 devices where its schematic held 29 and the kit draws mismatch instance by instance. Two of them compute codes about 15 above the rest (52 at typical and 63 at slow_cold, which leaves no code to spare), and the model's trim yield stays short of 99.9% (pending row trim_yield).
 
 The four drawn cells pass DRC and LVS and meet their own rows in their own configurations (same CI run, extracted, SIGNOFF PASS for each):
 
@@ -81,11 +81,11 @@ The Verilog-A model (model/derating_thermometer.va, compiled by OpenVAF) takes i
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Model against transistors, as temperature. Model and transistors both leave out the balance units. The drawn array reads about 1.1 °C lower at 125 °C. | ≤ 0.3 °C | 0.016 | 0.025 | 0.020 |
+| Model against transistors, as temperature. Model and transistors both leave out the balance units. The drawn array reads about 1.1 °C lower at 125 °C (by hand from the array's own rows, same CI run, extracted; Layout). | ≤ 0.3 °C | 0.016 | 0.025 | 0.020 |
 | Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample (model, reported) | | 0.62 µA | 0.56 µA | 0.92 µA |
 | Share of 10,000 parameter draws within ±3.0 °C after trim (model, reported) | | 100% | 99.44% | 99.56% |
 
-Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, npn array and pair extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples in the CI run of 0c8c094 (npn array and pair extracted) and a buffer offset of 1 mV sigma, the error budget's allowance (a split of the 20 draws at slow_cold by mismatch group, scratch runs on the schematic with the npn array and pair extracted, moved the code by about 0.73 mV of buffer offset, Design failures). The draws are centred on the nominal chip and leave out the kit's mean shift of the string-to-R1 ratio in the mismatch samples (about 0.6%), so the yield is overstated at fast_hot. The yield is short of 99.9% at slow_cold and fast_hot after three attempts (pending row trim_yield).
+Every draw that fails the trim yield clamps its code. The draws use the plan's 0.90% ΔVBE spread, an offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, npn array and pair extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples in the CI run of 0c8c094 (npn array and pair extracted) and a buffer offset of 1 mV sigma, the error budget's allowance (a split of the 20 draws at slow_cold by mismatch group, scratch runs on the schematic with the npn array and pair extracted, moved the code by about 0.73 mV of buffer offset, Design failures). The draws are centred on the nominal chip and leave out the kit's mean shift of the string-to-R1 ratio in the mismatch samples (about 0.6%: mean code 26.1 against 32 over 300 samples at typical, `make mismatch300` on the circuit of commit eb482e4, schematic, doc/crossings.md), so the yield is overstated at fast_hot. The yield is short of 99.9% at slow_cold and fast_hot after three attempts (pending row trim_yield).
 
 CI prints the time of each `signoff run`. In that run the macro's took 181.4 core-minutes of user and system time (10811 s user and 70 s system, 1448 s on 8 cores), against the plan's 150 core-minutes, and the whole of `.ci/run` about 31 minutes of wall time (its total CPU time was not recorded). Clean-clone runs of commits db339ee and 3f46589, on the same circuit, took 135.8 core-minutes (8097 s user and 53 s system, 1137 s) and 206.8 core-minutes (12334 s user and 75 s system, 1720 s), so runs of one circuit on this shared machine differ by more than the margin, and the item stays in signoff/pending. The first CI run with the drawn string (commit c92f65a) took 295 core-minutes, because every operating-point guess on an inner net of the string or the npn array costs ngspice a pass over that net's matrix row, and the guesses now leave those nets out (Design failures). With the balance units simulated (CI run of d81eb28) the macro's sign-off took 250 core-minutes. The largest open items are the leakage balance, the trim yield, the CPU budget, the vtemp overshoot on fast supply ramps and the trim range at two ss crossings (doc/crossings.md).
 

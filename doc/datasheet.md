@@ -110,11 +110,11 @@ The Verilog-A model (model/derating_thermometer.va) takes its parameters at each
 
 | Parameter | Conditions | Limit | typical | slow_cold | fast_hot | Unit | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply. Model and transistors both leave out the balance units. The drawn array reads about 1.1 °C lower at 125 °C. | ≤ 0.3 | 0.016 | 0.025 | 0.020 | °C | met | model against cells extracted | CI |
+| Model VTEMP against the transistors, as temperature | −40 to 125 °C, code 32, corner supply. Model and transistors both leave out the balance units. The drawn array reads about 1.1 °C lower at 125 °C (by hand from the array's balance row, CI cell, extracted layout). | ≤ 0.3 | 0.016 | 0.025 | 0.020 | °C | met | model against cells extracted | CI |
 | Average supply current, en pulsed at 1 kHz for the wake time plus an assumed 5 µs ADC sample | | reported | 0.62 | 0.56 | 0.92 | µA | reported | model | CI |
 | Share of 10,000 parameter draws within ±3.0 °C after the production trim | 3.0, 3.3 and 3.6 V | reported | 100 | 99.44 | 99.56 | % | reported | model | CI |
 
-Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, cells extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples (CI run of 0c8c094, cells extracted), and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure. The draws are centred on the nominal chip and leave out the kit's mean shift of the string-to-R1 ratio in the mismatch samples (about 0.6%), so the yield is overstated at fast_hot.
+Every draw that fails the trim yield clamps its code. The draws use a ΔVBE spread of 0.90% (the kit's npn area mismatch over 32 and 256 units), an error-amplifier offset sigma of 0.109 mV (the offset row in the CI run of b9e2e46, cells extracted), a string-ratio spread of 0.39% from the offset bench's 20 samples (CI run of 0c8c094, cells extracted), and a buffer offset of 1 mV sigma, which is the error budget's allowance and not a measured figure. The draws are centred on the nominal chip and leave out the kit's mean shift of the string-to-R1 ratio in the mismatch samples (about 0.6%, Head-resistance tolerance), so the yield is overstated at fast_hot.
 
 When a later run refreshes the figures, take the macro rows from its spec/values.csv, the cell rows from the cells' own runs and the curves from `make datasheet`, and change the Run column and the table of runs with them.
 
@@ -222,7 +222,7 @@ These rows are simulated with the four drawn cells extracted and the other leave
 
 The curvature correction relies on the contact-head share of the rppd units, and the kit's corners move only the sheet resistance. The head resistance of a real lot can differ from the kit's. In the CI run (cells extracted) every rppd head was scaled by 0.9 and 1.1 with nominal devices, and the trim held every case within 1.94 °C (slow_cold, heads ×0.9). The computed code moves by about 12 codes for each 10% of head resistance.
 
-With nominal devices the trim range therefore holds heads from about 17% low (slow_cold, code 43 with 20 codes to spare) to about 16% high (fast_hot, code 19 with 19 codes to spare). The mismatch samples use part of that room. Their codes sit about six below the nominal chip's, because the kit's rppd mismatch draws move the string-to-R1 ratio about 0.6% high on average (300 samples at typical: mean code 26.1 against 32, doc/crossings.md, schematic). The highest sample at slow_cold computes code 63 (CI run, cells extracted), so it clamps once the heads are at all low. At fast_hot, mismatch alone with nominal heads can take a chip below code 0, and such a chip fails the trim (Known limits). You must screen the trim for saturated chips.
+With nominal devices the trim range therefore holds heads from about 17% low (slow_cold, code 43 with 20 codes to spare) to about 16% high (fast_hot, code 19 with 19 codes to spare). The mismatch samples use part of that room. Their codes sit about six below the nominal chip's, because the kit's rppd mismatch draws move the string-to-R1 ratio about 0.6% high on average (mean code 26.1 against 32 over 300 samples at typical, `make mismatch300` on the circuit of commit eb482e4, doc/crossings.md, schematic; 0.63% over 20 samples at fast_hot, scratch `signoff sim` on the schematic before the array was drawn, Design failures). The highest sample at slow_cold computes code 63 (CI run, cells extracted), so it clamps once the heads are at all low. At fast_hot, mismatch alone with nominal heads can take a chip below code 0, and such a chip fails the trim (Known limits). You must screen the trim for saturated chips.
 
 ## Area
 

@@ -217,4 +217,4 @@ The CI run of d81eb28 then simulated the units in every row of the macro with th
 
 **Error plot over 100 kB.** 180 semi-transparent curves made a 102 kB PNG. The plot is reduced to a 128-colour palette before saving, which gives 29 kB.
 
-**Fast_hot clamp written as a head error.** The datasheet said that the lowest fast_hot sample (code 5 in the CI run of 8b11332) clamps only once the heads are more than about 4% high, and datasheet and README that a clamp needs heads 10% off and a 2σ npn draw. The CI run of d81eb28, with the balance units simulated, drew new chips, and one computed code -8 at fast_hot with nominal heads, was clamped at 0 and read 3.36 C after trim, failing error_after_trim, but the documents called it only "one new draw that clamped". The cause is the kit's rppd mismatch expressions, which draw each number of standard deviations as gauss(1, 1, 1), whose mean is 1, so the samples' string-to-R1 ratio sits about 0.6% high on average and their codes about six low (300 samples at typical: mean code 26.1 against 32, doc/crossings.md), while the 20 fixed draws happened to reach only code 5. The model's yield draws are centred on the nominal chip and miss the same shift, and the model's 0.016 to 0.025 C agreement is against the macro without the balance units. The datasheet now claims ±3 C only for a chip that passes the trim, the README, datasheet, design review and pending list write the d81eb28 draw as failing, the head-error sentences are withdrawn, and the model's rows say that the fast_hot yield is overstated and that the drawn array reads about 1.1 C lower at 125 C.
+**Fast_hot clamp written as a head error.** The datasheet and README said that a fast_hot chip clamps only with heads more than about 4% high, or 10% off with a 2 sigma npn draw, because the lowest of the 20 fixed draws computed code 5 (CI run of 8b11332). The fast_hot draw of the CI run of d81eb28 that failed error_after_trim (balance units above) had nominal heads, and the documents called it only "one new draw that clamped". The cause is the mean shift of the kit's rppd mismatch (Trim codes clamp at fast_hot, above), which the model's yield draws, centred on the nominal chip, leave out as well. The documents now claim ±3 C only for a chip that passes the trim, write that draw as failing, withdraw the head-error sentences, and say that the model's fast_hot yield is overstated and that model and transistors both leave out the balance units.
