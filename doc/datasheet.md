@@ -191,15 +191,15 @@ The trim pins must not change while en is high, except during the trim. Keep the
 | low | low | off | pulled to vss |
 | low or high | high | off | pulled to vss |
 
-In both off states every bias is clamped and the start-up is held off. A reading near 0 V lies outside the valid range of about 1.1 to 2.1 V, so the host can tell a sensor that is off from a temperature. The supply current in power-down is at most 165.9 nA at fast_hot against the 200 nA limit, and 34.4 µA when enabled at typical (CI, cells extracted).
+In both off states every bias is clamped and the start-up is held off. A reading near 0 V lies outside the valid range of about 1.1 to 2.1 V, so the host can tell a sensor that is off from a temperature. The supply current in power-down is at most 164.6 nA at fast_hot against the 200 nA limit, and 34.5 µA when enabled at typical (CI, cells extracted).
 
-To duty-cycle the sensor, assert en (with pd low), wait 20 µs, sample vtemp and release en. The slowest wake-up is 17.2 µs at slow_cold (13.7 µs at typical, 13.1 µs at fast_hot), and the first reading after that time is within 1.25 mV (0.25 °C) of the settled value (CI). A wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en rises and then stops: 6.6, 8.7 and 4.4 µs after en at typical, slow_cold and fast_hot (wake testbench, CI). It draws nothing once settled and nothing in either off state, and en low or pd high re-arms it within about 22 ns, so a 0.2 µs en pulse or pd raised during the assist returns within 1.25 mV (startup testbench, CI). The model gives an average supply current of 0.55 to 0.97 µA over the corners for en pulsed at 1 kHz for the wake time plus a 5 µs sample (CI, model).
+To duty-cycle the sensor, assert en (with pd low), wait 20 µs, sample vtemp and release en. The slowest wake-up is 17.3 µs at slow_cold (12.7 µs at typical, 12.0 µs at fast_hot), and the first reading after that time is within 1.25 mV (0.25 °C) of the settled value (CI, cells extracted). A wake assist in the start-up drives the error amplifier's first stage for a few microseconds after en rises and then stops: 6.6, 8.7 and 4.4 µs after en at typical, slow_cold and fast_hot (wake testbench, CI b9e2e46, cells extracted). It draws nothing once settled and nothing in either off state, and en low or pd high re-arms it within about 22 ns, so a 0.2 µs en pulse or pd raised during the assist returns within 1.25 mV (startup testbench, CI b9e2e46, cells extracted). The model gives an average supply current of 0.56 to 0.92 µA over the corners for en pulsed at 1 kHz for the wake time plus a 5 µs sample (CI, model).
 
 ## Supply disturbances
 
-The macro starts on any supply ramp with en tied to vdd. Ramps of 100 ns, 1 µs, 10 µs, 100 µs and 1 ms end in the designed state at every corner, within 0.95 mV of the operating point 40 µs after the supply arrives, and a dip to 1.5 V for 10 µs while enabled recovers to within 0.004 mV (supply_ramp and supply_dip testbenches, CI). On ramps of 10 µs and shorter vtemp overshoots for about 5 µs after the supply arrives, to 3.29 V at typical, 2.98 V at slow_cold and 3.59 V at fast_hot, and ramps of 100 µs and longer stay within 2.04 V, so a host should ignore readings in the first 25 µs after a fast power-up. No ramp takes vtemp below vss.
+The macro starts on any supply ramp with en tied to vdd. Ramps of 100 ns, 1 µs, 10 µs, 100 µs and 1 ms end in the designed state at every corner, within 0.95 mV of the operating point 40 µs after the supply arrives, and a dip to 1.5 V for 10 µs while enabled recovers to within 0.003 mV (supply_ramp and supply_dip testbenches, CI, cells extracted). On ramps of 10 µs and shorter vtemp overshoots for about 5 µs after the supply arrives, to 3.29 V at typical, 2.98 V at slow_cold and 3.59 V at fast_hot, and ramps of 100 µs and longer stay within 2.05 V, so a host should ignore readings in the first 25 µs after a fast power-up. No ramp takes vtemp below vss.
 
-A supply step of 0.3 V with 50 ns edges while enabled (up from 3.0 and 3.3 V, down from 3.6 V, and back) moves vtemp by up to 1016, 683 and 1121 mV at typical, slow_cold and fast_hot, and vtemp returns within 1.25 mV after 14.2, 16.8 and 11.5 µs (supply_step testbench, CI). Sample at least 17 µs after a gate-drive event that moves the supply by this much.
+A supply step of 0.3 V with 50 ns edges while enabled (up from 3.0 and 3.3 V, down from 3.6 V, and back) moves vtemp by up to 1006, 610 and 1077 mV at typical, slow_cold and fast_hot, and vtemp returns within 1.25 mV after 14.2, 16.7 and 9.9 µs (supply_step testbench, CI, cells extracted). Sample at least 17 µs after a gate-drive event that moves the supply by this much.
 
 ## Sampling with the host ADC
 
@@ -207,7 +207,7 @@ Your ADC's input is taken as an sg13_hv NMOS sampling switch (2 µm / 0.45 µm) 
 
 The acquisition time runs from the switch's gate edge (1 ns, driven through 1 kΩ) until the hold capacitor is within 1.25 mV (0.25 °C) of the buffer's level. The buffer is enabled and settled with the switch open, and the capacitor starts at 0 V in one run and at vdd in the other. From vdd the buffer's output stage must sink the capacitor's charge, which takes 2.0 to 2.5 µs. Keep the switch closed for at least 3.5 µs before you open it. The 5 µs sample that the model's duty-cycled current assumes covers this.
 
-The output noise is integrated at the hold capacitor from 1 Hz to 1 GHz, with the macro enabled at code 32 and the switch closed. It is an estimate from ngspice's .noise analysis, because ngspice's devices make no noise in a transient, so the sampling itself is not simulated. One sample carries up to 0.47 °C at 3σ (fast_hot). At typical 95% of the noise power lies between 1 kHz and 1 MHz, where the core loop and the buffer set the spectrum, so you can average N reads taken at least 10 µs apart to divide the noise by about √N, down to the 55 µV (0.011 °C) that lies below 1 kHz, mostly flicker noise. The sampling switch adds 23 µV in quadrature, and its noise is positive at every frequency, which the testbench checks before it prints a figure. The split by frequency and by device comes from a scratch rerun of the noise testbench at typical, on the circuit before the Widlar bias chain, that kept each device's spectrum.
+The output noise is integrated at the hold capacitor from 1 Hz to 1 GHz, with the macro enabled at code 32 and the switch closed. It is an estimate from ngspice's .noise analysis, because ngspice's devices make no noise in a transient, so the sampling itself is not simulated. One sample carries up to 0.43 °C at 3σ (fast_hot, CI, cells extracted). At typical 95% of the noise power lies between 1 kHz and 1 MHz, where the core loop and the buffer set the spectrum, so you can average N reads taken at least 10 µs apart to divide the noise by about √N, down to the 55 µV (0.011 °C) that lies below 1 kHz, mostly flicker noise. The sampling switch adds 23 µV in quadrature, and its noise is positive at every frequency, which the testbench checks before it prints a figure. The split by frequency and by device comes from a scratch rerun of the noise testbench at typical, on the circuit before the Widlar bias chain, that kept each device's spectrum.
 
 These rows are simulated with the four drawn cells extracted and the other leaves as schematics:
 
